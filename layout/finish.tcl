@@ -1,0 +1,56 @@
+#=======================================================================
+# finish.tcl    ports, pins and LEF properties of an egal cell
+#=======================================================================
+
+# inputs: net x0 y0 x1 y1 ... from egal::crossbar
+# outputs: net x0 y0 x1 y1 ... from egal::lines
+proc egal::finish {outputs inputs} {
+    variable width
+
+    check_sides
+
+    set index 1
+    foreach net {Y Y_N} {
+        set found [lsearch -exact $outputs $net]
+        if {$found < 0 || $found % 5} {
+            error "output '$net' has no line"
+        }
+        lassign [lrange $outputs [expr {$found + 1}] [expr {$found + 4}]] x0 y0 x1 y1
+        label_port $net metal2 $x0 $y0 $x1 $y1 $index output signal
+        incr index
+    }
+
+    # inputs in pin order: true rail before its complement
+    set names {}
+    foreach {net x0 y0 x1 y1} $inputs {
+        lappend names $net
+    }
+    foreach net [pin_order $names] {
+        set found [lsearch -exact $inputs $net]
+        lassign [lrange $inputs [expr {$found + 1}] [expr {$found + 4}]] x0 y0 x1 y1
+        label_port $net metal1 $x0 $y0 $x1 $y1 $index input signal
+        incr index
+    }
+    template_ports $index
+
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+}
+
+proc egal::pin_order {names} {
+    set order {}
+    foreach net [lsort $names] {
+        if {[string match *_N $net]} {
+            continue
+        }
+        if {[lsearch -exact $names ${net}_N] < 0} {
+            error "input '$net' has no complement rail"
+        }
+        lappend order $net ${net}_N
+    }
+    if {[llength $order] != [llength $names]} {
+        error "inputs '$names' are not in dual-rail pairs"
+    }
+    return $order
+}

@@ -1,0 +1,6 @@
+#=======================================================================
+# unwired_node.tcl    network node left without wiring
+#=======================================================================
+
+egal::template 8
+egal::network 0 {Y A PC A_N Y_N} {Y Y PC bar}

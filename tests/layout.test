@@ -1,0 +1,200 @@
+#=======================================================================
+# layout.test    geometry of the Magic cell generator
+#=======================================================================
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+#-----------------------------------------------------------------------
+# Magic commands recorded instead of drawn
+#-----------------------------------------------------------------------
+
+foreach command {box paint label port property snap drc} {
+    proc $command args {}
+}
+source [file join $root layout template.tcl]
+source [file join $root layout devices.tcl]
+source [file join $root layout finish.tcl]
+
+proc draw {script} {
+    egal::reset
+    uplevel #0 [list source $script]
+    return $egal::drawn
+}
+
+proc shapes {layer part} {
+    set found {}
+    foreach shape $egal::drawn {
+        if {[lindex $shape 0] eq $layer && [lindex $shape 5] eq $part} {
+            lappend found [lrange $shape 1 4]
+        }
+    }
+    return $found
+}
+
+proc rounded {values} {
+    lmap value $values {format %.3f $value}
+}
+
+proc bar {} {
+    foreach box [shapes metal1 template] {
+        lassign $box x0 y0 x1 y1
+        if {abs($y0 - 1.56) < 1e-6 || abs($y1 - 1.80) < 1e-6} {
+            return [rounded $box]
+        }
+    }
+    error "no PC bar drawn"
+}
+
+set cells [lsort [glob -tails -directory [file join $root layout] egal_*.tcl]]
+
+#-----------------------------------------------------------------------
+# Template
+#-----------------------------------------------------------------------
+
+test template-1 {width is a whole number of CoreSite sites} -body {
+    egal::reset
+    egal::template 12
+} -result 5.76
+
+test template-2 {fewest sites and one short of it} -body {
+    egal::reset
+    list [egal::template 2] [catch {egal::template 1} message] $message
+} -result {0.96 1 {cell width must be a whole number of sites, at least 2: 1}}
+
+test template-3 {a fractional site count is refused} -body {
+    egal::reset
+    list [catch {egal::template 12.5} message] $message
+} -result {1 {cell width must be a whole number of sites, at least 2: 12.5}}
+
+test template-4 {sites needed for a span, at and just past a site edge} -body {
+    list [egal::sites_for 5.76] [egal::sites_for 5.761] [egal::sites_for 0.48]
+} -result {12 13 1}
+
+test template-5 {rails and PC bar where the row template puts them} -body {
+    egal::reset
+    egal::template 12
+    list [rounded [lindex [shapes metal1 template] 0]] \
+         [rounded [lindex [shapes metal1 template] 1]] [bar]
+} -result {{0.000 -0.220 5.760 0.220} {0.000 3.560 5.760 4.000} {0.140 1.560 5.620 1.800}}
+
+test template-6 {NWell and ties} -body {
+    egal::reset
+    egal::template 12
+    list [rounded [lindex [shapes nwell template] 0]] \
+         [rounded [lindex [shapes psd template] 0]] [rounded [lindex [shapes nsd template] 0]]
+} -result {{-0.240 1.750 6.000 4.170} {0.000 -0.150 5.760 0.150} {0.000 3.630 5.760 3.930}}
+
+#-----------------------------------------------------------------------
+# Clearance to the sides
+#-----------------------------------------------------------------------
+
+test sides-1 {Metal1 at the clearance passes} -body {
+    egal::reset
+    egal::template 4
+    egal::rect metal1 0.10 1.0 1.0 1.16
+    egal::rect metal1 1.0 2.0 1.82 2.16
+    egal::check_sides
+} -result {}
+
+test sides-2 {Metal1 just past the clearance on the left fails} -body {
+    egal::reset
+    egal::template 4
+    egal::rect metal1 0.095 1.0 1.0 1.16
+    egal::check_sides
+} -returnCodes error -result {metal1 0.095 um from the left side, needs 0.10 um}
+
+test sides-3 {Metal1 just past the clearance on the right fails} -body {
+    egal::reset
+    egal::template 4
+    egal::rect metal1 1.0 1.0 1.825 1.16
+    egal::check_sides
+} -returnCodes error -result {metal1 0.095 um from the right side, needs 0.10 um}
+
+test sides-4 {one bad shape among good ones fails in either order} -body {
+    set results {}
+    foreach order {{good bad} {bad good}} {
+        egal::reset
+        egal::template 4
+        foreach which $order {
+            if {$which eq "good"} {
+                egal::rect ndiff 0.12 0.74 1.0 1.04
+            } else {
+                egal::rect ndiff 0.115 0.74 1.0 1.04
+            }
+        }
+        lappend results [catch egal::check_sides message] $message
+    }
+    set results
+} -result {1 {ndiff 0.115 um from the left side, needs 0.12 um} 1 {ndiff 0.115 um from the left side, needs 0.12 um}}
+
+test sides-5 {Metal2 and poly keep their own clearances} -body {
+    egal::reset
+    egal::template 4
+    egal::rect poly 0.10 1.0 0.23 1.5
+    egal::rect metal2 0.12 0.4 1.0 0.6
+    set ok [catch egal::check_sides]
+    egal::rect metal2 0.115 0.4 1.0 0.6
+    list $ok [catch egal::check_sides message] $message
+} -result {0 1 {metal2 0.115 um from the left side, needs 0.12 um}}
+
+test sides-6 {template shapes may reach the sides} -body {
+    egal::reset
+    egal::template 4
+    egal::check_sides
+} -result {}
+
+#-----------------------------------------------------------------------
+# Cell descriptions
+#-----------------------------------------------------------------------
+
+test cells-1 {every cell script draws inside its sites with the bar in place} -body {
+    set report {}
+    foreach cell $cells {
+        draw [file join $root layout $cell]
+        set width $egal::width
+        set sites [expr {round($width / 0.48)}]
+        if {abs($sites * 0.48 - $width) > 1e-9} {
+            lappend report "$cell width $width"
+        }
+        lassign [bar] x0 y0 x1 y1
+        if {$x0 != 0.140 || abs($width - $x1 - 0.14) > 1e-9 || $y0 != 1.560 || $y1 != 1.800} {
+            lappend report "$cell bar [bar]"
+        }
+    }
+    set report
+} -result {}
+
+test cells-2 {a strip without its closing node is refused} -body {
+    draw [file join $root tests cases garbled_strip.tcl]
+} -returnCodes error -result {strip needs node gate node ... node, got 'Y A'}
+
+test cells-3 {a network node without wiring is refused} -body {
+    draw [file join $root tests cases unwired_node.tcl]
+} -returnCodes error -result {node 'Y_N' has no wiring}
+
+test cells-4 {an input without its complement rail is refused} -body {
+    draw [file join $root tests cases half_pair.tcl]
+} -returnCodes error -result {input 'A' has no complement rail}
+
+test cells-5 {an unknown device row is refused} -body {
+    egal::reset
+    egal::template 8
+    egal::strip x 0 {Y A Y_N}
+} -returnCodes error -result {unknown device row 'x', expected n or p}
+
+#-----------------------------------------------------------------------
+# Batch run in Magic
+#-----------------------------------------------------------------------
+
+test build-1 {a cell without a layout script stops Magic with an error} -body {
+    set folder [makeDirectory build_missing]
+    set status [catch {exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+        [file join $root layout build.tcl] egal_nocell $folder < /dev/null} output]
+    file delete -force $folder
+    list $status [regexp {no layout script for cell 'egal_nocell'} $output]
+} -result {1 1}
+
+cleanupTests

@@ -4,7 +4,7 @@
 
 namespace eval egal {
     variable slot_pitch   0.51
-    variable slot_origin  0.30
+    variable slot_origin  0.27
     variable gate_length  0.13
     variable gate_endcap  0.18
     variable cont_size    0.16
@@ -13,8 +13,14 @@ namespace eval egal {
     # collected while a cell is drawn
     variable gates_by_net
     variable line_vias
+    variable line_nets
+    variable region left
+    variable twist_x ""
+    variable pc_pads {}
+    variable bus_limits {}
     array set gates_by_net {}
     array set line_vias {}
+    array set line_nets {}
 }
 
 #-----------------------------------------------------------------------
@@ -50,14 +56,26 @@ proc egal::contact_y {row} {
 proc egal::reset {} {
     variable gates_by_net
     variable line_vias
+    variable line_nets
     variable drawn
     variable width
+    variable region
+    variable twist_x
+    variable pc_pads
+    variable bus_limits
     set drawn {}
+    set bus_limits {}
     set width 0
+    set region left
+    set twist_x ""
+    set pc_pads {}
+    set bus_limits {}
     array unset gates_by_net
     array unset line_vias
+    array unset line_nets
     array set gates_by_net {}
     array set line_vias {}
+    array set line_nets {}
 }
 
 #-----------------------------------------------------------------------
@@ -166,20 +184,28 @@ proc egal::to_rail {x} {
     vbar metal1 $x 0.08 0 [expr {[contact_y n] + 0.08}]
 }
 
-# lower-row via and the Metal2 stub to the Y or Y_N line
-proc egal::to_line {net x {pad 0.35}} {
-    variable line_y
-    variable line_yn
+# Lower-row via and the Metal2 stub to the upper or lower output line.
+# Each line carries one net in each region, left and right of the twist.
+proc egal::to_line {net level x {pad 0.35}} {
+    variable line_upper
+    variable line_lower
     variable line_vias
+    variable line_nets
     variable via_row_n
-    set y $via_row_n
-    via1 $x $y $pad
-    switch -- $net {
-        Y   {vbar metal2 $x 0.10 $y [expr {$line_y + 0.10}]}
-        Y_N {vbar metal2 $x 0.10 [expr {$line_yn - 0.10}] $y}
-        default {error "no Metal2 line for net '$net'"}
+    variable region
+
+    set key $region,$level
+    if {[info exists line_nets($key)] && $line_nets($key) ne $net} {
+        error "the $level line of the $region region carries $line_nets($key), not $net"
     }
-    lappend line_vias($net) $x
+    set line_nets($key) $net
+    via1 $x $via_row_n $pad
+    switch -- $level {
+        upper {vbar metal2 $x 0.10 $via_row_n [expr {$line_upper + 0.10}]}
+        lower {vbar metal2 $x 0.10 [expr {$line_lower - 0.10}] $via_row_n}
+        default {error "no output line '$level', expected upper or lower"}
+    }
+    lappend line_vias($key) $x
 }
 
 proc egal::track_y {name} {
@@ -201,7 +227,8 @@ proc egal::track_y {name} {
 }
 
 # Draw one evaluation network. spec: node gate ... node, with | between
-# strips; wiring maps each node to bar, rail, Y, Y_N, down or up.
+# strips; wiring maps each node to bar, rail, down or up (a track for an
+# internal node), or to "NET upper" or "NET lower" (an output line).
 proc egal::network {first spec wiring} {
     variable gates_by_net
 
@@ -229,10 +256,10 @@ proc egal::network {first spec wiring} {
                 error "node '$name' has no wiring"
             }
             set how [dict get $wiring $name]
-            switch -- $how {
+            switch -- [lindex $how 0] {
                 bar  {to_bar $x}
                 rail {to_rail $x}
-                Y - Y_N {to_line $how $x}
+                upper - lower {to_line $name [lindex $how 0] $x}
                 down - up {
                     stub_to $x [track_y $how]
                     lappend slots($name) $x
@@ -254,63 +281,165 @@ proc egal::network {first spec wiring} {
 }
 
 #-----------------------------------------------------------------------
-# Latch: N1, N2 below the PC bar, P1, P2 above it
+# Twist of the output lines between D_PC and D_GND
 #-----------------------------------------------------------------------
 
-# slots first .. first+4; the outer slots hold the line vias of the
-# gate columns
-proc egal::latch {first} {
+# The twist takes two slots. The slot before it holds D_PC's last contact,
+# on the upper line, and the slot after it D_GND's first contact, on the
+# lower line; both are the same net. A Metal1 bridge joins them under the
+# other net's Metal2 riser, so Y and Y_N each run half their length beside
+# the PC bar.
+proc egal::twist {slot} {
+    variable region
+    variable twist_x
+    variable via_row_n
+    variable line_upper
+    variable line_lower
+
+    if {$region ne "left"} {
+        error "a cell has one twist"
+    }
+    set before [slot_x [expr {$slot - 1}]]
+    set after  [slot_x [expr {$slot + 2}]]
+    set twist_x [expr {([slot_x $slot] + [slot_x [expr {$slot + 1}]]) / 2.0}]
+    hbar metal1 $via_row_n 0.13 $before $after
+    vbar metal2 $twist_x 0.10 [expr {$line_lower - 0.10}] [expr {$line_upper + 0.10}]
+    set region right
+}
+
+proc egal::line_span {key} {
+    variable line_vias
+    if {![info exists line_vias($key)]} {
+        error "no via reaches the [string map {, " region, "} $key] line"
+    }
+    set xs [lsort -real $line_vias($key)]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+
+# Returns the pin rectangles, net x0 y0 x1 y1, of the left region.
+proc egal::lines {} {
+    variable line_upper
+    variable line_lower
+    variable line_nets
+    variable twist_x
+
+    if {$twist_x eq ""} {
+        error "the output lines have no twist"
+    }
+    foreach key {left,upper left,lower right,upper right,lower} {
+        line_span $key
+    }
+    foreach level {upper lower} {
+        if {$line_nets(left,$level) ne $line_nets(right,[expr {$level eq "upper" ? "lower" : "upper"}])} {
+            error "the $level line does not change sides at the twist"
+        }
+    }
+
+    # the bridged net's lines stop 0.21 um short of the other net's riser
+    lassign [line_span left,upper] x0 x1
+    if {$x1 > $twist_x - 0.5} {
+        error "an upper-line via of the left region lies on the twist"
+    }
+    hbar metal2 $line_upper 0.10 [expr {$x0 - 0.145}] [expr {$twist_x - 0.31}]
+    set upper [list [expr {$x0 - 0.145}] [expr {$line_upper - 0.10}] [expr {$twist_x - 0.31}] [expr {$line_upper + 0.10}]]
+
+    lassign [line_span left,lower] x0 x1
+    hbar metal2 $line_lower 0.10 [expr {$x0 - 0.145}] [expr {$twist_x + 0.10}]
+    set lower [list [expr {$x0 - 0.145}] [expr {$line_lower - 0.10}] [expr {$twist_x + 0.10}] [expr {$line_lower + 0.10}]]
+
+    lassign [line_span right,upper] x0 x1
+    hbar metal2 $line_upper 0.10 [expr {$twist_x - 0.10}] [expr {$x1 + 0.145}]
+
+    lassign [line_span right,lower] x0 x1
+    if {$x0 < $twist_x + 0.5} {
+        error "a lower-line via of the right region lies on the twist"
+    }
+    hbar metal2 $line_lower 0.10 [expr {$twist_x + 0.31}] [expr {$x1 + 0.145}]
+
+    return [list $line_nets(left,upper) {*}$upper $line_nets(left,lower) {*}$lower]
+}
+
+#-----------------------------------------------------------------------
+# Latch: one inverter at each end of the cell
+#-----------------------------------------------------------------------
+
+# The latch is split into its two inverters, drawn as mirror images at the
+# two ends, so that Y and Y_N see the same wiring. Left: input pad, supply,
+# output; right: output, supply, input pad. The output drains share a
+# Metal2 riser to the upper line, the input column reaches the lower line
+# through the pad slot, and that slot also carries a PC access pad.
+proc egal::inverter {side first} {
     variable track_up
-    variable track_u3
     variable gate_endcap
     variable min_width
+    variable pc_track_y
+    variable pc_pads
+    variable line_nets
+    variable region
 
-    set s0 [slot_x $first]
-    set s1 [slot_x [expr {$first + 1}]]
-    set s2 [slot_x [expr {$first + 2}]]
-    set s3 [slot_x [expr {$first + 3}]]
-    set s4 [slot_x [expr {$first + 4}]]
-    set g1 [gate_x [expr {$first + 1}]]
-    set g2 [gate_x [expr {$first + 2}]]
+    switch -- $side {
+        left {
+            set output Y
+            set input Y_N
+            set pad [slot_x $first]
+            set supply [slot_x [expr {$first + 1}]]
+            set out [slot_x [expr {$first + 2}]]
+            set gate [gate_x [expr {$first + 1}]]
+            strip n [expr {$first + 1}] [list VSS $input $output]
+            strip p [expr {$first + 1}] [list PC $input $output]
+        }
+        right {
+            set output Y_N
+            set input Y
+            set out [slot_x $first]
+            set supply [slot_x [expr {$first + 1}]]
+            set pad [slot_x [expr {$first + 2}]]
+            set gate [gate_x $first]
+            strip n $first [list $output $input VSS]
+            strip p $first [list $output $input PC]
+        }
+        default {error "inverter side '$side', expected left or right"}
+    }
+    if {($side eq "left") != ($region eq "left")} {
+        error "the $side inverter lies in the $region region"
+    }
 
-    strip n [expr {$first + 1}] {Y Y_N VSS Y Y_N}
-    strip p [expr {$first + 1}] {Y Y_N PC Y Y_N}
-
-    # gate columns through the PC gap
+    # input column through the PC gap
     set ntop [expr {[row_bottom n] + $min_width + $gate_endcap}]
     set pbottom [expr {[row_bottom p] - $gate_endcap}]
-    poly_column $g1 $ntop $pbottom
-    poly_column $g2 $ntop $pbottom
+    poly_column $gate $ntop $pbottom
 
-    # N1/N2 sources and P1/P2 sources
-    to_rail $s2
-    vbar metal1 $s2 0.08 [egal::pc_bar_top] [contact_y p]
+    # input buses keep clear of the pMOS drain pad
+    variable bus_limits
+    dict set bus_limits $side [expr {$side eq "left" ? $out + 0.355 : $out - 0.355}]
 
-    # Y: lower and upper drains share one Metal2 riser through the Y line
-    to_line Y $s1
-    via1 $s1 [contact_y p]
-    vbar metal2 $s1 0.10 [contact_y n] [contact_y p]
+    # sources
+    to_rail $supply
+    vbar metal1 $supply 0.08 [pc_bar_top] [contact_y p]
 
-    # Y_N: lower drain to its line
-    to_line Y_N $s3
+    # drains: the lower pad is stretched down to meet the Metal1 area rule
+    vbar metal1 $out 0.145 [expr {[track_y down] - 0.08}] [expr {[contact_y n] + 0.15}]
+    to_line $output upper $out 0.29
+    via1 $out [contact_y p]
+    vbar metal2 $out 0.10 [contact_y n] [contact_y p]
 
-    # gate columns to the lines through the outer slots
-    polycont $g1 $track_up h
-    hbar metal1 $track_up 0.08 [expr {$s0 - 0.105}] $g1
-    vbar metal1 $s0 0.105 [contact_y n] $track_up
-    to_line Y_N $s0 0.29
+    # input column to the lower line
+    polycont $gate $track_up h
+    hbar metal1 $track_up 0.08 [expr {min($gate, $pad - 0.105)}] [expr {max($gate, $pad + 0.105)}]
+    vbar metal1 $pad 0.105 [contact_y n] $track_up
+    to_line $input lower $pad 0.29
 
-    polycont $g2 $track_up h
-    hbar metal1 $track_up 0.08 $g2 [expr {$s4 + 0.105}]
-    vbar metal1 $s4 0.105 [contact_y n] $track_up
-    to_line Y $s4 0.29
+    # PC access: Via1 on the bar under a Metal2 pad large enough for Via2,
+    # moved 0.03 um inwards to keep the via's endcap inside the bar's end
+    set access [expr {$side eq "left" ? $pad + 0.03 : $pad - 0.03}]
+    via1_bar $access $pc_track_y
+    set rectangle [list [expr {$access - 0.145}] [expr {$pc_track_y - 0.25}] [expr {$access + 0.145}] [expr {$pc_track_y + 0.25}]]
+    rect metal2 {*}$rectangle
+    lappend pc_pads $rectangle
+}
 
-    # P2 drain to the Y_N column above the pMOS
-    set ptop [expr {[row_bottom p] + $min_width}]
-    poly_column $g1 $ptop $track_u3
-    polycont $g1 $track_u3 h
-    stub_up_p $s3 $track_u3
-    hbar metal1 $track_u3 0.08 $g1 $s3
+proc egal::via1_bar {x y} {
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
 proc egal::pc_bar_top {} {
@@ -327,55 +456,122 @@ proc egal::stub_up_p {x y} {
 # Input crossbar above the PC bar
 #-----------------------------------------------------------------------
 
-# buses: net track ... ; each gate column of a net rises to its track
+# buses: net track ... for the left region. Each pair swaps tracks at the
+# twist, so X and X_N run equal lengths on each track. The rail on the
+# lower track steps up in Metal1; its partner steps down in poly under it.
 proc egal::crossbar {buses} {
+    variable bus_limits
     variable gates_by_net
     variable min_width
     variable gate_endcap
+    variable twist_x
 
+    if {$twist_x eq ""} {
+        error "the input buses have no twist"
+    }
+    foreach net [array names gates_by_net] {
+        set found [lsearch -exact $buses $net]
+        if {$found < 0 || $found % 2} {
+            error "gate net '$net' has no bus"
+        }
+    }
+
+    # tracks on each side of the twist
+    array set left {}
+    array set right {}
+    foreach {net track} $buses {
+        set left($net) $track
+    }
+    set pairs {}
+    foreach {net track} $buses {
+        if {[string match *_N $net]} {
+            continue
+        }
+        if {![info exists left(${net}_N)]} {
+            error "input '$net' has no complement rail on a bus"
+        }
+        set right($net) $left(${net}_N)
+        set right(${net}_N) $left($net)
+        lappend pairs $net ${net}_N
+    }
+
+    # gate columns up to their track
     set ptop [expr {[row_bottom n] + $min_width + $gate_endcap}]
-    set result {}
+    array set ends {}
     foreach {net track} $buses {
         if {![info exists gates_by_net($net)]} {
             error "input '$net' drives no gate"
         }
-        set y [track_y $track]
-        set xs [lsort -real $gates_by_net($net)]
-        foreach x $xs {
+        foreach x $gates_by_net($net) {
+            set y [track_y [expr {$x < $twist_x ? $left($net) : $right($net)}]]
             poly_column $x $ptop $y
             polycont $x $y h
-        }
-        set x0 [expr {[lindex $xs 0] - 0.13}]
-        set x1 [expr {[lindex $xs end] + 0.13}]
-        hbar metal1 $y 0.08 $x0 $x1
-        lappend result $net $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
-    }
-    foreach net [array names gates_by_net] {
-        if {[lsearch -exact $buses $net] < 0 || [lsearch -exact $buses $net] % 2} {
-            error "gate net '$net' has no bus"
+            lappend ends($net,[expr {$x < $twist_x ? "left" : "right"}]) $x
         }
     }
-    return $result
-}
 
-#-----------------------------------------------------------------------
-# Output lines on Metal2
-#-----------------------------------------------------------------------
-
-proc egal::lines {} {
-    variable line_vias
-    variable line_y
-    variable line_yn
+    # buses and the swap of each pair
     set result {}
-    foreach {net y} [list Y $line_y Y_N $line_yn] {
-        if {![info exists line_vias($net)]} {
-            error "no via reaches the $net line"
+    foreach {net partner} $pairs {
+        set low $net
+        set high $partner
+        if {[track_y $left($net)] > [track_y $left($partner)]} {
+            set low $partner
+            set high $net
         }
-        set xs [lsort -real $line_vias($net)]
-        set x0 [expr {[lindex $xs 0] - 0.145}]
-        set x1 [expr {[lindex $xs end] + 0.145}]
-        hbar metal2 $y 0.10 $x0 $x1
-        lappend result $net $x0 [expr {$y - 0.10}] $x1 [expr {$y + 0.10}]
+        set ylow [track_y $left($low)]
+        set yhigh [track_y $left($high)]
+        set before [expr {$twist_x - 0.39}]
+        set after [expr {$twist_x + 0.39}]
+        foreach side {left right} {
+            foreach member [list $low $high] {
+                if {![info exists ends($member,$side)]} {
+                    error "input '$member' has no gate on the $side of the twist"
+                }
+            }
+        }
+
+        # low rail: up in Metal1 at the twist
+        set low_left [list [expr {[tcl::mathfunc::min {*}$ends($low,left)] - 0.13}] [expr {$twist_x + 0.08}]]
+        set low_right [list [expr {$twist_x - 0.08}] [expr {[tcl::mathfunc::max {*}$ends($low,right)] + 0.13}]]
+
+        # high rail: down in poly under the step
+        set high_left [list [expr {[tcl::mathfunc::min {*}$ends($high,left)] - 0.13}] [expr {$before + 0.13}]]
+        set high_right [list [expr {$after - 0.13}] [expr {[tcl::mathfunc::max {*}$ends($high,right)] + 0.13}]]
+
+        # Both rails of a pair run the same length on each track, the
+        # high rail's segments being stretched outwards where shorter.
+        set short [expr {([lindex $low_left 1] - [lindex $low_left 0]) - ([lindex $high_right 1] - [lindex $high_right 0])}]
+        if {$short > 0} {
+            set end [expr {[lindex $high_right 1] + $short}]
+            if {[dict exists $bus_limits right]} {
+                set end [expr {min($end, [dict get $bus_limits right])}]
+            }
+            lset high_right 1 [expr {max($end, [lindex $high_right 1])}]
+        }
+        set short [expr {([lindex $low_right 1] - [lindex $low_right 0]) - ([lindex $high_left 1] - [lindex $high_left 0])}]
+        if {$short > 0} {
+            set end [expr {[lindex $high_left 0] - $short}]
+            if {[dict exists $bus_limits left]} {
+                set end [expr {max($end, [dict get $bus_limits left])}]
+            }
+            lset high_left 0 [expr {min($end, [lindex $high_left 0])}]
+        }
+
+        hbar metal1 $ylow 0.08 {*}$low_left
+        vbar metal1 $twist_x 0.08 [expr {$ylow - 0.08}] [expr {$yhigh + 0.08}]
+        hbar metal1 $yhigh 0.08 {*}$low_right
+        lappend result $low [lindex $low_left 0] [expr {$ylow - 0.08}] [lindex $low_left 1] [expr {$ylow + 0.08}]
+
+        hbar metal1 $yhigh 0.08 {*}$high_left
+        polycont $before $yhigh h
+        set middle [expr {($ylow + $yhigh) / 2.0}]
+        poly_column $before $middle $yhigh
+        hbar poly $middle 0.065 [expr {$before - 0.065}] [expr {$after + 0.065}]
+        poly_column $after $ylow $middle
+        polycont $after $ylow h
+        hbar metal1 $ylow 0.08 {*}$high_right
+        lappend result $high [lindex $high_left 0] [expr {$yhigh - 0.08}] [lindex $high_left 1] [expr {$yhigh + 0.08}]
     }
     return $result
 }

@@ -2,12 +2,14 @@
 # egal_xor2.tcl    layout of the WCS-QuAL XOR/XNOR gate
 #=======================================================================
 
-egal::template 21
-egal::latch 0
+egal::template 28
+egal::inverter left 0
 
-# D_PC and D_GND, one Euler strip each
-egal::network 5 {n1 A PC A_N n2 B Y B_N n1 B Y_N B_N n2} {n1 down n2 up PC bar Y Y Y_N Y_N}
-egal::network 12 {m1 A VSS A_N m2 B Y_N B_N m1 B Y B_N m2} {m1 up m2 down VSS rail Y Y Y_N Y_N}
+# D_PC, twist, D_GND; each network is symmetric about its PC or VSS contact
+egal::network 3 {Y_N B n1 B_N Y | n1 A PC A_N n2 | Y_N B_N n2 B Y} {Y_N lower Y upper n1 down n2 down PC bar}
+egal::twist 12
+egal::network 14 {Y B m1 B_N Y_N | m1 A VSS A_N m2 | Y B_N m2 B Y_N} {Y lower Y_N upper m1 down m2 down VSS rail}
+egal::inverter right 23
 
-set inputs [egal::crossbar {A u1 A_N u2 B u3 B_N u4}]
-egal::finish [egal::lines] $inputs
+set outputs [egal::lines]
+egal::finish $outputs [egal::crossbar {A u1 A_N u2 B u3 B_N u4}]

@@ -33,6 +33,15 @@ proc egal::finish {outputs inputs} {
     }
     template_ports $index
 
+    # the PC access pads are further shapes of the PC pin
+    variable pc_pads
+    if {[llength $pc_pads] != 2} {
+        error "a cell needs a PC access pad at each end"
+    }
+    foreach rectangle $pc_pads {
+        label_port PC metal2 {*}$rectangle $index input clock
+    }
+
     property LEFclass CORE
     property LEFsite CoreSite
     property LEFsymmetry "X Y"

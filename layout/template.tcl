@@ -34,12 +34,12 @@ namespace eval egal {
     variable prow_bottom   2.06
     variable track_down    0.52
     variable track_up      1.30
-    variable track_u1      2.06
-    variable track_u2      2.40
-    variable track_u3      2.74
-    variable track_u4      3.08
-    variable line_yn       0.50
-    variable line_y        1.32
+    variable track_u1      2.085
+    variable track_u2      2.475
+    variable track_u3      2.865
+    variable track_u4      3.255
+    variable line_lower    0.50
+    variable line_upper    1.32
     variable via_row_n     0.91
 
     #-------------------------------------------------------------------

@@ -177,7 +177,61 @@ test cells-3 {a network node without wiring is refused} -body {
 
 test cells-4 {an input without its complement rail is refused} -body {
     draw [file join $root tests cases half_pair.tcl]
-} -returnCodes error -result {input 'A' has no complement rail}
+} -returnCodes error -result {input 'A' has no complement rail on a bus}
+
+test cells-6 {output lines without a twist are refused} -body {
+    draw [file join $root tests cases no_twist.tcl]
+} -returnCodes error -result {the output lines have no twist}
+
+test cells-7 {two nets on one output line are refused} -body {
+    draw [file join $root tests cases line_clash.tcl]
+} -returnCodes error -result {the upper line of the left region carries Y, not Y_N}
+
+test cells-8 {a right inverter before the twist is refused} -body {
+    egal::reset
+    egal::template 15
+    egal::inverter right 0
+} -returnCodes error -result {the right inverter lies in the left region}
+
+test cells-9 {the two rails of a pair run equal lengths beside the PC bar} -body {
+    set report {}
+    foreach cell $cells {
+        draw [file join $root layout $cell]
+        foreach box [shapes metal1 cell] {
+            lassign $box x0 y0 x1 y1
+            if {abs($y0 - 2.005) > 1e-6 || abs($y1 - 2.165) > 1e-6} {
+                continue
+            }
+            if {$x1 <= $egal::twist_x + 0.081} {
+                lappend spans(left) [list $x0 $x1]
+            } elseif {$x0 >= $egal::twist_x + 0.2} {
+                lappend spans(right) [list $x0 $x1]
+            }
+        }
+        foreach side {left right} {
+            set low [tcl::mathfunc::min {*}[lmap span $spans($side) {lindex $span 0}]]
+            set high [tcl::mathfunc::max {*}[lmap span $spans($side) {lindex $span 1}]]
+            set length($side) [expr {$high - $low}]
+        }
+        array unset spans
+        if {abs($length(left) - $length(right)) > 0.005} {
+            lappend report [format "%s %.3f %.3f" $cell $length(left) $length(right)]
+        }
+    }
+    set report
+} -result {}
+
+test cells-10 {every cell carries a PC access pad at each end} -body {
+    set report {}
+    foreach cell $cells {
+        draw [file join $root layout $cell]
+        set pads [llength $egal::pc_pads]
+        if {$pads != 2} {
+            lappend report "$cell $pads"
+        }
+    }
+    set report
+} -result {}
 
 test cells-5 {an unknown device row is refused} -body {
     egal::reset

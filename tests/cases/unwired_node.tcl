@@ -3,4 +3,4 @@
 #=======================================================================
 
 egal::template 8
-egal::network 0 {Y A PC A_N Y_N} {Y Y PC bar}
+egal::network 0 {Y A PC A_N Y_N} {Y upper PC bar}

@@ -1,0 +1,219 @@
+=============
+Design review
+=============
+
+1 Review of the plan
+====================
+
+The plan was reviewed before any design work against the user's
+requirements alone. Each finding below is a failing case worked through
+with the kit's models and tools, with the fix taken into the plan and the
+test or run that covers it. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An egal_and2 on phase 0 drives egal_xor2 on phase 1 with
+       a = b = 1. In the and2's hold its inputs fall to null, and a model
+       Y = PC & A & B gives a legal but wrong 0 while phase 1 evaluates.
+     - high
+     - Each cell is modelled as a latch on PC. The state follows the
+       function while PC is low and holds while PC is high.
+     - Icarus tests of a three-stage buffer chain on phases 0 to 2, and
+       of the same chain with a purely combinational buffer, which must
+       fail. The block's Icarus run and the sign-off logic vectors are
+       not built yet.
+   * - R2
+     - Energy benches of ten cells at two corners and three frequencies,
+       run twice and followed by the kit comparison, exceed 60 minutes on
+       2 cores before the drawn checks start.
+     - high
+     - Each bench runs once per CI, inside sign-off's spec check, and the
+       report reads its figures. The kit comparison and extra corners run
+       outside CI. Budgets are kept in core-minutes.
+     - Every CI log prints the time of each stage. The benches and the
+       step comparison run are not built yet.
+   * - R3
+     - A four-deep stack at ss, 125 C, 1.08 V, 100 MHz flips statically
+       from W = 0.35 um but leaves 0.12 to 0.20 V on the previously high
+       output at the end of idle for W = 0.40 to 0.50 um.
+     - high
+     - Widths are set by two lower bounds: the static flip at every
+       corner, and an end-of-idle residual of at most 5 % of VPC at ss,
+       125 C, 100 MHz with 10 fF.
+     - The sizing bench, not written yet. The central cells use
+       W = 0.30 um throughout until it runs.
+   * - R4
+     - The kit comparison with input ramps of T/4 measures crowbar
+       current (1.32 pJ a period for sg13g2_nand2_1 at 1 MHz against
+       19.4 fJ with a sharp edge).
+     - medium
+     - Kit cells are driven once per period by 0.1 ns edges from the
+       corner's own supply.
+     - A hand check of one kit energy, not built yet.
+   * - R5
+     - A row-long Metal1 PC stripe shorts kit input pins that lie on the
+       PC track (sg13g2_inv_1 A, sg13g2_nand2_1 A and B) in mixed rows.
+     - medium
+     - The cell keeps its own Metal1 bar and a block reaches it from a
+       Metal3 stripe of its phase.
+     - A mixed row in the routed block, not built yet.
+   * - R6
+     - The installed ngspice start-up asks for two OpenMP threads, so two
+       make workers run four threads on 2 cores.
+     - medium
+     - ``set num_threads=1`` in the project's ``.spiceinit`` and in the
+       sign-off configuration's ``[spice]`` init.
+     - tcltest ``spiceinit.test`` runs a probe deck and checks the thread
+       count that ngspice reports.
+   * - R7
+     - Moving 1 fF of Y's 10 fF load from ground to PC on a balanced xor2
+       gives 7.7 %NED at 100 MHz, and the total capacitance hides it.
+     - medium
+     - The extracted capacitance of Y and Y_N is reported split by
+       neighbour, with a design target of at most 0.3 fF difference in
+       each part.
+     - The capacitance report and its tcltest on a fixture netlist, not
+       built yet.
+   * - R8
+     - Removing one device from D_GND also leaves an output partly charged
+       at the end of idle (0.45 V on Y_N of egal_xor2), while the values
+       in hold stay correct.
+     - medium
+     - The fault is planted in egal_and2 and its entry names the NED row.
+     - The fault entry and a hold-value run, not built yet.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification gave the cases below.
+Each was checked against the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In a block netlist an egal_and2 has B on q but B_N on m_n by
+       mistake. A model that derives Y_N from one state ignores B_N, so
+       Icarus and block LVS both pass, while in silicon A = q = 1 and
+       m = 0 turn on both halves of each network and short PC to ground.
+     - high
+     - The model's state is x unless every input pair is complementary
+       while PC is low, so Y and Y_N become x in hold.
+     - Icarus test of an egal_and2 with a miswired complement rail beside
+       a correctly wired one.
+   * - S2
+     - ``make corners`` writes only energies, capacitances and areas, so a
+       cell that resolves wrongly or keeps charge at the end of idle at
+       -40 C passes as a normal row.
+     - medium
+     - Not built yet. The corner report must give output_errors for
+       every point and print a listed miss wherever it is not zero or
+       %NED exceeds the limit.
+     - The corners target, listed as not built in the pending list.
+
+3 Change: outputs on Metal2
+===========================
+
+The plan kept cells to Metal1 and below. The first layouts showed that
+one output contact of every Euler strip is enclosed by the Metal1 tracks
+of the network's two internal nodes, so Y and Y_N were moved to Metal2
+lines inside the cell. That first Metal2 layout was reviewed against the
+requirements alone, with Magic extraction, the kit's DRC decks, an
+OpenROAD trial of 48 cells and a four-phase ngspice bench written for the
+review. The findings are below with the fixes now in the layout
+(datasheet, section 4).
+
+The residual differences quoted in the table were summed by neighbour
+from the netlists that ``signoff extract signoff/egal.toml`` writes for
+the current layout. The project's own capacitance report, which is to
+do this, is not written yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The two internal nodes of each network ran on tracks beside
+       different rails (one under the PC bar, one over the VSS rail), and
+       D_GND swapped them against D_PC. Every cycle with A = 0 cost
+       1.88 to 1.97 fJ and every cycle with A = 1 cost 2.65 to 2.75 fJ on
+       egal_xor2 at 1 MHz, giving 14 to 32 %NED on the two-input cells.
+     - high
+     - Each network is drawn symmetric about its PC or VSS contact, both
+       internal nodes run on the lower track, and D_GND has the same
+       geometry as D_PC. n1 and m1 now differ by 0.025 fF to PC and
+       0.06 fF to VSS.
+     - The energy bench on the extracted cells, not built yet.
+   * - M2
+     - Input buses at 0.34 um pitch left no legal Via1 for the router
+       (0.21 by 0.29 um of Metal1). OpenROAD found no access point for
+       pin A of 48 of 48 instances.
+     - high
+     - Buses at 0.39 um pitch (2.085, 2.475, 2.865, 3.255 um). The trial
+       block then routed with no violation, on the earlier layout.
+     - The routed block, not built yet.
+   * - M3
+     - The A bus ran next to the PC bar, with 0.88 fF to PC against
+       0.06 fF for A_N on egal_xor2. A falling in hold draws C VPC^2 from
+       PC, which is counted, so the energy depended on A.
+     - high
+     - Each pair swaps tracks above the twist, and the rail that would
+       run shorter beside the bar is stretched to equal length. A and A_N
+       now differ by 0.03 fF to PC.
+     - Layout test of equal bus lengths on the track next to the bar.
+   * - M4
+     - The Y line ran beside the PC bar and the Y_N line over the VSS
+       rail, with different lengths (6.41 and 9.98 um on egal_or2). Y
+       had 0.12 to 0.16 fF more to PC and Y_N up to 0.52 fF more to VSS.
+     - medium
+     - The lines twist between D_PC and D_GND, and the latch is split
+       into mirror-image inverters at the two ends. Y now has 0.07 fF
+       more to PC and 0.05 fF more to VSS, which act on the energy in
+       opposite states.
+     - The capacitance report and the energy bench, not built yet.
+   * - M5
+     - A Via2/Via1 stack on the PC bar fits only at the cell ends, where
+       no upper output line runs, and the LEF did not show where.
+     - medium
+     - A Via1 and a Metal2 pad at each end of every cell, given as
+       shapes of the PC pin.
+     - Layout test of the two pads; sign-off lef check.
+   * - M6
+     - The Metal2 output lines block vertical Metal2 routing over the
+       lower half of every egal cell.
+     - medium-low
+     - None in the cell. The router crosses egal rows on Metal4; routing
+       all 96 outputs of the trial block gave no violation.
+     - The routed block, not built yet.
+   * - M7
+     - The kit flow's Metal3 tracks are at 0.48 um pitch, so a PC stripe
+       on y = 1.68 um lies between two tracks and blocks both.
+     - low
+     - Not built yet: the block flow sets Metal3 tracks at 0.42 um
+       pitch.
+     - The routed block, not built yet.
+   * - M8
+     - In rows that share VSS, the lower lines of two facing cells are
+       0.80 um apart, with 0.43 fF between them in Magic.
+     - low
+     - None. The coupling is between cells, as for any routed wire.
+     - The routed block's extraction, not built yet.

@@ -217,3 +217,60 @@ do this, is not written yet.
      - low
      - None. The coupling is between cells, as for any routed wire.
      - The routed block's extraction, not built yet.
+
+4 Follow-up review of the fixes
+===============================
+
+The layout with the fixes of section 3 was reviewed again in the same
+way. The review's ngspice bench on the extracted cells (tt, 10 fF on each
+output, energy from PC and VDD, every ordered pair of input states) gave
+the %NED below, with the schematic in brackets.
+
+==========  ============  ============  ============
+Cell        1 MHz         10 MHz        100 MHz
+==========  ============  ============  ============
+egal_buf    2.24 (0.04)   1.61 (0.00)   0.71 (0.00)
+egal_and2   5.19 (0.43)   3.95 (0.09)   2.83 (0.03)
+egal_or2    5.15 (0.41)   3.97 (0.11)   2.52 (0.02)
+egal_xor2   5.02 (0.02)   3.88 (0.02)   3.04 (0.01)
+==========  ============  ============  ============
+
+Findings M2, M3 and M5 were found fixed: 48 instances routed with no
+violation and no missing access point, and a row of eight abutted cells
+with a Via2 on each of the 16 PC pads and a Metal3 stripe passed the
+kit's DRC. The two findings below were new.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Each internal-node track passes under the output contact between
+       its two contacts. On egal_xor2 n1 passed under o and n2 under o_n,
+       so every cycle with B = 1 cost 4.38 fJ and every cycle with B = 0
+       4.16 fJ at 1 MHz (5.0 %NED). Averaging the internal nodes' Y and
+       Y_N capacitances alone brought egal_xor2 to 0.51 %.
+     - medium-low
+     - egal_xor2 was reordered so that both tracks pass under an o
+       contact. The o minus o_n coupling of its n1 and n2 now agree
+       within 0.011 fF. In egal_and2 and
+       egal_or2 the track of n1 passes under one o and one o_n contact,
+       leaving 0.04 to 0.06 fF between its couplings to o and o_n. The
+       table above was measured before this fix.
+     - The capacitance report and the energy bench, not built yet.
+   * - N2
+     - The buses of different pairs sit next to each other only with
+       opposite rails (A_N beside B on the left, A beside B_N on the
+       right), 0.46 to 0.49 fF against 0.07 to 0.14 fF for equal rails.
+       Two egal_buf driving A and B of egal_xor2 spent energy that follows
+       A XNOR B, 3.89 %NED at 100 MHz against 0.71 % for one driver.
+     - low
+     - None yet. A second swap of the B pair at a quarter and three
+       quarters of the width would even the neighbours, but it needs
+       room between gate columns that the cells do not have.
+     - The block's energy, not measured yet.

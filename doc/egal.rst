@@ -183,18 +183,28 @@ towards c, o_n the other):
 
 ::
 
-   o_n  B  n1  B_N  o  |  n1  A  c  A_N  n2  |  o_n  B_N  n2  B  o
+   o_n  B  n1  B_N  o  |  n1  A  c  A_N  n2  |  o  B  n2  B_N  o_n
 
 Both internal nodes run on the lower Metal1 track, and every contact has
 its own via or stub, so each internal node of D_PC has an identical
-partner in D_GND. With Metal1 alone, one output contact of each network
-would be enclosed between the tracks of the internal nodes, so Y and Y_N
-run on Metal2 inside the cell, contrary to the plan's rule that cells use
-Metal1 and below. The o contacts reach the upper line and the o_n contacts
-the lower line through a Via1 at y = 0.91 um. Over D_PC the upper line is
-Y, and over D_GND it is Y_N. At the twist Y_N rises in Metal2 while Y
-crosses under it on a Metal1 bridge, so each output runs half its length
-beside the PC bar and half beside the VSS rail.
+partner in D_GND. An internal node's track passes under the output
+contact between its two contacts and couples to it. The strips are
+ordered so that this coupling does not depend on the data. In egal_xor2
+both tracks pass under an o contact. In egal_and2 and egal_or2 only n1,
+the node with a device to each output, matters, and its track is run one
+slot further so that it passes under one o and one o_n contact.
+
+With Metal1 alone, one output contact of each network would be enclosed
+between the tracks of the internal nodes, so Y and Y_N run on Metal2
+inside the cell, contrary to the plan's rule that cells use Metal1 and
+below. The o contacts reach the upper line and the o_n contacts the lower
+line through a Via1 at y = 0.91 um. Over D_PC the upper line is Y, and
+over D_GND it is Y_N. At the twist one output rises in Metal2 while the
+other crosses under it on a Metal1 bridge at the device row, so each
+output runs half its length beside the PC bar and half beside the VSS
+rail. Where D_PC ends and D_GND starts on the same net (egal_buf,
+egal_or2) the bridge joins those two contacts. Otherwise (egal_and2,
+egal_xor2) it ends on a via of its own in the twist.
 
 The input buses are reached by the gate columns through poly contacts.
 Each dual-rail pair swaps tracks above the twist, one rail stepping in

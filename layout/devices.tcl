@@ -16,6 +16,8 @@ namespace eval egal {
     variable line_nets
     variable region left
     variable twist_x ""
+    variable riser_x ""
+    variable bridged ""
     variable pc_pads {}
     variable bus_limits {}
     array set gates_by_net {}
@@ -61,10 +63,13 @@ proc egal::reset {} {
     variable width
     variable region
     variable twist_x
+    variable riser_x
+    variable bridged
     variable pc_pads
     variable bus_limits
+    set riser_x ""
+    set bridged ""
     set drawn {}
-    set bus_limits {}
     set width 0
     set region left
     set twist_x ""
@@ -228,9 +233,12 @@ proc egal::track_y {name} {
 
 # Draw one evaluation network. spec: node gate ... node, with | between
 # strips; wiring maps each node to bar, rail, down or up (a track for an
-# internal node), or to "NET upper" or "NET lower" (an output line).
+# internal node), or to "NET upper" or "NET lower" (an output line). A
+# track given as "down wide" runs on one slot past its contact farthest
+# from the PC or VSS contact, under that strip's other output contact.
 proc egal::network {first spec wiring} {
     variable gates_by_net
+    variable slot_pitch
 
     set strips {}
     set current {}
@@ -245,6 +253,7 @@ proc egal::network {first spec wiring} {
     lappend strips $current
 
     array set slots {}
+    set centre ""
     set slot $first
     foreach part $strips {
         foreach {kind name where x} [strip n $slot $part] {
@@ -257,11 +266,11 @@ proc egal::network {first spec wiring} {
             }
             set how [dict get $wiring $name]
             switch -- [lindex $how 0] {
-                bar  {to_bar $x}
-                rail {to_rail $x}
+                bar  {to_bar $x; set centre $x}
+                rail {to_rail $x; set centre $x}
                 upper - lower {to_line $name [lindex $how 0] $x}
                 down - up {
-                    stub_to $x [track_y $how]
+                    stub_to $x [track_y [lindex $how 0]]
                     lappend slots($name) $x
                 }
                 default {error "node '$name': unknown wiring '$how'"}
@@ -275,7 +284,22 @@ proc egal::network {first spec wiring} {
         if {[llength $xs] < 2} {
             error "internal node '$name' has a single contact"
         }
-        hbar metal1 [track_y [dict get $wiring $name]] 0.08 [expr {[lindex $xs 0] - 0.08}] [expr {[lindex $xs end] + 0.08}]
+        set x0 [lindex $xs 0]
+        set x1 [lindex $xs end]
+        set how [dict get $wiring $name]
+        if {[lindex $how 1] eq "wide"} {
+            if {$centre eq ""} {
+                error "internal node '$name': a wide track needs a PC or VSS contact"
+            }
+            if {abs($x0 - $centre) > abs($x1 - $centre)} {
+                set x0 [expr {$x0 - $slot_pitch}]
+            } else {
+                set x1 [expr {$x1 + $slot_pitch}]
+            }
+        } elseif {[llength $how] > 1} {
+            error "internal node '$name': unknown track option '[lindex $how 1]'"
+        }
+        hbar metal1 [track_y [lindex $how 0]] 0.08 [expr {$x0 - 0.08}] [expr {$x1 + 0.08}]
     }
     return $slot
 }
@@ -284,27 +308,59 @@ proc egal::network {first spec wiring} {
 # Twist of the output lines between D_PC and D_GND
 #-----------------------------------------------------------------------
 
-# The twist takes two slots. The slot before it holds D_PC's last contact,
-# on the upper line, and the slot after it D_GND's first contact, on the
-# lower line; both are the same net. A Metal1 bridge joins them under the
-# other net's Metal2 riser, so Y and Y_N each run half their length beside
-# the PC bar.
-proc egal::twist {slot} {
+# The twist takes two slots after D_PC's last contact. That contact's net
+# is bridged in Metal1 at the device row under the other net's Metal2
+# riser, so Y and Y_N each run half their length beside the PC bar.
+# shared: D_GND's first contact, two slots on, is the same net and ends
+#         the bridge, and the riser stands between the two slots.
+# split:  D_GND starts with the other net, so the bridge ends on a via of
+#         its own in the second slot, and the riser stands in the first.
+proc egal::twist {slot {mode shared}} {
     variable region
     variable twist_x
+    variable riser_x
+    variable bridged
     variable via_row_n
     variable line_upper
     variable line_lower
+    variable line_vias
+    variable line_nets
 
     if {$region ne "left"} {
         error "a cell has one twist"
     }
     set before [slot_x [expr {$slot - 1}]]
-    set after  [slot_x [expr {$slot + 2}]]
     set twist_x [expr {([slot_x $slot] + [slot_x [expr {$slot + 1}]]) / 2.0}]
-    hbar metal1 $via_row_n 0.13 $before $after
-    vbar metal2 $twist_x 0.10 [expr {$line_lower - 0.10}] [expr {$line_upper + 0.10}]
-    set region right
+
+    # the bridged net is the one whose via sits just before the twist
+    set bridged ""
+    foreach level {upper lower} {
+        if {[info exists line_vias(left,$level)] && [lsearch -real $line_vias(left,$level) $before] >= 0} {
+            set bridged [list $line_nets(left,$level) $level]
+        }
+    }
+    if {$bridged eq ""} {
+        error "no output contact just before the twist"
+    }
+    lassign $bridged net level
+    set other [expr {$level eq "upper" ? "lower" : "upper"}]
+
+    switch -- $mode {
+        shared {
+            set riser_x $twist_x
+            hbar metal1 $via_row_n 0.13 $before [slot_x [expr {$slot + 2}]]
+            set region right
+        }
+        split {
+            set riser_x [slot_x $slot]
+            set landing [slot_x [expr {$slot + 1}]]
+            hbar metal1 $via_row_n 0.13 $before $landing
+            set region right
+            to_line $net $other $landing 0.29
+        }
+        default {error "twist mode '$mode', expected shared or split"}
+    }
+    vbar metal2 $riser_x 0.10 [expr {$line_lower - 0.10}] [expr {$line_upper + 0.10}]
 }
 
 proc egal::line_span {key} {
@@ -313,21 +369,25 @@ proc egal::line_span {key} {
         error "no via reaches the [string map {, " region, "} $key] line"
     }
     set xs [lsort -real $line_vias($key)]
-    return [list [lindex $xs 0] [lindex $xs end]]
+    return [list [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}]]
 }
 
-# Returns the pin rectangles, net x0 y0 x1 y1, of the left region.
+# Returns the pin rectangles, net x0 y0 x1 y1, of the left region. The
+# riser's net runs its lines into the riser; the bridged net's lines stop
+# 0.21 um short of it.
 proc egal::lines {} {
     variable line_upper
     variable line_lower
     variable line_nets
     variable twist_x
+    variable riser_x
+    variable bridged
 
     if {$twist_x eq ""} {
         error "the output lines have no twist"
     }
     foreach key {left,upper left,lower right,upper right,lower} {
-        line_span $key
+        set span($key) [line_span $key]
     }
     foreach level {upper lower} {
         if {$line_nets(left,$level) ne $line_nets(right,[expr {$level eq "upper" ? "lower" : "upper"}])} {
@@ -335,28 +395,29 @@ proc egal::lines {} {
         }
     }
 
-    # the bridged net's lines stop 0.21 um short of the other net's riser
-    lassign [line_span left,upper] x0 x1
-    if {$x1 > $twist_x - 0.5} {
-        error "an upper-line via of the left region lies on the twist"
+    set result {}
+    foreach key {left,upper left,lower right,upper right,lower} {
+        lassign [split $key ,] side level
+        lassign $span($key) x0 x1
+        set reach [expr {$line_nets($key) eq [lindex $bridged 0] ? 0.31 : -0.10}]
+        if {$side eq "left"} {
+            if {$x1 > $riser_x - 0.355} {
+                error "a via of the left region's $level line lies on the twist"
+            }
+            set x1 [expr {$riser_x - $reach}]
+        } else {
+            if {$x0 < $riser_x + 0.355} {
+                error "a via of the right region's $level line lies on the twist"
+            }
+            set x0 [expr {$riser_x + $reach}]
+        }
+        set y [expr {$level eq "upper" ? $line_upper : $line_lower}]
+        hbar metal2 $y 0.10 $x0 $x1
+        if {$side eq "left"} {
+            lappend result $line_nets($key) $x0 [expr {$y - 0.10}] $x1 [expr {$y + 0.10}]
+        }
     }
-    hbar metal2 $line_upper 0.10 [expr {$x0 - 0.145}] [expr {$twist_x - 0.31}]
-    set upper [list [expr {$x0 - 0.145}] [expr {$line_upper - 0.10}] [expr {$twist_x - 0.31}] [expr {$line_upper + 0.10}]]
-
-    lassign [line_span left,lower] x0 x1
-    hbar metal2 $line_lower 0.10 [expr {$x0 - 0.145}] [expr {$twist_x + 0.10}]
-    set lower [list [expr {$x0 - 0.145}] [expr {$line_lower - 0.10}] [expr {$twist_x + 0.10}] [expr {$line_lower + 0.10}]]
-
-    lassign [line_span right,upper] x0 x1
-    hbar metal2 $line_upper 0.10 [expr {$twist_x - 0.10}] [expr {$x1 + 0.145}]
-
-    lassign [line_span right,lower] x0 x1
-    if {$x0 < $twist_x + 0.5} {
-        error "a lower-line via of the right region lies on the twist"
-    }
-    hbar metal2 $line_lower 0.10 [expr {$twist_x + 0.31}] [expr {$x1 + 0.145}]
-
-    return [list $line_nets(left,upper) {*}$upper $line_nets(left,lower) {*}$lower]
+    return $result
 }
 
 #-----------------------------------------------------------------------

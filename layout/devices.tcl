@@ -435,7 +435,6 @@ proc egal::inverter {side first} {
     variable min_width
     variable pc_track_y
     variable pc_pads
-    variable line_nets
     variable region
 
     switch -- $side {
@@ -507,10 +506,6 @@ proc egal::pc_bar_top {} {
     variable pc_track_y
     variable pc_bar_width
     return [expr {$pc_track_y + $pc_bar_width / 2.0}]
-}
-
-proc egal::stub_up_p {x y} {
-    vbar metal1 $x 0.08 [expr {[contact_y p] - 0.08}] [expr {$y + 0.08}]
 }
 
 #-----------------------------------------------------------------------

@@ -577,6 +577,9 @@ proc egal::crossbar {buses} {
         }
         set ylow [track_y $left($low)]
         set yhigh [track_y $left($high)]
+        if {$yhigh - $ylow > 0.40} {
+            error "inputs '$net' and '$partner' must sit on neighbouring tracks"
+        }
         set before [expr {$twist_x - 0.39}]
         set after [expr {$twist_x + 0.39}]
         foreach side {left right} {

@@ -233,6 +233,10 @@ test cells-10 {every cell carries a PC access pad at each end} -body {
     set report
 } -result {}
 
+test cells-11 {a pair on tracks that are not neighbours is refused} -body {
+    draw [file join $root tests cases split_pair.tcl]
+} -returnCodes error -result {inputs 'A' and 'A_N' must sit on neighbouring tracks}
+
 test cells-5 {an unknown device row is refused} -body {
     egal::reset
     egal::template 8

@@ -515,8 +515,30 @@ proc egal::pc_bar_top {} {
 # buses: net track ... for the left region. Each pair swaps tracks at the
 # twist, so X and X_N run equal lengths on each track. The rail on the
 # lower track steps up in Metal1; its partner steps down in poly under it.
-proc egal::crossbar {buses} {
+# Stretch a segment outwards, on the given side, to the length of another,
+# stopping short of the inverter there.
+proc egal::stretch {segment other side} {
     variable bus_limits
+    lassign $segment x0 x1
+    set short [expr {([lindex $other 1] - [lindex $other 0]) - ($x1 - $x0)}]
+    if {$short <= 0} {
+        return $segment
+    }
+    if {$side eq "right"} {
+        set x1 [expr {$x1 + $short}]
+        if {[dict exists $bus_limits right]} {
+            set x1 [expr {max([lindex $segment 1], min($x1, [dict get $bus_limits right]))}]
+        }
+    } else {
+        set x0 [expr {$x0 - $short}]
+        if {[dict exists $bus_limits left]} {
+            set x0 [expr {min([lindex $segment 0], max($x0, [dict get $bus_limits left]))}]
+        }
+    }
+    return [list $x0 $x1]
+}
+
+proc egal::crossbar {buses} {
     variable gates_by_net
     variable min_width
     variable gate_endcap
@@ -600,22 +622,8 @@ proc egal::crossbar {buses} {
 
         # Both rails of a pair run the same length on each track, the
         # high rail's segments being stretched outwards where shorter.
-        set short [expr {([lindex $low_left 1] - [lindex $low_left 0]) - ([lindex $high_right 1] - [lindex $high_right 0])}]
-        if {$short > 0} {
-            set end [expr {[lindex $high_right 1] + $short}]
-            if {[dict exists $bus_limits right]} {
-                set end [expr {min($end, [dict get $bus_limits right])}]
-            }
-            lset high_right 1 [expr {max($end, [lindex $high_right 1])}]
-        }
-        set short [expr {([lindex $low_right 1] - [lindex $low_right 0]) - ([lindex $high_left 1] - [lindex $high_left 0])}]
-        if {$short > 0} {
-            set end [expr {[lindex $high_left 0] - $short}]
-            if {[dict exists $bus_limits left]} {
-                set end [expr {max($end, [dict get $bus_limits left])}]
-            }
-            lset high_left 0 [expr {min($end, [lindex $high_left 0])}]
-        }
+        set high_right [stretch $high_right $low_left right]
+        set high_left [stretch $high_left $low_right left]
 
         hbar metal1 $ylow 0.08 {*}$low_left
         vbar metal1 $twist_x 0.08 [expr {$ylow - 0.08}] [expr {$yhigh + 0.08}]

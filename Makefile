@@ -14,7 +14,7 @@ GENERATOR := layout/build.tcl layout/template.tcl layout/devices.tcl layout/fini
 
 export PDK_ROOT
 
-.PHONY: all cells extract signoff unit test views clean
+.PHONY: all cells extract signoff capacitance sizing sizing-check unit test views clean
 
 all: signoff
 
@@ -44,17 +44,39 @@ signoff: extract
 	 echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 #-----------------------------------------------------------------------
+# Reports
+#-----------------------------------------------------------------------
+
+build/extracted/%.spice: build/gds/%.gds
+	$(SIGNOFF) extract $(CONFIG) $*
+
+capacitance: $(CELLS:%=build/extracted/%.spice)
+	@mkdir -p build/report
+	tclsh char/capacitance.tcl $(CELLS:%=build/extracted/%.spice) > build/report/capacitance.txt \
+	 || { rm -f build/report/capacitance.txt; exit 1; }
+	@cat build/report/capacitance.txt
+
+# evaluation widths per network depth, from the schematics
+sizing:
+	tclsh char/sizing.tcl
+
+#-----------------------------------------------------------------------
 # Tests
 #-----------------------------------------------------------------------
 
 unit:
 	tclsh tests/all.tcl
 
+sizing-check:
+	tclsh char/sizing.tcl -check
+
 # Each stage prints its time; the last line of signoff run is the verdict.
 test:
 	@$(STAGE) unit $(MAKE) --no-print-directory unit
+	@$(STAGE) sizing $(MAKE) --no-print-directory sizing-check
 	@$(STAGE) cells $(MAKE) --no-print-directory -j2 cells
 	@$(STAGE) extract $(MAKE) --no-print-directory extract
+	@$(STAGE) capacitance $(MAKE) --no-print-directory capacitance
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG); status=$$?; \
 	 echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -38,8 +38,10 @@ test or run that covers it. No requirement was eased.
      - Each bench runs once per CI, inside sign-off's spec check, and the
        report reads its figures. The kit comparison and extra corners run
        outside CI. Budgets are kept in core-minutes.
-     - Every CI log prints the time of each stage. The benches and the
-       step comparison run are not built yet.
+     - Every CI log prints the time of each stage. The energy bench runs
+       once per cell, corner and frequency inside ``signoff run``. The
+       step comparison (datasheet, section 6.2) kept T/800, because
+       T/400 moved %NED by 0.105 % at 1 MHz.
    * - R3
      - A four-deep stack at ss, 125 C, 1.08 V, 100 MHz flips statically
        from W = 0.35 um but leaves 0.12 to 0.20 V on the previously high
@@ -48,8 +50,10 @@ test or run that covers it. No requirement was eased.
      - Widths are set by two lower bounds: the static flip at every
        corner, and an end-of-idle residual of at most 5 % of VPC at ss,
        125 C, 100 MHz with 10 fF.
-     - The sizing bench, not written yet. The central cells use
-       W = 0.30 um throughout until it runs.
+     - ``char/sizing.tcl``, whose ``-check`` run in ``make test`` holds
+       the schematics' widths to its result (datasheet, section 6.4). The
+       energy bench's output check holds the extracted cells to the
+       end-of-idle bound at ss, 125 C, 100 MHz with its 10 % limit.
    * - R4
      - The kit comparison with input ramps of T/4 measures crowbar
        current (1.32 pJ a period for sg13g2_nand2_1 at 1 MHz against
@@ -80,15 +84,21 @@ test or run that covers it. No requirement was eased.
      - The extracted capacitance of Y and Y_N is reported split by
        neighbour, with a design target of at most 0.3 fF difference in
        each part.
-     - The capacitance report and its tcltest on a fixture netlist, not
-       built yet.
+     - ``char/capacitance.tcl`` (``make capacitance``) and
+       ``tests/capacitance.test`` on a fixture netlist with hand-summed
+       values. The report is in the datasheet, section 6.5.
    * - R8
      - Removing one device from D_GND also leaves an output partly charged
        at the end of idle (0.45 V on Y_N of egal_xor2), while the values
        in hold stay correct.
      - medium
      - The fault is planted in egal_and2 and its entry names the NED row.
-     - The fault entry and a hold-value run, not built yet.
+     - The ``[[fault]]`` entry missing_duplicate_device, caught by
+       ned_egal_and2 at all six points (42.5 to 78.1 %NED), and
+       ``tests/missing_device.test``, which finds every held value on its
+       rail at 1 and 10 MHz. At 100 MHz the residual of 0.52 V makes the
+       latch resolve the wrong way in two of the 16 cycles, so there the
+       fault does not leave the logic intact (datasheet, section 6.6).
 
 2 Second review of the plan
 ===========================
@@ -139,8 +149,8 @@ review. The findings are below with the fixes now in the layout
 
 The residual differences quoted in the table were summed by neighbour
 from the netlists that ``signoff extract signoff/egal.toml`` writes for
-the current layout. The project's own capacitance report, which is to
-do this, is not written yet.
+the current layout. The project's own capacitance report now does the
+same (datasheet, section 6.5).
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +172,7 @@ do this, is not written yet.
        internal nodes run on the lower track, and D_GND has the same
        geometry as D_PC. n1 and m1 now differ by 0.025 fF to PC and
        0.06 fF to VSS.
-     - The energy bench on the extracted cells, not built yet.
+     - The energy bench on the extracted cells (datasheet, section 6.1).
    * - M2
      - Input buses at 0.34 um pitch left no legal Via1 for the router
        (0.21 by 0.29 um of Metal1). OpenROAD found no access point for
@@ -189,7 +199,8 @@ do this, is not written yet.
        into mirror-image inverters at the two ends. Y now has 0.07 fF
        more to PC and 0.05 fF more to VSS, which act on the energy in
        opposite states.
-     - The capacitance report and the energy bench, not built yet.
+     - The capacitance report and the energy bench (datasheet,
+       sections 6.1 and 6.5).
    * - M5
      - A Via2/Via1 stack on the PC bar fits only at the cell ends, where
        no upper output line runs, and the LEF did not show where.
@@ -262,7 +273,9 @@ kit's DRC. The two findings below were new.
        egal_or2 the track of n1 passes under one o and one o_n contact,
        leaving 0.04 to 0.06 fF between its couplings to o and o_n. The
        table above was measured before this fix.
-     - The capacitance report and the energy bench, not built yet.
+     - The capacitance report and the energy bench (datasheet,
+       sections 6.1 and 6.5). After the fix the project's bench gave
+       at most 0.99 %NED on egal_xor2 and 4.71 % on egal_or2.
    * - N2
      - The buses of different pairs sit next to each other only with
        opposite rails (A_N beside B on the left, A beside B_N on the
@@ -273,4 +286,6 @@ kit's DRC. The two findings below were new.
      - None yet. A second swap of the B pair at a quarter and three
        quarters of the width would even the neighbours, but it needs
        room between gate columns that the cells do not have.
-     - The block's energy, not measured yet.
+     - The capacitance report gives 0.35 to 0.54 fF between the
+       opposite-rail neighbours (datasheet, section 6.5), above the
+       0.3 fF target. The block's energy is not measured yet.

@@ -17,8 +17,8 @@ input state, so the energy drawn from PC does not depend on the data.
 
 The latch holds P1 and P2 (sg13_lv_pmos, sources on PC) and N1 and N2
 (sg13_lv_nmos, sources on VSS). Every device of the central cells has
-W = 0.30 um and L = 0.13 um. The widths are to be checked by the sizing
-bench, which is not written yet.
+W = 0.30 um and L = 0.13 um, which the sizing bench finds sufficient for
+networks of one and two devices in series (section 6.4).
 
 A cell works in a four-phase scheme. The power-clock of phase k lags that
 of phase k-1 by a quarter period, and each period has four equal parts.
@@ -230,15 +230,247 @@ pex         extracted netlist written for the other checks
 lef         size, site, pins and obstructions true to the layout
 original    differs from every kit cell
 rebuilt     committed LEF equal to the rebuilt one
+spec        %NED and output errors of the energy bench (section 6.1)
+faults      the missing-device fault fails ned_egal_and2 (section 6.6)
 ==========  ==================================================
 
-The logic, liberty, arcs, spec and routed checks are open and stand in
+The spec rows of the cells that are not drawn yet, and the logic,
+liberty, arcs and routed checks, are open and stand in
 ``signoff/pending``. The logic check drives every input combination,
 including both rails high, which the cells never see. It needs the legal
 input pairs and a four-phase vector list, which come with the Liberty
 files.
 
 ``make test`` also runs the tcltest suites: the generator's geometry, the
-single-thread ngspice start-up, and the Icarus tests of the Verilog
-models (truth tables, a three-stage buffer chain over phases 0 to 2, and
-a miswired rail).
+single-thread ngspice start-up, the Icarus tests of the Verilog models
+(truth tables, a three-stage buffer chain over phases 0 to 2, and a
+miswired rail), the energy bench's procedures, the capacitance report,
+the sizing bench and the held values of the missing-device fault.
+
+6 Characterisation
+==================
+
+6.1 Energy bench
+----------------
+
+``char/energy.tcl`` runs one cell through the four-phase scheme of
+section 1 on its extracted netlist. PC is a trapezoid whose idle,
+evaluate, hold and recover parts each last a quarter period. The inputs
+are ideal piecewise-linear rails shaped as the outputs of the previous
+phase: the rail of value 1 rises through the cell's idle and every rail
+falls to null in its hold. Y and Y_N each carry 10 fF to ground. After one
+warm-up cycle the input states follow a de Bruijn sequence of order 2, so
+every ordered pair of states occurs exactly once (4 transitions for
+egal_buf, 16 for the two-input cells). ngspice 45 runs in batch with one
+thread, reltol 1e-4 and a maximum step of T/800.
+
+The energy of a cycle is the integral of v·i over the PC and VDD sources
+from the start of its idle part to the start of the next, so the charge
+returned in recovery is credited to the cycle that drew it. The bench
+prints the figures below as ``name = value`` and writes the energy and
+the four output samples of every cycle to ``energies.txt`` in its run
+folder.
+
+=============  ==============================================================
+Figure         Definition
+=============  ==============================================================
+eav_fj         mean cycle energy E_av over the n transitions (fJ)
+ned_pct        100 (E_max - E_min) / E_max
+nsd_pct        100 sigma / E_av, sigma = sqrt(sum((E_i - E_av)^2) / n)
+output_errors  samples more than 10 % of VPC from their rail: Y and Y_N at
+               mid-hold against the function, and both at the end of idle
+               against 0
+=============  ==============================================================
+
+Note that sigma is the population form. Equation (3) of the WCS-QuAL
+paper prints n outside the root, which halves sigma for four energies, so
+``tests/energy.test`` holds the bench to hand-computed values that tell
+the two forms apart.
+
+A standalone run takes any corner, temperature, frequency and netlist,
+for example ``tclsh char/energy.tcl egal_xor2 -process ss -temp 125 -vdd
+1.08 -freq 100``, and reads ``build/extracted/CELL.spice`` by default.
+Under ``signoff run`` each central cell has a ``[[bench]]`` entry, and the
+bench runs once for every corner and frequency of the cell's spec rows on
+the netlist and model header that sign-off supplies. A failed simulation,
+an unreadable netlist, a missing measure or an unparsed value stops it
+with a non-zero exit and no figures.
+
+The results below were printed by ``signoff run signoff/egal.toml`` on
+2026-12-20, on the revision that added the bench (tt at 1.2 V and 27 C,
+ss at 1.08 V and 125 C). Every point meets the specification's 10 %NED
+with no output error.
+
+=========  ======  ====  =======  =====  =====  ======
+Cell       Corner  MHz   Eav fJ   %NED   %NSD   Errors
+=========  ======  ====  =======  =====  =====  ======
+egal_buf   tt      1     2.195    2.21   1.05   0
+egal_buf   tt      10    2.867    1.61   0.76   0
+egal_buf   tt      100   5.218    0.71   0.32   0
+egal_buf   ss      1     1.980    1.97   0.93   0
+egal_buf   ss      10    2.655    1.36   0.64   0
+egal_buf   ss      100   5.449    0.50   0.22   0
+egal_and2  tt      1     4.134    2.05   0.85   0
+egal_and2  tt      10    4.941    1.88   0.75   0
+egal_and2  tt      100   8.497    1.38   0.53   0
+egal_and2  ss      1     3.603    1.76   0.74   0
+egal_and2  ss      10    4.484    1.62   0.66   0
+egal_and2  ss      100   8.670    1.98   0.50   0
+egal_or2   tt      1     4.110    4.27   1.66   0
+egal_or2   tt      10    4.889    3.19   1.22   0
+egal_or2   tt      100   8.328    1.85   0.77   0
+egal_or2   ss      1     3.580    4.71   1.88   0
+egal_or2   ss      10    4.428    2.99   1.16   0
+egal_or2   ss      100   8.483    2.35   0.86   0
+egal_xor2  tt      1     4.297    0.99   0.37   0
+egal_xor2  tt      10    5.087    0.74   0.28   0
+egal_xor2  tt      100   8.659    0.46   0.17   0
+egal_xor2  ss      1     3.771    0.89   0.33   0
+egal_xor2  ss      10    4.613    0.65   0.25   0
+egal_xor2  ss      100   8.821    1.32   0.46   0
+=========  ======  ====  =======  =====  =====  ======
+
+These corners do not show the leakage through PC of egal_and2 and
+egal_or2 at ff and 125 C (design review L1). That case is run with the
+corner report, which is not built yet.
+
+6.2 Time step
+-------------
+
+T/400 would halve the bench's run time, so it was run against T/3200 on
+egal_xor2 at tt, 27 C (``tclsh char/energy.tcl egal_xor2 -freq F -steps
+S``, 2026-12-20). T/400 may be used only where %NED moves by less than
+0.01 % absolute.
+
+=====  =========  =========  =========
+MHz    T/3200     T/800      T/400
+=====  =========  =========  =========
+100    0.46161    0.46099    0.46456
+1      0.95569    0.98520    1.06024
+=====  =========  =========  =========
+
+At 1 MHz T/400 moves %NED by 0.105 %, so the bench keeps T/800. T/800
+itself is 0.030 % from T/3200 at 1 MHz and 0.001 % at 100 MHz. A
+T/800 run of a two-input cell took about 2.6 s on one core, against 8 to
+9.5 s at T/3200.
+
+6.3 Energy against a hand calculation
+-------------------------------------
+
+The energy integral was compared with a plain RC load on PC, given the
+ports of egal_buf (``tests/cases/rc_load.spice``: 10 kohm in series with
+100 fF). At 10 MHz each 25 ns ramp dissipates C V^2 (RC/tau)(1 - RC/tau)
+= 5.530 fJ at 1.2 V, or 11.059 fJ a cycle. The bench gave 11.049 fJ in
+every cycle. A sign error on the recovered charge would give C V^2 =
+144 fJ and a doubled integrand 22 fJ. ``tests/energy.test`` keeps the
+comparison, within 1 %.
+
+6.4 Evaluation widths
+---------------------
+
+The width of the evaluation devices is set by two lower bounds, and the
+larger one wins. The latch devices stay at 0.30 um.
+
+1. At ss, 125 C, VPC = 1.08 V and 100 MHz with 10 fF on each output, the
+   output that was high must be below 5 % of VPC (54 mV) at the end of
+   idle in every cycle, with PC and inputs as in the energy bench.
+2. With PC held at VPC, an input change with 0.1 ns edges to a state of
+   the opposite output must flip the latch within 20 ns (new high output
+   above 90 %, new low output below 10 % of VPC) at tt 27 C 1.2 V, ss
+   125 C 1.08 V, ff -40 C 1.32 V, sf 125 C 1.2 V and fs -40 C 1.2 V.
+
+``char/sizing.tcl`` steps the width of every evaluation device from
+0.30 um in 10 nm steps and takes the first that meets both bounds. Depth
+(the series devices from c to an output) 1 is run on egal_buf and depth 2
+on egal_and2, through the energy bench's input sequence. Depths 3 and 4
+have no cell yet, so a stand-in is used: a series stack of d devices to o
+and the d parallel complement devices to o_n, in D_PC and again in D_GND,
+with the cells' latch. The flip margin is the chosen width over the
+smallest width that still flips at that corner, found by six bisection
+steps down to 0.10 um. Where 0.10 um still flips, the margin is a lower
+limit (>=).
+
+The results below were printed by ``make sizing`` on 2026-12-20 (81 s on
+one core). The last five columns are the flip margins at each corner.
+
+=====  =========  ======  ========  ======  ======  ======  ======  ======
+Depth  Network    W (um)  Residual  tt      ss      ff      sf      fs
+                          (mV)
+=====  =========  ======  ========  ======  ======  ======  ======  ======
+1      egal_buf   0.30    0.5       >=3.00  >=3.00  >=3.00  >=3.00  >=3.00
+2      egal_and2  0.30    18.3      >=3.00  >=3.00  >=3.00  >=3.00  >=3.00
+3      stand-in   0.31    50.5      1.47    1.34    1.25    1.02    >=3.10
+4      stand-in   0.48    51.5      1.50    1.47    1.35    1.19    1.84
+=====  =========  ======  ========  ======  ======  ======  ======  ======
+
+The central cells meet both bounds at the layout's 0.30 um floor. The
+three-deep stand-in left 54.5 mV at 0.30 um, and its flip at sf, 125 C
+needs 0.303 um. The four-deep stand-in is set by the discharge (54.2 mV
+at 0.47 um). These stand-in figures are below the design review's
+(finding R3: 0.12 to 0.20 V at 0.40 to 0.50 um for a four-deep network),
+so the two stand-ins differ, and the three- and four-input cells must be
+sized on their own schematics once they are drawn.
+
+``make test`` runs ``char/sizing.tcl -check`` (about 10 s), which runs
+depths 1 and 2 and fails if the smallest XM width of any schematic in
+``cells/`` is below the width of its depth, or if a schematic, a
+simulation or a measure is missing.
+
+6.5 Rail capacitance
+--------------------
+
+The two rails of every dual-rail pair are meant to carry equal loads,
+because an unequal load shows up directly in the normalized energy
+deviation. ``make capacitance`` runs ``char/capacitance.tcl`` on the
+netlists that ``signoff extract signoff/egal.toml`` wrote for the build of
+this revision and sums the extracted capacitance of each rail by
+neighbour net (VSS, VDD, PC, the other rail, every other pin and every
+internal node). The design target is a difference of at most 0.3 fF
+between the true and the complement rail for each neighbour.
+
+The table below gives, for each pair, the two neighbours with the largest
+difference, taken as the true rail's capacitance less the complement
+rail's. The internal nodes n1 and n2 belong to D_PC, and m1 and m2 to
+D_GND.
+
+============  =========  ===========  =========  ===========  =========
+Cell          Pair       Largest      Neighbour  Next         Neighbour
+                         (fF)                    (fF)
+============  =========  ===========  =========  ===========  =========
+egal_buf      Y / Y_N    0.071        PC         0.053        VSS
+egal_buf      A / A_N    -0.097       VDD        -0.040       VSS
+egal_and2     Y / Y_N    0.212        m2         -0.199       n2
+egal_and2     A / A_N    -0.457       B          0.393        B_N
+egal_and2     B / B_N    0.460        A_N        -0.390       A
+egal_or2      Y / Y_N    -0.187       m2         0.171        n2
+egal_or2      A / A_N    -0.536       B          0.472        B_N
+egal_or2      B / B_N    0.540        A_N        -0.469       A
+egal_xor2     Y / Y_N    -0.111       m2         0.109        n1
+egal_xor2     A / A_N    -0.446       B          0.347        B_N
+egal_xor2     B / B_N    0.415        A_N        -0.379       A
+============  =========  ===========  =========  ===========  =========
+
+Every output pair and both pairs of egal_buf meet the target. The input
+pairs of egal_and2, egal_or2 and egal_xor2 exceed it towards both rails
+of the other input, because A couples mostly to B_N and A_N mostly to B.
+These twelve parts lie between 0.347 and 0.540 fF. Towards PC, where a
+difference costs more than one to ground, the output pairs differ by at
+most 0.084 fF and the input pairs by at most 0.034 fF.
+
+6.6 Missing-device fault
+------------------------
+
+``tests/faults/missing_duplicate_device.patch`` removes XM11 (Y to m2,
+gate B) from D_GND of egal_and2, in the schematic and in the layout. The
+patched cell still passes DRC and LVS, because both views lose the same
+device. Sign-off's ``[[fault]]`` entry expects the row ned_egal_and2 to
+fail, and on 2026-12-20 it failed at all six points with 42.5 to
+78.1 %NED.
+
+With the device gone, Y keeps charge at the end of idle in the transition
+from state 11 to state 01 (0.37 V at 1 MHz, 0.44 V at 10 MHz). At 1 and
+10 MHz the latch still resolves correctly and every value in hold is on
+its rail (``tests/missing_device.test``). At 100 MHz the residual is
+0.52 V, and the latch resolves the wrong way in the two cycles that end
+in state 01, so Y is held high where 0 is expected. The fault therefore
+leaves the evaluated logic intact only at 1 and 10 MHz.

@@ -3,6 +3,9 @@
 #=======================================================================
 
 package require tcltest
-tcltest::configure -testdir [file dirname [file normalize [info script]]]
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+tcltest::configure -testdir $here -tmpdir $scratch
 tcltest::configure {*}$argv
 exit [tcltest::runAllTests]

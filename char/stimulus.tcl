@@ -1,0 +1,89 @@
+#=======================================================================
+# stimulus.tcl    four-phase sources and input-state sequences
+#=======================================================================
+
+namespace eval egal::stimulus {}
+
+#-----------------------------------------------------------------------
+# State sequences
+#-----------------------------------------------------------------------
+
+# de Bruijn sequence B(k, n) over the symbols 0 .. k-1 (cyclic form)
+proc egal::stimulus::debruijn {k n} {
+    if {$k < 1 || $n < 1} {
+        error "de Bruijn sequence needs k >= 1 and n >= 1"
+    }
+    set a [lrepeat [expr {$k * $n}] 0]
+    set sequence {}
+    egal::stimulus::Extend 1 1 $k $n a sequence
+    return $sequence
+}
+
+proc egal::stimulus::Extend {t p k n aName sequenceName} {
+    upvar 1 $aName a $sequenceName sequence
+    if {$t > $n} {
+        if {$n % $p == 0} {
+            lappend sequence {*}[lrange $a 1 $p]
+        }
+        return
+    }
+    lset a $t [lindex $a [expr {$t - $p}]]
+    Extend [expr {$t + 1}] $p $k $n a sequence
+    for {set j [expr {[lindex $a [expr {$t - $p}]] + 1}]} {$j < $k} {incr j} {
+        lset a $t $j
+        Extend [expr {$t + 1}] $t $k $n a sequence
+    }
+}
+
+# Input states of every cycle: a warm-up state, then the de Bruijn
+# sequence of order 2 closed on itself, so that cycle i (i >= 1) is the
+# transition from state i-1 to state i and every ordered pair occurs once.
+proc egal::stimulus::states {inputs} {
+    set count [expr {1 << $inputs}]
+    set cyclic [debruijn $count 2]
+    return [list {*}$cyclic [lindex $cyclic 0]]
+}
+
+# ordered pairs of consecutive states
+proc egal::stimulus::transitions {states} {
+    set pairs {}
+    for {set i 1} {$i < [llength $states]} {incr i} {
+        lappend pairs [list [lindex $states [expr {$i - 1}]] [lindex $states $i]]
+    }
+    return $pairs
+}
+
+# value of input k (0 = first, the most significant bit) in a state
+proc egal::stimulus::bit {state inputs k} {
+    return [expr {($state >> ($inputs - 1 - $k)) & 1}]
+}
+
+#-----------------------------------------------------------------------
+# Sources
+#-----------------------------------------------------------------------
+
+# Power-clock: idle, evaluate, hold and recover, each a quarter period
+proc egal::stimulus::power_clock {name node period level} {
+    set quarter [expr {$period / 4.0}]
+    return [format "%s %s 0 PULSE(0 %s %.6g %.6g %.6g %.6g %.6g)" \
+        $name $node $level $quarter $quarter $quarter $quarter $period]
+}
+
+# One input rail shaped as the previous phase's output: it rises through
+# this cell's idle when its value is 1 and falls to null in hold.
+proc egal::stimulus::rail {name node values period level} {
+    set quarter [expr {$period / 4.0}]
+    set points {}
+    set i 0
+    foreach value $values {
+        set start [expr {$i * $period}]
+        set high [expr {$value ? $level : 0}]
+        lappend points [format "%.6g 0" $start] \
+            [format "%.6g %s" [expr {$start + $quarter}] $high] \
+            [format "%.6g %s" [expr {$start + 2 * $quarter}] $high] \
+            [format "%.6g 0" [expr {$start + 3 * $quarter}]]
+        incr i
+    }
+    lappend points [format "%.6g 0" [expr {$i * $period}]]
+    return "$name $node 0 PWL([join $points { }])"
+}

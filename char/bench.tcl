@@ -17,29 +17,19 @@ source [file join $egal::bench::here cells.tcl]
 
 # ports of the cell's subcircuit, with continuation lines joined
 proc egal::bench::ports {netlist cell} {
-    if {![file readable $netlist]} {
-        error "netlist '$netlist' cannot be read"
+    set text [egal::spice::read_netlist $netlist]
+    if {[catch {egal::spice::subcircuit $text $cell} lines]} {
+        error "netlist '$netlist' holds no subcircuit '$cell'"
     }
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
-            if {$name ne $cell} {
-                continue
-            }
-            set ports {}
-            foreach word $rest {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend ports $word
-            }
-            return $ports
+    regexp -nocase {^\s*\.subckt\s+\S+\s*(.*)$} [lindex $lines 0] -> rest
+    set ports {}
+    foreach word $rest {
+        if {[string first = $word] >= 0} {
+            break
         }
+        lappend ports $word
     }
-    error "netlist '$netlist' holds no subcircuit '$cell'"
+    return $ports
 }
 
 # node of every port in the bench
@@ -87,20 +77,7 @@ proc egal::bench::deck {options} {
         "Cy y 0 $load" "Cyn y_n 0 $load" \
         "Vvdd vdd 0 $level" \
         [egal::stimulus::power_clock Vpc pc $period $level]
-    for {set k 0} {$k < $count} {incr k} {
-        set input [lindex $inputs $k]
-        set values {}
-        foreach state $states {
-            lappend values [egal::stimulus::bit $state $count $k]
-        }
-        set complement {}
-        foreach value $values {
-            lappend complement [expr {!$value}]
-        }
-        set node [string tolower $input]
-        lappend lines [egal::stimulus::rail V$node $node $values $period $level] \
-            [egal::stimulus::rail V${node}_n ${node}_n $complement $period $level]
-    }
+    lappend lines {*}[egal::stimulus::inputs $inputs $states $period $level]
 
     lappend lines "" ".control" \
         [format "tran %.6g %.6g 0 %.6g" [expr {$period / $steps}] \

@@ -112,40 +112,6 @@ proc egal::sizing::flipped {high low level} {
 # Schematics
 #-----------------------------------------------------------------------
 
-proc egal::sizing::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "schematic '$path' cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    return $text
-}
-
-# lines of one subcircuit, its .subckt line first
-proc egal::sizing::subcircuit {text cell} {
-    set lines {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {!$inside} {
-            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && $name eq $cell} {
-                set inside 1
-                lappend lines $line
-            }
-            continue
-        }
-        lappend lines $line
-        if {[regexp -nocase {^\s*\.ends\M} $line]} {
-            return $lines
-        }
-    }
-    if {$inside} {
-        error "subcircuit '$cell' has no .ends"
-    }
-    error "no subcircuit '$cell'"
-}
-
 # width of an XM device line in um, or an error
 proc egal::sizing::device_width {line} {
     set name [lindex $line 0]
@@ -161,7 +127,7 @@ proc egal::sizing::device_width {line} {
 
 # evaluation devices of a cell as name -> width in um
 proc egal::sizing::evaluation_widths {path cell} {
-    if {[catch {subcircuit [read_text $path] $cell} lines]} {
+    if {[catch {egal::spice::subcircuit [egal::spice::read_netlist $path] $cell} lines]} {
         error "schematic '$path': $lines"
     }
     set widths [dict create]
@@ -184,7 +150,7 @@ proc egal::sizing::ports {lines} {
 
 # the subcircuit renamed, with every XM device at the given width
 proc egal::sizing::resize {text cell width name} {
-    set lines [subcircuit $text $cell]
+    set lines [egal::spice::subcircuit $text $cell]
     set count 0
     set result {}
     foreach line $lines {
@@ -250,13 +216,13 @@ proc egal::sizing::network {depth folder} {
         set cell [dict get $references $depth]
         set inputs [egal::cells::inputs $cell]
         set path [file join $folder $cell.spice]
-        set text [read_text $path]
+        set text [egal::spice::read_netlist $path]
         set expected [list Y Y_N]
         foreach input $inputs {
             lappend expected $input ${input}_N
         }
         lappend expected PC VDD VSS
-        if {[catch {ports [subcircuit $text $cell]} found]} {
+        if {[catch {ports [egal::spice::subcircuit $text $cell]} found]} {
             error "schematic '$path': $found"
         }
         if {$found ne $expected} {
@@ -357,18 +323,7 @@ proc egal::sizing::residual_deck {network width} {
     lappend lines "Xcell [join $nodes { }] pc vdd 0 network" \
         "Cy y 0 $load" "Cyn y_n 0 $load" "Vvdd vdd 0 $level" \
         [egal::stimulus::power_clock Vpc pc $period $level]
-    for {set k 0} {$k < $count} {incr k} {
-        set node [string tolower [lindex $inputs $k]]
-        set values {}
-        set complement {}
-        foreach state $states {
-            set value [egal::stimulus::bit $state $count $k]
-            lappend values $value
-            lappend complement [expr {!$value}]
-        }
-        lappend lines [egal::stimulus::rail V$node $node $values $period $level] \
-            [egal::stimulus::rail V${node}_n ${node}_n $complement $period $level]
-    }
+    lappend lines {*}[egal::stimulus::inputs $inputs $states $period $level]
 
     set slice [expr {$period / $slices}]
     lappend lines "" ".control" \

@@ -29,6 +29,45 @@ proc egal::spice::number {text} {
 }
 
 #-----------------------------------------------------------------------
+# Netlists
+#-----------------------------------------------------------------------
+
+# netlist text with continuation lines joined
+proc egal::spice::read_netlist {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "netlist '$path' cannot be read"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    return $text
+}
+
+# lines of one subcircuit, its .subckt line first
+proc egal::spice::subcircuit {text cell} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && $name eq $cell} {
+                set inside 1
+                lappend lines $line
+            }
+            continue
+        }
+        lappend lines $line
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            return $lines
+        }
+    }
+    if {$inside} {
+        error "subcircuit '$cell' has no .ends"
+    }
+    error "no subcircuit '$cell'"
+}
+
+#-----------------------------------------------------------------------
 # Measures from a log
 #-----------------------------------------------------------------------
 

@@ -62,6 +62,25 @@ proc egal::stimulus::bit {state inputs k} {
 # Sources
 #-----------------------------------------------------------------------
 
+# both rails of every input over a state sequence, nodes in lower case
+proc egal::stimulus::inputs {inputs states period level} {
+    set count [llength $inputs]
+    set lines {}
+    for {set k 0} {$k < $count} {incr k} {
+        set node [string tolower [lindex $inputs $k]]
+        set values {}
+        set complement {}
+        foreach state $states {
+            set value [bit $state $count $k]
+            lappend values $value
+            lappend complement [expr {!$value}]
+        }
+        lappend lines [rail V$node $node $values $period $level] \
+            [rail V${node}_n ${node}_n $complement $period $level]
+    }
+    return $lines
+}
+
 # Power-clock: idle, evaluate, hold and recover, each a quarter period
 proc egal::stimulus::power_clock {name node period level} {
     set quarter [expr {$period / 4.0}]

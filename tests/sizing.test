@@ -109,7 +109,7 @@ test sizing-8 {one device narrower than the depth needs fails, equal passes} -bo
 } -result {{{egal_and2: evaluation width 0.29 um is below 0.30 um for depth 2}} {}}
 
 test sizing-9 {resized network keeps the latch at 0.30 um} -body {
-    set text [egal::sizing::read_text [file join $root cells egal_buf.spice]]
+    set text [egal::spice::read_netlist [file join $root cells egal_buf.spice]]
     set lines [split [egal::sizing::resize $text egal_buf 0.55 wide] \n]
     list [lindex $lines 0] \
          [llength [lsearch -all -regexp $lines {^XM.*w=0\.5500u}]] \

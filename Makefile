@@ -7,6 +7,7 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF  := signoff
 OPENROAD := openroad -exit -no_init
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 STAGE    := scripts/stage
 CONFIG   := signoff/egal.toml
@@ -14,12 +15,12 @@ CONFIG   := signoff/egal.toml
 CELLS    := egal_buf egal_and2 egal_or2 egal_xor2
 GENERATOR := layout/build.tcl layout/template.tcl layout/devices.tcl layout/finish.tcl
 
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 
 # a failed flow leaves no result behind for the next make
 .DELETE_ON_ERROR:
 
-.PHONY: all cells extract block characterise protocol signoff capacitance sizing sizing-check balance unit test views clean
+.PHONY: all cells extract block pairs characterise protocol signoff capacitance crosscheck sensitivity sizing sizing-check balance unit test views clean
 
 all: signoff
 
@@ -48,7 +49,7 @@ views: cells characterise
 extract: cells
 	$(SIGNOFF) extract $(CONFIG)
 
-signoff: extract block characterise
+signoff: extract block characterise build/block/loads.txt
 	@$(SIGNOFF) run $(CONFIG); status=$$?; \
 	 echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -99,6 +100,25 @@ build/block/pe.odb: $(BLOCK_SOURCES)
 build/block/pe.gds: build/block/pe.odb block/stream.py $(CELLS:%=build/gds/%.gds)
 	$(PYTHON_EXE) block/stream.py
 
+# every net of the routed block, PC nets included, by Magic
+build/block/pe.spice: build/block/pe.gds build/block/pe.def block/extract.tcl
+	$(MAGIC) block/extract.tcl < /dev/null > build/block/extract.log 2>&1 || { tail -20 build/block/extract.log; exit 1; }
+	@grep '^extract.tcl:' build/block/extract.log
+
+# the kit's capture inverter on its own, for its pin wiring
+build/extracted/sg13g2_inv_1.spice:
+	$(SIGNOFF) extract $(CONFIG) sg13g2_inv_1
+
+PAIR_INPUTS := build/block/pe.spice block/pe.v char/pairs.tcl char/capacitance.tcl \
+               $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice \
+               lib/egal_tt_1p20V_27C.lib build/sensitivity/sensitivity.txt
+
+# rail capacitance of every dual-rail pair, and the gates' bench loads
+build/block/pairs.txt build/block/loads.txt &: $(PAIR_INPUTS)
+	tclsh char/pairs.tcl
+
+pairs: build/block/pairs.txt
+
 #-----------------------------------------------------------------------
 # Reports
 #-----------------------------------------------------------------------
@@ -111,6 +131,26 @@ capacitance: $(CELLS:%=build/extracted/%.spice)
 	tclsh char/capacitance.tcl $(CELLS:%=build/extracted/%.spice) > build/report/capacitance.txt \
 	 || { rm -f build/report/capacitance.txt; exit 1; }
 	@cat build/report/capacitance.txt
+
+# Magic's block rails against a second extraction by OpenRCX
+# second extraction by OpenRCX, and three pairs against Magic's
+build/block/pe.spef: build/block/pe.odb block/rcx.tcl
+	$(OPENROAD) block/rcx.tcl > build/block/rcx.log 2>&1 || { tail -20 build/block/rcx.log; exit 1; }
+	@grep '^rcx:' build/block/rcx.log
+
+CROSSCHECK_INPUTS := build/block/pe.spice build/block/pe.spef char/crosscheck.tcl char/pairs.tcl \
+                     $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice
+
+crosscheck: $(CROSSCHECK_INPUTS)
+	tclsh char/crosscheck.tcl -report build/block/crosscheck.txt
+
+# energy sensitivities to output loads, tt at 10 MHz
+sensitivity: build/sensitivity/sensitivity.txt
+
+BENCH := char/energy.tcl char/bench.tcl char/stimulus.tcl char/figures.tcl char/spice.tcl char/cells.tcl
+
+build/sensitivity/sensitivity.txt: $(CELLS:%=build/extracted/%.spice) char/sensitivity.tcl $(BENCH)
+	tclsh char/sensitivity.tcl -out $@ $(CELLS)
 
 # switch-level balance rules of every schematic
 balance:
@@ -139,6 +179,13 @@ test:
 	@$(STAGE) extract $(MAKE) --no-print-directory extract
 	@$(STAGE) capacitance $(MAKE) --no-print-directory capacitance
 	@$(STAGE) block $(MAKE) --no-print-directory block
+	@$(STAGE) block-extract $(MAKE) --no-print-directory build/block/pe.spice build/extracted/sg13g2_inv_1.spice
+	@$(STAGE) sensitivity $(MAKE) --no-print-directory build/sensitivity/sensitivity.txt
+	@$(STAGE) pairs $(MAKE) --no-print-directory pairs
+	@$(STAGE) crosscheck sh -c '$(MAKE) --no-print-directory $(CROSSCHECK_INPUTS) && \
+	 { tclsh char/crosscheck.tcl -report build/block/crosscheck.txt; status=$$?; \
+	   [ $$status -ne 3 ] || echo "crosscheck: listed miss, the extractions disagree (datasheet, section 7.6)"; \
+	   [ $$status -eq 0 ] || [ $$status -eq 3 ]; }'
 	@$(STAGE) characterise $(MAKE) --no-print-directory -j2 characterise
 	@$(STAGE) protocol $(MAKE) --no-print-directory protocol
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG); status=$$?; \

@@ -5,11 +5,32 @@
 namespace eval egal::bench {
     variable here [file dirname [file normalize [info script]]]
     variable load 10e-15
+    # power-clocks by their lag behind the cell's own, in quarter periods
+    variable phases {own 0 next 1 opposite 2 previous 3}
 }
 source [file join $egal::bench::here spice.tcl]
 source [file join $egal::bench::here stimulus.tcl]
 source [file join $egal::bench::here figures.tcl]
 source [file join $egal::bench::here cells.tcl]
+
+#-----------------------------------------------------------------------
+# Settings
+#-----------------------------------------------------------------------
+
+# under signoff, its corner, header, netlist and folder win
+proc egal::bench::signoff_settings {options} {
+    if {![info exists ::env(SIGNOFF_HEADER)]} {
+        return $options
+    }
+    foreach {key name} {header HEADER netlist NETLIST dir DIR freq FREQ_MHZ vdd VDD
+                        process PROCESS temp TEMP} {
+        if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+            error "SIGNOFF_$name is not set"
+        }
+        dict set options $key $::env(SIGNOFF_$name)
+    }
+    return $options
+}
 
 #-----------------------------------------------------------------------
 # Netlist
@@ -58,9 +79,34 @@ proc egal::bench::connections {cell ports} {
 # Deck
 #-----------------------------------------------------------------------
 
-# options: cell header netlist level frequency steps
-proc egal::bench::deck {options} {
+# Output loads in farads: to ground on each rail, from each rail to the
+# four power-clocks in the order of egal::bench::phases, and between the
+# rails. The default is the plain 10 fF to ground on each.
+proc egal::bench::loads {{given {}}} {
     variable load
+    set loads [dict create y $load y_n $load y_pc {0 0 0 0} y_n_pc {0 0 0 0} cross 0]
+    dict for {key value} $given {
+        if {![dict exists $loads $key]} {
+            error "unknown load '$key', expected one of [join [dict keys $loads] {, }]"
+        }
+        set count [expr {$key in {y_pc y_n_pc} ? 4 : 1}]
+        if {[llength $value] != $count} {
+            error "load '$key' needs $count values, got '$value'"
+        }
+        foreach number $value {
+            if {![egal::spice::is_number $number]} {
+                error "load '$key' is not a number: '$number'"
+            }
+        }
+        dict set loads $key $value
+    }
+    return $loads
+}
+
+# options: cell header netlist level frequency steps, and loads
+proc egal::bench::deck {options} {
+    variable phases
+    set loads [loads [expr {[dict exists $options loads] ? [dict get $options loads] : {}}]]
     dict with options {}
     set period [expr {1e-6 / $frequency}]
     set quarter [expr {$period / 4.0}]
@@ -73,16 +119,39 @@ proc egal::bench::deck {options} {
     set lines [list "* energy bench: $cell at $frequency MHz" ""]
     lappend lines ".include $header" ".include $netlist" \
         ".options reltol=1e-4" ""
-    lappend lines "Xcell [join $nodes { }] $cell" \
-        "Cy y 0 $load" "Cyn y_n 0 $load" \
-        "Vvdd vdd 0 $level" \
-        [egal::stimulus::power_clock Vpc pc $period $level]
+    lappend lines "Xcell [join $nodes { }] $cell" "Vvdd vdd 0 $level"
+
+    # every power-clock is driven, and its energy counted, loaded or not
+    set terms {"v(vdd) * i(vvdd)"}
+    foreach {phase lag} $phases {
+        set node [expr {$phase eq "own" ? "pc" : "pc_$phase"}]
+        lappend lines [egal::stimulus::power_clock V$node $node $period $level $lag]
+        lappend terms "v($node) * i(v$node)"
+    }
+
+    # output loads
+    foreach rail {y y_n} {
+        lappend lines [format "C%s %s 0 %.6g" $rail $rail [dict get $loads $rail]]
+        foreach {phase lag} $phases value [dict get $loads ${rail}_pc] {
+            if {$value != 0} {
+                set node [expr {$phase eq "own" ? "pc" : "pc_$phase"}]
+                lappend lines [format "C%s_%s %s %s %.6g" $rail $node $rail $node $value]
+            }
+        }
+    }
+    if {[dict get $loads cross] != 0} {
+        lappend lines [format "Ccross y y_n %.6g" [dict get $loads cross]]
+    }
     lappend lines {*}[egal::stimulus::inputs $inputs $states $period $level]
 
+    # One step past the last period, so that the last end-of-recovery
+    # samples lie inside the run.
     lappend lines "" ".control" \
         [format "tran %.6g %.6g 0 %.6g" [expr {$period / $steps}] \
-            [expr {$cycles * $period}] [expr {$period / $steps}]] \
-        "let energy = -(v(pc) * i(vpc) + v(vdd) * i(vvdd))"
+            [expr {($cycles + 1.0 / $steps) * $period}] [expr {$period / $steps}]] \
+        "let energy = -([join $terms { + }])" \
+        "let work_y = v(pc) * deriv(v(y))" \
+        "let work_y_n = v(pc) * deriv(v(y_n))"
     for {set i 1} {$i < $cycles} {incr i} {
         set start [expr {$i * $period}]
         lappend lines \
@@ -90,7 +159,11 @@ proc egal::bench::deck {options} {
             [format "meas tran yi%d find v(y) at=%.9g" $i [expr {$start + $quarter}]] \
             [format "meas tran yni%d find v(y_n) at=%.9g" $i [expr {$start + $quarter}]] \
             [format "meas tran yh%d find v(y) at=%.9g" $i [expr {$start + 2.5 * $quarter}]] \
-            [format "meas tran ynh%d find v(y_n) at=%.9g" $i [expr {$start + 2.5 * $quarter}]]
+            [format "meas tran ynh%d find v(y_n) at=%.9g" $i [expr {$start + 2.5 * $quarter}]] \
+            [format "meas tran yr%d find v(y) at=%.9g" $i [expr {$start + $period}]] \
+            [format "meas tran ynr%d find v(y_n) at=%.9g" $i [expr {$start + $period}]] \
+            [format "meas tran wy%d integ work_y from=%.9g to=%.9g" $i $start [expr {$start + $period}]] \
+            [format "meas tran wyn%d integ work_y_n from=%.9g to=%.9g" $i $start [expr {$start + $period}]]
     }
     lappend lines "echo bench done" "quit" ".endc" ".end"
     return [join $lines \n]\n
@@ -103,14 +176,15 @@ proc egal::bench::deck {options} {
 proc egal::bench::measure_names {cycles} {
     set names {}
     for {set i 1} {$i < $cycles} {incr i} {
-        lappend names e$i yi$i yni$i yh$i ynh$i
+        lappend names e$i yi$i yni$i yh$i ynh$i yr$i ynr$i wy$i wyn$i
     }
     return $names
 }
 
 # Figures from the ngspice log: energies in fJ, one per transition, and
-# the output samples against their expected rails.
-proc egal::bench::results {cell level text} {
+# the output samples against their expected rails. signed lets a cycle
+# energy fall to zero or below (egal::figures::statistics).
+proc egal::bench::results {cell level text {signed 0}} {
     set count [llength [egal::cells::inputs $cell]]
     set states [egal::stimulus::states $count]
     set cycles [llength $states]
@@ -130,9 +204,11 @@ proc egal::bench::results {cell level text} {
         lappend hold [list [dict get $values yh$i] $high] [list [dict get $values ynh$i] $low]
         lappend rows [list $i [lindex $states [expr {$i - 1}]] $state $energy \
             [dict get $values yi$i] [dict get $values yni$i] \
-            [dict get $values yh$i] [dict get $values ynh$i] $high $low]
+            [dict get $values yh$i] [dict get $values ynh$i] $high $low \
+            [dict get $values yr$i] [dict get $values ynr$i] \
+            [dict get $values wy$i] [dict get $values wyn$i]]
     }
-    set figures [egal::figures::statistics $energies [expr {$cycles - 1}]]
+    set figures [egal::figures::statistics $energies [expr {$cycles - 1}] $signed]
     dict set figures idle_errors [egal::figures::output_errors $idle $level]
     dict set figures hold_errors [egal::figures::output_errors $hold $level]
     dict set figures errors [expr {[dict get $figures idle_errors] + [dict get $figures hold_errors]}]

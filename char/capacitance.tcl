@@ -30,6 +30,7 @@ proc egal::capacitance::lines {text} {
     set number 0
     foreach line [split $text \n] {
         incr number
+        regsub {\s\$\s.*$} $line "" line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
@@ -74,8 +75,10 @@ proc egal::capacitance::terminals {fields} {
 }
 
 # Returns a dict: cell, ports, nets (every port and device terminal)
-# and capacitors as {net net farads line}.
-proc egal::capacitance::read_netlist {path} {
+# and capacitors as {net net farads line}. A net on no port and no
+# device is an error unless it matches one of the glob patterns of
+# floating (metal that is tied to nothing).
+proc egal::capacitance::read_netlist {path {floating {}}} {
     if {![file isfile $path]} {
         error "$path: no such netlist"
     }
@@ -163,13 +166,22 @@ proc egal::capacitance::read_netlist {path} {
     foreach capacitor $capacitors {
         lassign $capacitor first second farads number
         foreach net [list $first $second] {
-            if {![dict exists $nets $net]} {
+            if {![dict exists $nets $net] && ![Matches $net $floating]} {
                 error "$path line $number: net '$net' is neither a port of $cell nor on any device"
             }
         }
     }
     return [dict create cell $cell ports $ports nets [dict keys $nets] \
         capacitors $capacitors]
+}
+
+proc egal::capacitance::Matches {net patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $net]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 #-----------------------------------------------------------------------

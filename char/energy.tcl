@@ -7,7 +7,8 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 proc usage {} {
     puts stderr "usage: energy.tcl CELL ?-process tt? ?-temp 27? ?-vdd 1.2? ?-freq 100?\
-        ?-netlist FILE? ?-dir FOLDER? ?-steps 800?"
+        ?-netlist FILE? ?-dir FOLDER? ?-steps 800? ?-load_y 10? ?-load_y_n 10?\
+        ?-pc_y {own next opposite previous}? ?-pc_y_n {...}? ?-cross 0? (loads in fF)"
     exit 2
 }
 
@@ -22,7 +23,8 @@ proc settings {argv} {
     set cell [lindex $argv 0]
     set root $egal::spice::root
     set options [dict create process tt temp 27 vdd 1.2 freq 100 steps 800 \
-        netlist [file join $root build extracted $cell.spice] dir ""]
+        netlist [file join $root build extracted $cell.spice] dir "" \
+        load_y 10 load_y_n 10 pc_y {0 0 0 0} pc_y_n {0 0 0 0} cross 0]
     foreach {key value} [lrange $argv 1 end] {
         set key [string trimleft $key -]
         if {![dict exists $options $key]} {
@@ -31,16 +33,7 @@ proc settings {argv} {
         dict set options $key $value
     }
 
-    # under signoff, its corner, header, netlist and folder win
-    if {[info exists ::env(SIGNOFF_HEADER)]} {
-        foreach {key name} {header HEADER netlist NETLIST dir DIR freq FREQ_MHZ vdd VDD
-                            process PROCESS temp TEMP} {
-            if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-                error "SIGNOFF_$name is not set"
-            }
-            dict set options $key $::env(SIGNOFF_$name)
-        }
-    }
+    set options [egal::bench::signoff_settings $options]
 
     foreach key {vdd freq temp steps} {
         if {![string is double -strict [dict get $options $key]] || [dict get $options $key] <= 0 && $key ne "temp"} {
@@ -51,6 +44,19 @@ proc settings {argv} {
         dict set options dir [file join $root build energy $cell \
             [format "%s_%sC_%sMHz" [dict get $options process] [dict get $options temp] [dict get $options freq]]]
     }
+    # loads in fF on the command line, farads in the deck
+    set loads [dict create]
+    foreach {key name} {load_y y load_y_n y_n pc_y y_pc pc_y_n y_n_pc cross cross} {
+        set farads {}
+        foreach value [dict get $options $key] {
+            if {![egal::spice::is_number $value]} {
+                error "-$key takes numbers in fF, got '[dict get $options $key]'"
+            }
+            lappend farads [expr {$value * 1e-15}]
+        }
+        dict set loads $name $farads
+    }
+    dict set options loads [egal::bench::loads $loads]
     dict set options cell $cell
     return $options
 }
@@ -73,7 +79,7 @@ proc main {argv} {
     set deck [egal::bench::deck [dict create cell $cell \
         header [file normalize [dict get $options header]] netlist $netlist \
         level [dict get $options vdd] frequency [dict get $options freq] \
-        steps [dict get $options steps]]]
+        steps [dict get $options steps] loads [dict get $options loads]]]
     set path [file join $folder energy.sp]
     set handle [open $path w]
     puts -nonewline $handle $deck
@@ -82,12 +88,15 @@ proc main {argv} {
     set log [egal::spice::run $path $folder]
     set figures [egal::bench::results $cell [dict get $options vdd] $log]
 
-    # per-cycle energies and output samples (volts), expected hold levels last
+    # Per-cycle energies and output samples (volts), expected hold levels,
+    # the outputs at the end of recovery, and the work of PC on each
+    # output's own charge, the integral of v(pc) dv(y) (volts squared).
     set handle [open [file join $folder energies.txt] w]
-    puts $handle [format "%-6s %-5s %-5s %-10s %-10s %-10s %-10s %-10s %-6s %s" \
-        cycle from to energy_fJ y_idle y_n_idle y_hold y_n_hold y_exp y_n_exp]
+    puts $handle [format "%-6s %-5s %-5s %-10s %-10s %-10s %-10s %-10s %-6s %-6s %-10s %-10s %-10s %s" \
+        cycle from to energy_fJ y_idle y_n_idle y_hold y_n_hold y_exp y_n_exp y_end y_n_end \
+        y_work y_n_work]
     foreach row [dict get $figures cycles] {
-        puts $handle [format "%-6d %-5d %-5d %-10.5f %-10.5f %-10.5f %-10.5f %-10.5f %-6.3f %.3f" {*}$row]
+        puts $handle [format "%-6d %-5d %-5d %-10.5f %-10.5f %-10.5f %-10.5f %-10.5f %-6.3f %-6.3f %-10.5f %-10.5f %-10.6f %.6f" {*}$row]
     }
     close $handle
 

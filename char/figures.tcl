@@ -9,8 +9,10 @@ namespace eval egal::figures {}
 #-----------------------------------------------------------------------
 
 # Eav, %NED and %NSD of the cycle energies (population sigma). count is
-# the number of transitions that the sequence must have measured.
-proc egal::figures::statistics {energies count} {
+# the number of transitions that the sequence must have measured. With
+# signed set, a cycle may return more than it draws, as one can when its
+# outputs couple to other power-clocks, but the mean must stay positive.
+proc egal::figures::statistics {energies count {signed 0}} {
     if {[llength $energies] == 0} {
         error "no cycle energies"
     }
@@ -21,7 +23,7 @@ proc egal::figures::statistics {energies count} {
         if {![egal::spice::is_number $energy]} {
             error "cycle energy is not a number: '$energy'"
         }
-        if {$energy <= 0} {
+        if {$energy <= 0 && !$signed} {
             error "cycle energy is not a positive finite number: '$energy'"
         }
     }
@@ -32,6 +34,9 @@ proc egal::figures::statistics {energies count} {
         set sum [expr {$sum + $energy}]
     }
     set mean [expr {$sum / $n}]
+    if {$mean <= 0} {
+        error "mean cycle energy is not positive: $mean"
+    }
 
     set squares 0.0
     foreach energy $energies {

@@ -135,12 +135,13 @@ proc egal::spice::header {process temp vdd folder} {
 }
 
 #-----------------------------------------------------------------------
-# Batch run
+# Batch runs
 #-----------------------------------------------------------------------
 
-# Run a deck in its folder with the project's start-up file, so that the
-# kit's models load and ngspice keeps to one thread. Returns the log.
-proc egal::spice::run {deck folder} {
+# The deck's copy in its run folder, beside the project's start-up file
+# so that the kit's models load and ngspice keeps to one thread. Returns
+# the deck's and the log's names in the folder.
+proc egal::spice::prepare {deck folder} {
     variable root
     file mkdir $folder
     file copy -force [file join $root .spiceinit] [file join $folder .spiceinit]
@@ -148,22 +149,130 @@ proc egal::spice::run {deck folder} {
     if {[file normalize $deck] ne [file normalize $path]} {
         file copy -force $deck $path
     }
-    set log [file join $folder [file rootname [file tail $deck]].out]
-    set status [catch {
-        exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh \
-            $folder [file tail $path] [file tail $log]
-    } message]
-    set text ""
-    if {[file exists $log]} {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
+    return [list [file tail $path] [file rootname [file tail $deck]].out]
+}
+
+proc egal::spice::command {folder deck log} {
+    return [list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $deck $log]
+}
+
+# the log of a run that ngspice ended, which must reach the deck's end
+proc egal::spice::finished {folder deck log} {
+    set path [file join $folder $log]
+    if {![file isfile $path]} {
+        error "ngspice left no log in $folder"
     }
-    if {$status} {
-        error "ngspice failed on $path (see $log): [string trim $message]"
-    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
     if {![string match "*bench done*" $text]} {
-        error "ngspice stopped before the end of $path (see $log)"
+        error "ngspice stopped before the end of [file join $folder $deck] (see $path)"
     }
     return $text
+}
+
+# Run one deck in its folder. Returns the log.
+proc egal::spice::run {deck folder} {
+    lassign [prepare $deck $folder] name log
+    if {[catch {exec {*}[command $folder $name $log]} message]} {
+        error "ngspice failed on [file join $folder $name] (see [file join $folder $log]): [string trim $message]"
+    }
+    return [finished $folder $name $log]
+}
+
+# Run decks given as {deck folder} pairs, at most count at a time.
+# Returns the logs in the order given.
+proc egal::spice::run_all {runs count} {
+    set jobs [dict create]
+    set names [dict create]
+    foreach run $runs {
+        lassign $run deck folder
+        if {[dict exists $names $folder]} {
+            error "two runs share the folder $folder"
+        }
+        lassign [prepare $deck $folder] name log
+        dict set jobs [file join $folder $name] [command $folder $name $log]
+        dict set names $folder [list $name $log]
+    }
+    run_parallel $jobs $count
+    return [lmap run $runs {finished [lindex $run 1] {*}[dict get $names [lindex $run 1]]}]
+}
+
+#-----------------------------------------------------------------------
+# Parallel commands
+#-----------------------------------------------------------------------
+
+# cores of this machine, by count
+proc egal::spice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "nproc did not give the number of cores"
+    }
+    return $count
+}
+
+# Runs every job (name -> command list), at most limit at a time.
+# Returns name -> output. Once a job fails no new one starts, and the
+# error names every failed job after the running ones have ended.
+proc egal::spice::run_parallel {jobs limit} {
+    variable Pool
+    variable Outputs
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "run count must be a positive integer, got '$limit'"
+    }
+    set Pool [dict create waiting $jobs limit $limit running 0 failures {} finished 0]
+    array unset Outputs
+    Launch
+    while {![dict get $Pool finished]} {
+        vwait egal::spice::Pool
+    }
+    set failures [dict get $Pool failures]
+    if {[llength $failures]} {
+        error "[llength $failures] of [dict size $jobs] runs failed: [join $failures {; }]"
+    }
+    set outputs [dict create]
+    foreach name [dict keys $jobs] {
+        dict set outputs $name $Outputs($name)
+    }
+    return $outputs
+}
+
+proc egal::spice::Launch {} {
+    variable Pool
+    variable Outputs
+    while {[dict get $Pool running] < [dict get $Pool limit]
+           && [dict size [dict get $Pool waiting]] > 0
+           && [llength [dict get $Pool failures]] == 0} {
+        set name [lindex [dict keys [dict get $Pool waiting]] 0]
+        set command [dict get $Pool waiting $name]
+        dict unset Pool waiting $name
+        if {[catch {open |[concat $command [list 2>@1]] r} handle]} {
+            dict lappend Pool failures "run $name did not start: $handle"
+            continue
+        }
+        fconfigure $handle -blocking 0
+        set Outputs($name) ""
+        dict incr Pool running
+        fileevent $handle readable [list egal::spice::Collect $name $handle]
+    }
+    if {[dict get $Pool running] == 0} {
+        dict set Pool finished 1
+    }
+}
+
+proc egal::spice::Collect {name handle} {
+    variable Pool
+    variable Outputs
+    append Outputs($name) [read $handle]
+    if {![eof $handle]} {
+        return
+    }
+
+    # blocking, so that close reports the exit status
+    fconfigure $handle -blocking 1
+    if {[catch {close $handle} message]} {
+        set lines [split [string trim $Outputs($name)] \n]
+        dict lappend Pool failures "run $name failed: [join [lrange $lines end-2 end] { | }]"
+    }
+    dict incr Pool running -1
+    Launch
 }

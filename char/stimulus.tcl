@@ -81,11 +81,17 @@ proc egal::stimulus::inputs {inputs states period level} {
     return $lines
 }
 
-# Power-clock: idle, evaluate, hold and recover, each a quarter period
-proc egal::stimulus::power_clock {name node period level} {
+# Power-clock: idle, evaluate, hold and recover, each a quarter period.
+# lag counts quarter periods behind the cell's own phase; a phase that
+# lags by three rises in the first quarter, ahead of the cell's own.
+proc egal::stimulus::power_clock {name node period level {lag 0}} {
+    if {$lag ni {0 1 2 3}} {
+        error "power-clock lag must be 0 to 3 quarter periods, got '$lag'"
+    }
     set quarter [expr {$period / 4.0}]
+    set delay [expr {(($lag + 1) % 4) * $quarter}]
     return [format "%s %s 0 PULSE(0 %s %.6g %.6g %.6g %.6g %.6g)" \
-        $name $node $level $quarter $quarter $quarter $quarter $period]
+        $name $node $level $delay $quarter $quarter $quarter $period]
 }
 
 # One input rail shaped as the previous phase's output: it rises through

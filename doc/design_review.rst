@@ -412,3 +412,57 @@ The fixes were made after the energy bench had landed.
      - The trim runs and the corner table (datasheet, sections 2.1 and
        6.7). Open for the added family, which must meet it with its own
        runs.
+
+7 Review of the routed rails
+============================
+
+The review of the routed block and its timing views extracted the block
+with OpenRCX and ran gates in the energy bench with their routed loads.
+It found the two faults below. The measurement that they ask for has
+landed. The balancing itself has not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The routed processing element, extracted with its PC wires drawn
+       as ordinary wires, had rails of one pair up to 3.38 fF apart
+       (median 0.69 fF over the 30 egal output pairs). With those loads
+       at tt, 10 MHz egal_and2 p1 gave 10.67 %NED, egal_or2 c_f1 14.4 %
+       and egal_buf c_h0_d 17.9 %, against 1.4 to 1.6 % with equal
+       loads. True rails ran on the Metal3 track beside the next phase's
+       stripe, and the complement input pins were 0.17 to 0.60 fF
+       heavier than the true ones.
+     - high
+     - The block is extracted with every net, and every gate is run with
+       its own loads against the specification's 10 %NED (rows
+       ned_block_gates and errors_block_gates). Equal pin capacitances,
+       a keep-out beside the PC stripes, pairs routed alike and trim
+       wires follow.
+     - Measured, not fixed. Magic's extraction of the whole block and the
+       pair report of every pair (datasheet, sections 7.5 and 7.7), the
+       per-gate runs in signoff's egal_pe bench at tt and ss (section
+       7.9): 24 of 30 gates above 10 %NED, worst x_c_h0_d at 110 %, no
+       output errors. A second extraction by OpenRCX gives 0.60 to 0.69
+       of Magic's routing capacitance on the three pairs checked
+       (section 7.6), an open miss. Open in ``signoff/pending``.
+   * - W2
+     - With 1 fF from Y of egal_xor2 to another phase's PC, counting
+       every PC source, the %NED was 9.5 to 12.4 % against 4.45 % for a
+       grounded fF, part of it carried into the next period. A single
+       coefficient passed a pair with 0.4 fF more coupling to PC_k+1 on
+       Y and, in another case, trimmed the heavier rail.
+     - high
+     - A pair is judged by component: the grounded difference and the
+       coupling to each PC net, with a neighbouring rail counted as its
+       phase's PC, and each gate is run with all four PC sources.
+     - The sensitivities of every cell measured with all four PC sources
+       and checked against a hand calculation for the grounded case
+       (datasheet, section 7.8), the pair report's components, and the
+       per-gate runs (section 7.9).

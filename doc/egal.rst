@@ -320,26 +320,32 @@ rebuilt     committed LEF, Liberty and Verilog equal to the rebuilt ones
 logic       the four-phase vectors in ngspice against the models (8.5)
 liberty     OpenSTA and Yosys read the libraries, which fit the views
 arcs        PC-rise delays, transitions and pin capacitances (8.5)
-spec        %NED and output errors of the energy bench (section 6.1)
+spec        %NED and output errors of the energy bench (section 6.1),
+            and of every gate of the block at its routed loads
+            (section 7.9)
 faults      the missing-device fault fails ned_egal_and2 (section 6.6)
 routed      the processing element uses every cell as now drawn, and
             passes DRC and LVS (section 7.4)
 ==========  ==================================================
 
-The spec rows of the cells that are not drawn yet and two arcs items at a
+The spec rows of the cells that are not drawn yet, the %NED of the
+block's gates at their routed loads (section 7.9) and two arcs items at a
 50 ns PC transition (section 8.5) are open and stand in
 ``signoff/pending``.
 
 ``make test`` also runs the tcltest suites: the generator's geometry, the
-single-thread ngspice start-up, the Icarus tests of the Verilog models
-(truth tables, a three-stage buffer chain over phases 0 to 2, and a
-miswired rail), the processing element's model and testbench (section 7),
-the energy bench's procedures, the capacitance report, the sizing bench,
-the balance checker, the block flow's counts, the characteriser's
+single-thread ngspice start-up and the parallel runs, the Icarus tests of
+the Verilog models (truth tables, a three-stage buffer chain over phases
+0 to 2, and a miswired rail), the processing element's model and
+testbench (section 7), the energy bench's procedures, the capacitance
+report, the sizing bench, the balance checker, the block flow's counts,
+the pair report, the sensitivity fit and its hand check, the cross-check
+of the two extractions, the per-gate bench's loads, the characteriser's
 procedures, the Verilog writer, the logic vectors and the held values of
 the missing-device fault. It also runs the balance checker on every
-schematic (section 2.1), and after characterisation the protocol checks
-and the tests in ``tests/built/`` (section 8.5).
+schematic (section 2.1), the block's extraction, sensitivities, pair
+report and cross-check (sections 7.5 to 7.8), and after characterisation
+the protocol checks and the tests in ``tests/built/`` (section 8.5).
 
 6 Characterisation
 ==================
@@ -358,12 +364,17 @@ every ordered pair of states occurs exactly once (4 transitions for
 egal_buf, 16 for the two-input cells). ngspice 45 runs in batch with one
 thread, reltol 1e-4 and a maximum step of T/800.
 
-The energy of a cycle is the integral of v·i over the PC and VDD sources
-from the start of its idle part to the start of the next, so the charge
-returned in recovery is credited to the cycle that drew it. The bench
-prints the figures below as ``name = value`` and writes the energy and
-the four output samples of every cycle to ``energies.txt`` in its run
-folder.
+The power-clocks of the other three phases run beside the cell's own,
+so that a load from an output to any PC net can be given (section 7.8).
+With the default loads nothing is connected to them.
+
+The energy of a cycle is the integral of v·i over all four PC sources and
+VDD from the start of its idle part to the start of the next, so the
+charge returned in recovery is credited to the cycle that drew it. The
+bench prints the figures below as ``name = value`` and writes the energy,
+the four output samples, both outputs at the end of recovery and the
+work of PC on each output's charge (section 7.8) of every cycle to
+``energies.txt`` in its run folder.
 
 =============  ==============================================================
 Figure         Definition
@@ -697,13 +708,17 @@ sg13g2_nand2_1. Y high in the PC3 evaluate sets the latch, Y_N high
 resets it, and with both rails low (every other part of the period) the
 latch holds. The captured output therefore changes once a period, just
 after PC3 rises, and is steady for the rest of it. Each rail drives one
-inverter input, so Y and Y_N of the last stage carry equal kit loads.
+inverter input, so Y and Y_N of the last stage drive equal kit pins. The
+routed wires of the two rails are not equal (section 7.7), and they set
+the gates' balance far more than the pins do.
 
 Note that the rails fall only to about the pMOS threshold in recovery and
 are discharged in the next idle (section 1), so the inverters see an
-intermediate level for part of each period. The block has so far been
-simulated only with the Verilog models, and the static current and the
-margin of the capture at transistor level are not known yet.
+intermediate level for part of each period. The whole block has so far
+been simulated only with the Verilog models, and the static current and
+the margin of the capture at transistor level are not known yet. Its
+egal gates have each been simulated on their own with their routed
+loads (section 7.9).
 
 7.3 Reference model and testbench
 ---------------------------------
@@ -826,8 +841,272 @@ kit's ``run_drc.py`` on the block's GDS of the first routed layout on
 2026-12-20, outside ``make test`` and with the script's default rules,
 found only the nine minimum-density rules violated (Metal1 to Metal5 at
 0.6 to 22 % against 35 %, Activ, GatPoly and both top metals), because
-the block has no fill. The block has not been extracted, so its wiring
-capacitance and the balance of the routed rails are not known yet.
+the block has no fill. The extraction of the routed block and the
+balance of its rails follow in sections 7.5 to 7.9.
+
+7.5 Extraction
+--------------
+
+The routed block is extracted by Magic with the kit's tech file, the same
+extractor and rules that ``signoff extract`` uses for the cells, so the
+cells and the wiring between them are extracted alike. Magic reads the
+block's GDS, in which the four PC nets are drawn as they are. OpenRCX,
+the flow's own extractor, skips special nets, and every PC net of the
+block is one (section 7.4).
+
+``block/extract.tcl`` places a label with the DEF name of every routed
+net on a point of its own wire in the top cell, extracts the block
+hierarchically (devices, and capacitance to substrate and between nets,
+no resistance, no coupling threshold) and writes the flat netlist
+``build/block/pe.spice``. Nets inside a cell keep the instance's name
+(``x_p1/a_2158_148#``), and the fill cells' floating metal keeps the
+fill instance's. The run fails when a labelled net names no node. In the
+``block-extract`` stage of ``make test`` it labelled 104 nets and wrote
+480 devices and 5302 capacitors in 34 s on one core.
+
+7.6 Second extraction
+---------------------
+
+The block's capacitance was extracted a second time, by OpenRCX with the
+platform's ``IHP_rcx_patterns.rules``, and compared on three pairs.
+``block/rcx.tcl`` redraws the PC stripes, straps and vias as ordinary
+wires of the PC nets in memory (the database on disk is not changed),
+checks the redrawn shapes against the special wires box by box, runs
+OpenRCX and writes ``build/block/pe.spef``. Without the redraw OpenRCX
+leaves out the PC nets, and with it the rail c_f0 gains 3.29 fF of
+coupling to the PC3 stripe beside it.
+
+``char/crosscheck.tcl`` takes the three output pairs whose rails differ
+most in Magic's extraction, relative to their mean, and compares each
+rail's routing part (its total in ``pe.spice`` less the own wiring of
+every cell pin on the net) with the net's total in the SPEF. A rail
+passes within 0.80 to 1.25 of Magic's value, so a factor of 2 either way
+fails. The difference of a pair, as a share of its mean, must have
+Magic's sign and lie within 50 % of Magic's share, which a rail swapped
+with its partner misses by at least twice the allowance. The table below
+was printed by the ``crosscheck`` stage of ``make test`` on 2026-12-20.
+
+=======  ==========  =========  ===========  =====
+Pair     Rail        Magic fF   OpenRCX fF   Ratio
+=======  ==========  =========  ===========  =====
+c_h0_d   c_h0_d      11.265     6.753        0.599
+c_h0_d   c_h0_d_n    4.580      3.131        0.684
+p0       p0          3.692      2.224        0.602
+p0       p0_n        6.635      4.605        0.694
+u0       u0          10.643     6.644        0.624
+u0       u0_n        6.863      4.109        0.599
+=======  ==========  =========  ===========  =====
+
+The signs and shares agree (c_h0_d +0.84 against +0.73, p0 -0.57 against
+-0.70, u0 +0.43 against +0.47), so no rail is swapped, but every rail
+misses the band on the low side and the check is open. Over all 60
+output rails OpenRCX gives 0.52 to 0.77 of Magic. Most of the gap is
+the coupling between neighbouring wires. Magic's Metal3 sidewall
+coefficient, 37.679 aF/um over the spacing less 0.045 um, gives
+0.228 fF/um at the 0.21 um minimum space, and the OpenRCX rules give
+0.118 fF/um (c_f0 and c_f0_n run 24.5 um side by side and couple by 5.72
+against 2.74 fF). The remaining parts agree within 0.65 to 1.15. No field
+solver was run, so it is not known which extractor is closer. If
+OpenRCX is, the couplings of sections 7.7 to 7.9 are up to twice too
+large. The per-gate runs were not repeated with OpenRCX's values.
+
+``make test`` runs the cross-check and prints its miss without stopping,
+because the check exits with status 3 for a measured disagreement. Any
+other failure (a missing or garbled input, an OpenRCX run that leaves out
+a net) stops it.
+
+7.7 Pair report
+---------------
+
+``char/pairs.tcl`` reads ``pe.spice``, ``block/pe.v``, the cells' own
+extractions from ``signoff extract`` (the capture inverter's too), the
+typical Liberty files and the sensitivity table of section 7.8. For each
+of the 40 dual-rail pairs of the block (the 30 egal output pairs, and the
+10 block input pairs, which the element before drives on PC3) it sums the
+capacitance of each rail by neighbour: VSS, VDD, each PC net, each
+neighbouring rail, the pair's other rail, the driver's inner nodes, the
+inner nodes of other cells by phase, the capture's static nets, fill
+metal, and the pins that the rail drives. A pin counts with its device
+part only (its Liberty capacitance less its own wiring in the cell's
+extraction), because the block netlist already holds the wiring.
+
+The pair's phase sees a neighbouring rail, or the inner node of another
+egal cell, as the PC net of that net's phase, since the net follows that
+PC whenever it is high. The report gives the difference of the true rail
+less the complement for the grounded part (supplies, static nets, fill
+and pins) and for each PC net by its lag behind the pair's own: own,
+next (+T/4), opposite (+T/2) and previous (-T/4). The limits of a pair
+are 0.25 fF on the grounded difference and 0.02 fF on the coupling to
+each other phase's PC. Only one pair (m1) meets them. The full report is
+``build/block/pairs.txt``, and the bench loads of every gate are written
+to ``build/block/loads.txt``.
+
+The ten output pairs with the largest predicted %NED are listed below
+from the ``pairs`` stage of ``make test`` on 2026-12-20. The differences
+are in fF.
+
+=======  ==========  ==  ======  ======  ======  ======  ========  =========
+Pair     Cell        PC  Total   Total   Ground  Next    Previous  Predicted
+                         true    comp                              %NED
+=======  ==========  ==  ======  ======  ======  ======  ========  =========
+c_h0_d   egal_buf    2   16.093  9.467   -1.337  6.585   0.420     169.3
+c_h1_d   egal_buf    2   13.001  14.098  1.686   -3.503  0.245     93.0
+s0       egal_buf    3   13.464  16.373  -0.137  0.000   -4.401    90.1
+hs1      egal_xor2   1   22.314  21.898  -0.340  7.033   -0.024    85.7
+c_in0_d  egal_buf    0   22.995  21.120  -1.025  3.286   0.634     85.4
+c_h1_e   egal_and2   1   20.118  15.565  -0.089  7.286   -1.295    82.2
+c_f1     egal_or2    3   16.781  15.713  -0.739  0.000   -5.437    58.4
+t0       egal_xor2   1   26.255  29.249  -0.525  -2.002  0.832     52.4
+c_h0     egal_buf    3   13.500  17.074  -2.558  0.000   -0.593    46.1
+s_in1_d  egal_buf    0   27.218  29.913  -0.476  2.009   0.235     45.0
+=======  ==========  ==  ======  ======  ======  ======  ========  =========
+
+The spread of the differences is given below as the median, the upper
+quartile and the largest magnitude over the 30 output pairs.
+
+=================  ======  ========  =======
+Difference         Median  Quartile  Largest
+=================  ======  ========  =======
+Ground (fF)        0.406   0.568     2.558
+Own PC (fF)        1.085   3.090     7.236
+Next PC (fF)       1.029   2.009     7.286
+Opposite PC (fF)   0.004   0.022     2.256
+Previous PC (fF)   0.572   1.418     5.437
+Predicted %NED     32.3    52.4      169.3
+=================  ======  ========  =======
+
+Three patterns make up most of it. A true rail runs along the next
+phase's stripe where its complement does not (c_h1_e: 7.98 against
+0.35 fF to PC2; hs1: 5.52 against 1.51 fF). One rail of a pair runs beside
+one rail of another pair for tens of microns (hs1_n and t1: 4.30 fF; c_h0_d
+and c_h0_n: 4.21 fF; s_in0_d_n and s_in1_d_n: 4.47 fF). And the two rails
+of one pair run side by side (hs1 and hs1_n: 4.66 fF), which costs
+nothing by itself but places both rails on one side of their
+neighbours.
+
+7.8 Sensitivities
+-----------------
+
+The energy bench takes a separate load on Y and on Y_N and a capacitor
+from each output to each of the four PC nets, all four PC sources
+running and counted (``char/energy.tcl CELL -load_y 11 -pc_y "0 1 0 0"``,
+loads in fF). ``char/sensitivity.tcl`` runs every cell at tt, 27 C,
+1.2 V, 10 MHz with 10 fF on each output, and again with 1 fF more from Y
+to ground and to each PC net. It fits the change of every cycle's energy
+as c + a r_i + b r_(i-1), where r_i is 1 when Y rose in cycle i, so a is
+the change of E(Y rose) - E(Y_N rose) in the period and b the part that
+is carried into the next period. The table below was printed by the
+``sensitivity`` stage of ``make test`` on 2026-12-20.
+
+==========  ==========  =======  =======  =======  =======  =======
+Load 1 fF   Figure      buf      and2     or2      xor2     Hand
+from Y
+==========  ==========  =======  =======  =======  =======  =======
+ground      a fJ        0.1801   0.1994   0.1991   0.1974   0.1559
+ground      b fJ        0.0010   0.0011   0.0011   0.0011
+own PC      a fJ        -0.0511  -0.0540  -0.0537  -0.0538
+own PC      b fJ        -0.0028  -0.0028  -0.0028  -0.0027
+next PC     a fJ        -0.3747  -0.3638  -0.3636  -0.3640
+next PC     b fJ        0.3135   0.2876   0.2881   0.2910
+opposite    a fJ        -0.1553  -0.1185  -0.1200  -0.1231
+opposite    b fJ        0.5725   0.5782   0.5783   0.5781
+previous    a fJ        0.1806   0.2010   0.2002   0.1972
+previous    b fJ        0.2563   0.2911   0.2912   0.2875
+baseline    Eav fJ      2.8673   5.4208   5.5213   5.0870
+baseline    %NED        1.609    1.469    0.606    0.740
+==========  ==========  =======  =======  =======  =======  =======
+
+A fF of coupling to another phase's PC therefore costs two to four times
+a grounded fF, part of it in the next period, and one coefficient cannot
+stand for the PC coupling. The pair report predicts a gate's %NED as
+100 (|A| + |B|) / Eav, where A and B sum a and b over the differences of
+its bench loads, because both parts move the spread of the cycle
+energies whatever their signs.
+
+The grounded case is checked against a hand calculation in every run.
+PC does the work of v(pc) dv(y) on the added capacitor's own charge,
+whose rest after recovery is lost in the next idle, so 1 fF costs the
+integral of v(pc) dv(y) over the cycles where Y rose less that over the
+cycles where it fell, taken from the baseline run. For egal_xor2 this is
+0.1559 fJ (column Hand). The fitted a lies 24 to 27 % above it on every
+cell, because the slower output also changes the currents of the other
+devices, which the hand value leaves out. The check fails outside 35 %,
+so a factor of 2 or a swapped sign is caught. The charge left after
+recovery alone, (1/2) dC V_end^2 with V_end = 0.463 V, would give
+0.107 fJ.
+
+7.9 Gates at their routed loads
+-------------------------------
+
+Every egal gate of the block is run in the energy bench with its own
+output loads from the pair report: each rail's capacitance to ground and
+to each PC net beyond what the cell's own extraction already holds, the
+coupling between its two rails, and all four PC sources. The receivers'
+pins are on the ground part. ``char/block_gates.tcl`` runs the 30 gates
+in parallel, one ngspice thread a run, writes the figures of every gate
+to ``gates.txt`` in its run folder and prints the worst %NED and the sum
+of output errors. It is signoff's ``egal_pe`` bench, which judges the
+specification's rows ned_block_gates and errors_block_gates at 10 MHz at
+tt and ss, with the typical extraction at both corners. A cycle may
+return more energy than it draws here, because coupling to other PC
+nets carries energy from one period into the next, so the bench accepts
+a negative cycle energy as long as the mean stays positive.
+
+In ``signoff run signoff/egal.toml`` on 2026-12-20 the worst gate was
+x_c_h0_d at 110.43 %NED at tt and 104.31 % at ss, and 24 of the 30 gates
+lie above the specification's 10 % at both corners. No output sample
+was off its rail. The table below lists every gate, with the
+prediction of the pair report at tt and, in the last column, the same
+run at tt with every neighbouring rail and inner node of another cell
+counted as ground instead of as its phase's PC (``tclsh
+char/pairs.tcl -neighbours ground -loads build/block/loads_ground.txt``
+and ``tclsh char/block_gates.tcl -loads build/block/loads_ground.txt``).
+
+=========  ==========  =====  ======  ======  ======  =========  ======
+Gate       Cell        Phase  Eav fJ  tt      ss      Predicted  Ground
+=========  ==========  =====  ======  ======  ======  =========  ======
+x_p0       egal_and2   PC0    4.57    7.5     7.9     7.5        11.2
+x_p1       egal_and2   PC0    4.57    37.4    30.7    28.9       44.8
+x_g0       egal_and2   PC0    5.27    5.2     5.3     4.7        2.5
+x_g1       egal_and2   PC0    5.08    6.9     5.0     2.4        19.7
+x_s_in0_d  egal_buf    PC0    3.21    27.1    21.0    28.5       48.2
+x_s_in1_d  egal_buf    PC0    3.72    30.9    23.8    45.0       18.9
+x_c_in0_d  egal_buf    PC0    3.07    57.9    51.1    85.4       38.7
+x_c_in1_d  egal_buf    PC0    3.65    5.4     3.8     8.7        1.7
+x_hs0      egal_xor2   PC1    5.05    26.7    22.6    25.3       45.5
+x_hs1      egal_xor2   PC1    4.67    75.3    65.6    85.7       46.8
+x_c_h0_e   egal_and2   PC1    6.04    32.6    35.2    38.7       20.4
+x_c_h1_e   egal_and2   PC1    4.86    72.5    66.0    82.2       73.2
+x_t0       egal_xor2   PC1    6.00    39.6    31.5    52.4       6.4
+x_t1       egal_xor2   PC1    5.77    28.7    23.9    37.3       1.2
+x_k0       egal_and2   PC1    4.15    19.4    17.7    14.6       20.8
+x_k1       egal_and2   PC1    4.03    5.1     5.7     4.5        3.2
+x_s0_e     egal_xor2   PC2    4.69    19.4    18.0    19.7       7.1
+x_s1_e     egal_xor2   PC2    3.69    6.5     4.3     2.0        4.6
+x_u0       egal_and2   PC2    5.97    15.1    16.6    17.7       6.1
+x_u1       egal_and2   PC2    5.64    30.8    33.1    39.5       2.5
+x_k0_d     egal_buf    PC2    3.46    29.7    25.7    38.3       68.4
+x_k1_d     egal_buf    PC2    3.28    20.7    17.8    25.5       9.3
+x_c_h0_d   egal_buf    PC2    2.09    110.4   104.3   169.3      26.5
+x_c_h1_d   egal_buf    PC2    1.92    82.3    77.4    93.0       22.2
+x_c_f0     egal_or2    PC3    5.88    17.5    19.0    18.6       18.3
+x_c_f1     egal_or2    PC3    5.22    42.2    45.4    58.4       23.5
+x_s0       egal_buf    PC3    4.43    47.6    48.8    90.1       41.0
+x_s1       egal_buf    PC3    3.46    17.1    18.1    23.2       3.0
+x_c_h0     egal_buf    PC3    4.23    26.8    24.0    46.1       23.1
+x_c_h1     egal_buf    PC3    2.52    30.0    32.0    35.8       9.5
+=========  ==========  =====  ======  ======  ======  =========  ======
+
+The prediction lies within 5 points of the simulation for 13 of the 30
+gates and above it for 22, most of all on the worst ones (x_c_h0_d 169
+against 110 %, x_s0 90 against 48 %), because it is linear in the loads
+while their extra energy is no longer small against Eav. With neighbours counted as ground the worst gate is
+still at 73.2 % and 18 gates stay above 10 %, because much of the
+imbalance lies in the PC coupling itself and in the grounded parts. The
+block is therefore far from the specification's 10 %NED once its wiring
+is counted, while the same cells with equal 10 fF loads stay under
+2.3 % (section 6.1). The open rows and their figures stand in
+``signoff/pending``.
 
 8 Timing and Liberty
 ====================

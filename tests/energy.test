@@ -62,6 +62,16 @@ test statistics-8 {a zero energy fails} -body {
     egal::figures::statistics {8.5 0 8.6} 3
 } -returnCodes error -match glob -result {*not a positive finite number*}
 
+test statistics-9 {a negative cycle energy passes only when signed} -body {
+    set figures [egal::figures::statistics {4.0 -1.0 5.0} 3 1]
+    list [near [dict get $figures ned] 120.0] [dict get $figures min] \
+        [catch {egal::figures::statistics {4.0 -1.0 5.0} 3}]
+} -result {1 -1.0 1}
+
+test statistics-10 {a mean energy at or below zero fails even when signed} -body {
+    egal::figures::statistics {1.0 -1.0 -0.5} 3 1
+} -returnCodes error -match glob -result {mean cycle energy is not positive*}
+
 #-----------------------------------------------------------------------
 # Input sequence
 #-----------------------------------------------------------------------
@@ -156,6 +166,7 @@ test log-6 {expected rails follow the function of the to-state} -body {
     for {set i 1} {$i < 17} {incr i} {
         set y [expr {[lindex $states $i] == 3 ? 1.2 : 0.0}]
         append text "e$i = 8e-15\nyi$i = 0\nyni$i = 0\nyh$i = $y\nynh$i = [expr {1.2 - $y}]\n"
+        append text "yr$i = 0.6\nynr$i = 0.6\nwy$i = 0.01\nwyn$i = 0.01\n"
     }
     dict get [egal::bench::results egal_and2 1.2 $text] errors
 } -result 0

@@ -1,0 +1,58 @@
+#=======================================================================
+# pool.test    parallel ngspice runs
+#=======================================================================
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases pool]
+source [file join $root char spice.tcl]
+
+# one run folder a deck
+proc runs {names} {
+    global cases
+    set runs {}
+    foreach name $names {
+        set folder [makeDirectory pool_[incr ::count]]
+        lappend runs [list [file join $cases $name.sp] $folder]
+    }
+    return $runs
+}
+
+test pool-1 {logs come back in the order given} -body {
+    set logs [egal::spice::run_all [runs {divider divider divider}] 2]
+    list [llength $logs] {*}[lmap log $logs {regexp {v\(middle\) = 9\.0+e-01} $log}]
+} -result {3 1 1 1}
+
+test pool-2 {a failed run fails the batch once the others end} -body {
+    set runs [runs {divider broken divider}]
+    list [catch {egal::spice::run_all $runs 3} message] [string match "1 of 3 runs failed*broken*" $message] \
+        [file exists [file join [lindex $runs 2 1] divider.out]]
+} -result {1 1 1}
+
+test pool-3 {a run count of zero fails} -body {
+    egal::spice::run_all [runs divider] 0
+} -returnCodes error -result {run count must be a positive integer, got '0'}
+
+# a command that prints text and exits with status
+proc job {text status} {
+    list [info nameofexecutable] << "puts {$text}; exit $status"
+}
+
+test parallel-1 {every output collected under its run} -body {
+    set outputs [egal::spice::run_parallel [dict create one [job first 0] \
+        two [job second 0] three [job third 0]] 2]
+    lmap name {one two three} {string trim [dict get $outputs $name]}
+} -result {first second third}
+
+test parallel-2 {a failing run fails the lot and is named} -body {
+    egal::spice::run_parallel [dict create one [job fine 0] two [job broken 3] \
+        three [job fine 0]] 1
+} -returnCodes error -result {1 of 3 runs failed: run two failed: broken}
+
+test pool-4 {the core count is a positive integer} -body {
+    expr {[egal::spice::cores] >= 1}
+} -result 1
+
+cleanupTests

@@ -862,7 +862,7 @@ no resistance, no coupling threshold) and writes the flat netlist
 (``x_p1/a_2158_148#``), and the fill cells' floating metal keeps the
 fill instance's. The run fails when a labelled net names no node. In the
 ``block-extract`` stage of ``make test`` it labelled 104 nets and wrote
-480 devices and 5302 capacitors in 34 s on one core.
+480 devices and 5302 capacitors in 30 s on one core.
 
 7.6 Second extraction
 ---------------------
@@ -1016,10 +1016,10 @@ baseline    Eav fJ      2.8673   5.4208   5.5213   5.0870
 baseline    %NED        1.609    1.469    0.606    0.740
 ==========  ==========  =======  =======  =======  =======  =======
 
-A fF of coupling to another phase's PC therefore costs two to four times
+A fF of coupling to another phase's PC therefore costs 2.5 to 3.5 times
 a grounded fF, part of it in the next period, and one coefficient cannot
 stand for the PC coupling. The pair report predicts a gate's %NED as
-100 (|A| + |B|) / Eav, where A and B sum a and b over the differences of
+``100 (|A| + |B|) / Eav``, where A and B sum a and b over the differences of
 its bench loads, because both parts move the spread of the cycle
 energies whatever their signs.
 

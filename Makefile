@@ -141,8 +141,10 @@ build/block/pe.spef: build/block/pe.odb block/rcx.tcl
 CROSSCHECK_INPUTS := build/block/pe.spice build/block/pe.spef char/crosscheck.tcl char/pairs.tcl \
                      $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice
 
+CROSSCHECK := tclsh char/crosscheck.tcl -report build/block/crosscheck.txt
+
 crosscheck: $(CROSSCHECK_INPUTS)
-	tclsh char/crosscheck.tcl -report build/block/crosscheck.txt
+	$(CROSSCHECK)
 
 # energy sensitivities to output loads, tt at 10 MHz
 sensitivity: build/sensitivity/sensitivity.txt
@@ -183,7 +185,7 @@ test:
 	@$(STAGE) sensitivity $(MAKE) --no-print-directory build/sensitivity/sensitivity.txt
 	@$(STAGE) pairs $(MAKE) --no-print-directory pairs
 	@$(STAGE) crosscheck sh -c '$(MAKE) --no-print-directory $(CROSSCHECK_INPUTS) && \
-	 { tclsh char/crosscheck.tcl -report build/block/crosscheck.txt; status=$$?; \
+	 { $(CROSSCHECK); status=$$?; \
 	   [ $$status -ne 3 ] || echo "crosscheck: listed miss, the extractions disagree (datasheet, section 7.6)"; \
 	   [ $$status -eq 0 ] || [ $$status -eq 3 ]; }'
 	@$(STAGE) characterise $(MAKE) --no-print-directory -j2 characterise

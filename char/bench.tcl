@@ -103,6 +103,17 @@ proc egal::bench::loads {{given {}}} {
     return $loads
 }
 
+# Loads given in fF, checked as egal::bench::loads checks them, in F
+proc egal::bench::femto_loads {given} {
+    loads $given
+    return [loads [dict map {key value} $given {lmap femto $value {expr {$femto * 1e-15}}}]]
+}
+
+# node of a power-clock by its name in egal::bench::phases
+proc egal::bench::pc_node {phase} {
+    return [expr {$phase eq "own" ? "pc" : "pc_$phase"}]
+}
+
 # options: cell header netlist level frequency steps, and loads
 proc egal::bench::deck {options} {
     variable phases
@@ -124,7 +135,7 @@ proc egal::bench::deck {options} {
     # every power-clock is driven, and its energy counted, loaded or not
     set terms {"v(vdd) * i(vvdd)"}
     foreach {phase lag} $phases {
-        set node [expr {$phase eq "own" ? "pc" : "pc_$phase"}]
+        set node [pc_node $phase]
         lappend lines [egal::stimulus::power_clock V$node $node $period $level $lag]
         lappend terms "v($node) * i(v$node)"
     }
@@ -134,7 +145,7 @@ proc egal::bench::deck {options} {
         lappend lines [format "C%s %s 0 %.6g" $rail $rail [dict get $loads $rail]]
         foreach {phase lag} $phases value [dict get $loads ${rail}_pc] {
             if {$value != 0} {
-                set node [expr {$phase eq "own" ? "pc" : "pc_$phase"}]
+                set node [pc_node $phase]
                 lappend lines [format "C%s_%s %s %s %.6g" $rail $node $rail $node $value]
             }
         }

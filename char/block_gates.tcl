@@ -12,7 +12,7 @@ namespace eval egal::gates {}
 #-----------------------------------------------------------------------
 
 # Gates from the pair report's loads file, each a dict: gate cell phase
-# true complement loads (in F, as egal::bench::loads takes them).
+# true complement loads (in F, as egal::bench::deck takes them).
 proc egal::gates::read_loads {path} {
     if {![file isfile $path]} {
         error "$path: no such loads file"
@@ -35,26 +35,15 @@ proc egal::gates::read_loads {path} {
         if {$phase ni {0 1 2 3}} {
             error "$path line $number: phase '$phase' is not 0 to 3"
         }
-        set farads [dict create]
-        foreach key {y y_n y_pc y_n_pc cross} value [list $y $y_n $y_pc $y_n_pc $cross] {
-            set count [expr {$key in {y_pc y_n_pc} ? 4 : 1}]
-            if {[llength $value] != $count} {
-                error "$path line $number: $key needs $count values, got '$value'"
-            }
-            foreach number_text $value {
-                if {![egal::spice::is_number $number_text]} {
-                    error "$path line $number: $key is not a number: '$number_text'"
-                }
-            }
-            dict set farads $key [lmap femto $value {expr {$femto * 1e-15}}]
+        if {[catch {egal::bench::femto_loads [dict create y $y y_n $y_n y_pc $y_pc \
+                y_n_pc $y_n_pc cross $cross]} loads]} {
+            error "$path line $number: $loads"
         }
-        foreach gate_seen $gates {
-            if {[dict get $gate_seen gate] eq $gate} {
-                error "$path line $number: gate $gate is listed twice"
-            }
+        if {$gate in [lmap seen $gates {dict get $seen gate}]} {
+            error "$path line $number: gate $gate is listed twice"
         }
         lappend gates [dict create gate $gate cell $cell phase $phase true $true \
-            complement $complement loads [egal::bench::loads $farads]]
+            complement $complement loads $loads]
     }
     if {[llength $gates] == 0} {
         error "$path: no gates"

@@ -188,7 +188,7 @@ proc egal::crosscheck::read_spef {path} {
 proc egal::crosscheck::magic_rails {flat verilog cells} {
     set design    [egal::pairs::read_verilog $verilog]
     set instances [dict get $design instances]
-    set netlist   [egal::capacitance::read_netlist $flat {FILLER_*/*}]
+    set netlist   [egal::capacitance::read_netlist $flat $egal::pairs::floating]
     set sums      [egal::pairs::couplings $netlist]
 
     set own [dict create]
@@ -203,10 +203,7 @@ proc egal::crosscheck::magic_rails {flat verilog cells} {
             if {![dict exists $sums $rail]} {
                 error "$flat: no net $rail"
             }
-            set total 0.0
-            dict for {neighbour farads} [dict get $sums $rail] {
-                set total [expr {$total + $farads}]
-            }
+            set total [egal::pairs::total [dict get $sums $rail]]
             foreach entry [list [list $driver $pin] {*}[egal::pairs::receivers $design $rail]] {
                 lassign $entry name port
                 set cell [dict get $instances $name cell]

@@ -44,19 +44,12 @@ proc settings {argv} {
         dict set options dir [file join $root build energy $cell \
             [format "%s_%sC_%sMHz" [dict get $options process] [dict get $options temp] [dict get $options freq]]]
     }
-    # loads in fF on the command line, farads in the deck
+    # loads in fF on the command line
     set loads [dict create]
     foreach {key name} {load_y y load_y_n y_n pc_y y_pc pc_y_n y_n_pc cross cross} {
-        set farads {}
-        foreach value [dict get $options $key] {
-            if {![egal::spice::is_number $value]} {
-                error "-$key takes numbers in fF, got '[dict get $options $key]'"
-            }
-            lappend farads [expr {$value * 1e-15}]
-        }
-        dict set loads $name $farads
+        dict set loads $name [dict get $options $key]
     }
-    dict set options loads [egal::bench::loads $loads]
+    dict set options loads [egal::bench::femto_loads $loads]
     dict set options cell $cell
     return $options
 }

@@ -10,6 +10,8 @@ namespace eval egal::pairs {
     # per-pair limits of the rail balance (F)
     variable ground_limit 0.25e-15
     variable coupling_limit 0.02e-15
+    # fill cells hold metal that is tied to nothing
+    variable floating {FILLER_*/*}
 }
 source [file join $egal::pairs::here spice.tcl]
 source [file join $egal::pairs::here capacitance.tcl]
@@ -361,6 +363,27 @@ proc egal::pairs::couplings {flat} {
     return $sums
 }
 
+# the grounded part of a rail: supplies, static nets, fill and pins
+proc egal::pairs::grounded {part} {
+    return [expr {[dict get $part VSS] + [dict get $part VDD] + [dict get $part static] \
+        + [dict get $part fill] + [dict get $part pins]}]
+}
+
+# phase -> the rail's coupling to other rails and to other cells' inner
+# nodes of that phase
+proc egal::pairs::others {part phases} {
+    set others [dict create 0 0.0 1 0.0 2 0.0 3 0.0]
+    dict for {name farads} $part {
+        if {[regexp {^rail:(.*)$} $name -> net]} {
+            set target [dict get $phases $net]
+        } elseif {![regexp {^internal:(.*)$} $name -> target]} {
+            continue
+        }
+        dict set others $target [expr {[dict get $others $target] + $farads}]
+    }
+    return $others
+}
+
 # Loads of the energy bench for a driver's output pair (F), from the
 # rails' components less what the driver's own extraction already holds.
 # With neighbours "pc", a neighbouring rail or another cell's inner node
@@ -375,20 +398,12 @@ proc egal::pairs::bench_loads {parts phase phases capacitance pins_of {neighbour
     foreach rail {Y Y_N} key {y y_n} {
         set part [dict get $parts $rail]
         set own [dict get $capacitance sums $rail]
-        set ground [expr {[dict get $part VSS] + [dict get $part VDD] + [dict get $part static] \
-            + [dict get $part fill] + [dict get $part pins] - [Value $own VSS] - [Value $own VDD]}]
+        set ground [expr {[grounded $part] - [Value $own VSS] - [Value $own VDD]}]
         set inputs 0.0
         foreach pin $pins_of {
             set inputs [expr {$inputs + [Value $own $pin]}]
         }
-        set others [dict create 0 0.0 1 0.0 2 0.0 3 0.0]
-        dict for {name farads} $part {
-            if {[regexp {^rail:(.*)$} $name -> net]} {
-                dict set others [dict get $phases $net] [expr {[dict get $others [dict get $phases $net]] + $farads}]
-            } elseif {[regexp {^internal:(.*)$} $name -> target]} {
-                dict set others $target [expr {[dict get $others $target] + $farads}]
-            }
-        }
+        set others [others $part $phases]
         if {$neighbours eq "ground"} {
             dict for {target farads} $others {
                 set ground [expr {$ground + $farads}]
@@ -430,12 +445,12 @@ proc egal::pairs::bench_loads {parts phase phases capacitance pins_of {neighbour
 # ground, as egal::pairs::bench_loads takes it; pc if not given)
 proc egal::pairs::analyse {options} {
     variable lags
+    variable floating
     set neighbours pc
     dict with options {}
     set verilog [read_verilog $verilog]
     set instances [dict get $verilog instances]
-    # fill cells hold metal that is tied to nothing
-    set flat [egal::capacitance::read_netlist $flat {FILLER_*/*}]
+    set flat [egal::capacitance::read_netlist $flat $floating]
     set sums [couplings $flat]
     set pairs [pairs $verilog]
     set table [expr {$sensitivity eq "" ? "" : [read_sensitivity $sensitivity]}]
@@ -525,17 +540,11 @@ proc egal::pairs::seen {parts true complement phase phases} {
     set seen [dict create]
     foreach rail [list $true $complement] {
         set part [dict get $parts $rail]
-        dict set seen $rail ground [expr {[dict get $part VSS] + [dict get $part VDD] \
-            + [dict get $part static] + [dict get $part fill] + [dict get $part pins]}]
+        set others [others $part $phases]
+        dict set seen $rail ground [grounded $part]
         foreach lag $lags {
             set target [expr {($phase + [lsearch -exact $lags $lag]) % 4}]
-            set sum [expr {[dict get $part PC$target] + [dict get $part internal:$target]}]
-            dict for {name farads} $part {
-                if {[regexp {^rail:(.*)$} $name -> net] && [dict get $phases $net] == $target} {
-                    set sum [expr {$sum + $farads}]
-                }
-            }
-            dict set seen $rail $lag $sum
+            dict set seen $rail $lag [expr {[dict get $part PC$target] + [dict get $others $target]}]
         }
     }
     return $seen

@@ -33,11 +33,11 @@ test loads-2 {a line with four loads fails} -body {
 
 test loads-3 {three couplings for four power-clocks fail} -body {
     egal::gates::read_loads [makeFile "x_one egal_buf 0 p p_n 1.97 2.01 {0.2 0.72 0} {0.15 0.1 0 0} 0.2" three.txt]
-} -returnCodes error -match glob -result {*y_pc needs 4 values*}
+} -returnCodes error -match glob -result {*line 1: load 'y_pc' needs 4 values*}
 
 test loads-4 {a garbled load fails} -body {
     egal::gates::read_loads [makeFile "x_one egal_buf 0 p p_n 1.97f 2.01 {0 0 0 0} {0 0 0 0} 0" garbled.txt]
-} -returnCodes error -match glob -result {*y is not a number: '1.97f'}
+} -returnCodes error -match glob -result {*line 1: load 'y' is not a number: '1.97f'}
 
 test loads-5 {a phase past PC3 fails} -body {
     egal::gates::read_loads [makeFile "x_one egal_buf 4 p p_n 1 1 {0 0 0 0} {0 0 0 0} 0" phase.txt]

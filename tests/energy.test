@@ -172,6 +172,28 @@ test log-6 {expected rails follow the function of the to-state} -body {
 } -result 0
 
 #-----------------------------------------------------------------------
+# Loads
+#-----------------------------------------------------------------------
+
+test loads-1 {loads in fF come back in F, the rest at their defaults} -body {
+    set loads [egal::bench::femto_loads {y 11 y_pc {0 1 0 0}}]
+    list [format %.3g [dict get $loads y]] [format %.3g [dict get $loads y_n]] \
+        [lmap value [dict get $loads y_pc] {format %.3g $value}]
+} -result {1.1e-14 1e-14 {0 1e-15 0 0}}
+
+test loads-2 {a garbled load fails} -body {
+    egal::bench::femto_loads {y_n 10f}
+} -returnCodes error -result {load 'y_n' is not a number: '10f'}
+
+test loads-3 {three couplings for four power-clocks fail} -body {
+    egal::bench::femto_loads {y_pc {0 1 0}}
+} -returnCodes error -result {load 'y_pc' needs 4 values, got '0 1 0'}
+
+test loads-4 {an unknown load fails} -body {
+    egal::bench::femto_loads {nokit 1}
+} -returnCodes error -match glob -result {unknown load 'nokit'*}
+
+#-----------------------------------------------------------------------
 # Netlist and script
 #-----------------------------------------------------------------------
 

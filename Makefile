@@ -88,11 +88,12 @@ build/verilog/%.v: lib/egal_tt_1p20V_27C.lib char/verilog.tcl
 # Processing element
 #-----------------------------------------------------------------------
 
-BLOCK_SOURCES := block/pe.v block/flow.tcl block/pc_wiring.tcl block/route.tcl $(CELLS:%=lef/%.lef)
+BLOCK_SOURCES := block/pe.v block/flow.tcl block/settings.tcl block/floorplan.tcl block/supplies.tcl \
+                 block/power_clock.tcl block/routing.tcl block/checks.tcl block/pc_wiring.tcl block/route.tcl $(CELLS:%=lef/%.lef)
 
 block: build/block/pe.gds
 
-build/block/pe.odb: $(BLOCK_SOURCES)
+build/block/pe.odb build/block/pe.def &: $(BLOCK_SOURCES)
 	@mkdir -p build/block
 	$(OPENROAD) block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
 	@grep '^flow:' build/block/flow.log
@@ -109,7 +110,7 @@ build/block/pe.spice: build/block/pe.gds build/block/pe.def block/extract.tcl
 build/extracted/sg13g2_inv_1.spice:
 	$(SIGNOFF) extract $(CONFIG) sg13g2_inv_1
 
-PAIR_INPUTS := build/block/pe.spice block/pe.v char/pairs.tcl char/capacitance.tcl \
+PAIR_INPUTS := build/block/pe.spice build/block/pe.def block/pe.v char/pairs.tcl char/def.tcl char/capacitance.tcl \
                $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice \
                lib/egal_tt_1p20V_27C.lib build/sensitivity/sensitivity.txt
 

@@ -7,9 +7,21 @@
 
 namespace eval egal::pc {
     variable stripe_width 0.22
-    variable strap_width  0.20
+    variable strap_width  1.64
     # PC line above the row's bottom edge, by row orientation
     variable line {R0 1.68 MX 2.10}
+    # Metal3 and Metal4 landings of a PC stack, long side along the
+    # layer's direction, a little over the 0.144 um2 minimum area
+    variable landing_long  0.72
+    variable landing_short 0.21
+    # Landings closer than this on one PC line are joined, because two
+    # landings of abutting cells would otherwise break the 0.21 um space.
+    variable join_gap 0.42
+    # Keep-out around a landing: one track of the layer on each side
+    # across its direction, and one horizontal pitch along it
+    variable keepout {Metal3 {0.42 0.42} Metal4 {0.48 0.42}}
+    # half size of the Metal5 pad of TopVia1EWNS
+    variable topvia_half 0.31
 }
 
 proc egal::pc::dbu {microns} {
@@ -127,6 +139,66 @@ proc egal::pc::rows {} {
 }
 
 #-----------------------------------------------------------------------
+# Landings
+#-----------------------------------------------------------------------
+
+# Landings of the stacks on one PC line at y, as boxes {layer xl yl xh yh}
+# in microns. Metal3 landings run along the line and Metal4 landings
+# across it. Landings of one layer closer than join_gap become one box.
+proc egal::pc::landings {centres y} {
+    variable landing_long
+    variable landing_short
+    variable join_gap
+    if {[llength $centres] == 0} {
+        error "pc_wiring: no PC pad on the line at $y"
+    }
+    set boxes {}
+    foreach layer {Metal3 Metal4} {
+        if {$layer eq "Metal3"} {
+            set half_x [expr {$landing_long / 2.0}]
+            set half_y [expr {$landing_short / 2.0}]
+        } else {
+            set half_x [expr {$landing_short / 2.0}]
+            set half_y [expr {$landing_long / 2.0}]
+        }
+        set merged {}
+        foreach x [lsort -real $centres] {
+            set xl [expr {$x - $half_x}]
+            set xh [expr {$x + $half_x}]
+            if {[llength $merged] > 0 && $xl - [lindex $merged end 1] < $join_gap} {
+                lset merged end 1 $xh
+            } else {
+                lappend merged [list $xl $xh]
+            }
+        }
+        foreach span $merged {
+            lappend boxes [list $layer [lindex $span 0] [expr {$y - $half_y}] \
+                               [lindex $span 1] [expr {$y + $half_y}]]
+        }
+    }
+    return $boxes
+}
+
+# routing obstruction around a landing box, in microns
+proc egal::pc::keepout_box {box} {
+    variable keepout
+    lassign $box layer xl yl xh yh
+    if {![dict exists $keepout $layer]} {
+        error "pc_wiring: no keep-out for a landing on $layer"
+    }
+    lassign [dict get $keepout $layer] across along
+    if {$layer eq "Metal3"} {
+        set grow_x $along
+        set grow_y $across
+    } else {
+        set grow_x $across
+        set grow_y $along
+    }
+    return [list $layer [expr {$xl - $grow_x}] [expr {$yl - $grow_y}] \
+                        [expr {$xh + $grow_x}] [expr {$yh + $grow_y}]]
+}
+
+#-----------------------------------------------------------------------
 # Wiring
 #-----------------------------------------------------------------------
 
@@ -141,66 +213,96 @@ proc egal::pc::swire {net} {
     return [odb::dbSWire_create $net FIXED]
 }
 
-# Draw the stripes and vias of every row and one Metal4 strap a phase from
-# the die edge given in edges (net name to bottom or top) at the x given in
-# columns (net name to microns).
-proc egal::pc::wire {left right columns edges} {
+proc egal::pc::box {wire box} {
+    lassign $box layer xl yl xh yh
+    odb::dbSBox_create $wire [layer $layer] [dbu $xl] [dbu $yl] [dbu $xh] [dbu $yh] STRIPE
+}
+
+# Draw the PC nets. straps maps a net name to {x edge}: the centre of its
+# TopMetal1 strap from the die's left edge (from the right edge when
+# negative) and the die edge, bottom or top, of its block pin. Every row
+# gets a Metal5 stripe on its PC line from its phase's strap across the
+# core, and every PC pad a Via2-Via3-Via4 stack with its landings and
+# their keep-outs. Returns the counts of stacks, landings and TopVia1.
+proc egal::pc::wire {straps core_left core_right} {
     variable stripe_width
     variable strap_width
+    variable topvia_half
     set block  [ord::get_db_block]
     set die    [$block getDieArea]
-    set metal3 [layer Metal3]
-    set metal4 [layer Metal4]
-    set via2   [via Via2_YX]
-    set via3   [via Via3_XY]
-    set half   [expr {[dbu $stripe_width] / 2}]
-    set x0     [dbu $left]
-    set x1     [dbu $right]
-    set reach  [dbu 0.145]
+    set die_x  [expr {[$die xMax] / double([$block getDbUnitsPerMicron])}]
+    set die_y  [expr {[$die yMax] / double([$block getDbUnitsPerMicron])}]
+    set half   [expr {$stripe_width / 2.0}]
     set lines  [dict create]
-    set count  0
+    set stacks 0
+    set landed 0
 
     dict for {row entry} [rows] {
-        lassign $entry net y members
+        lassign $entry net line members
         set name [$net getName]
-        if {![dict exists $columns $name]} {
-            error "pc_wiring: no strap column for $name"
+        if {![dict exists $straps $name]} {
+            error "pc_wiring: no strap for $name"
+        }
+        set y [expr {$line / double([$block getDbUnitsPerMicron])}]
+        set x [lindex [dict get $straps $name] 0]
+        if {$x < 0} {
+            set x [expr {$die_x + $x}]
         }
         set wire [swire $net]
-        odb::dbSBox_create $wire $metal3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}] STRIPE
+        set xl [expr {min($x - $topvia_half, $core_left)}]
+        set xh [expr {max($x + $topvia_half, $core_right)}]
+        box $wire [list Metal5 $xl [expr {$y - $half}] $xh [expr {$y + $half}]]
 
+        set centres {}
         foreach inst $members {
             foreach pad [pads $inst] {
-                lassign $pad xl yl xh yh
-                if {$y - $reach < $yl || $y + $reach > $yh} {
+                lassign $pad pxl pyl pxh pyh
+                if {$line - [dbu 0.145] < $pyl || $line + [dbu 0.145] > $pyh} {
                     error "pc_wiring: pad of [$inst getName] misses the PC line of row $row"
                 }
-                odb::dbSBox_create $wire $via2 [expr {($xl + $xh) / 2}] $y STRIPE
-                incr count
+                set centre [expr {($pxl + $pxh) / 2}]
+                foreach name_of_via {Via2_YX Via3_XY Via4_YX} {
+                    odb::dbSBox_create $wire [via $name_of_via] $centre $line STRIPE
+                }
+                lappend centres [expr {$centre / double([$block getDbUnitsPerMicron])}]
+                incr stacks
             }
+        }
+        foreach landing [landings $centres $y] {
+            box $wire $landing
+            lassign [keepout_box $landing] layer kxl kyl kxh kyh
+            odb::dbObstruction_create $block [layer $layer] \
+                [dbu $kxl] [dbu $kyl] [dbu $kxh] [dbu $kyh]
+            incr landed
         }
         dict lappend lines $name $y
     }
 
-    # one strap a phase, from its edge to the farthest of its rows
-    set halfstrap [expr {[dbu $strap_width] / 2}]
+    # one strap a phase, from its edge past the farthest of its rows
+    set topvias 0
+    set halfstrap [expr {$strap_width / 2.0}]
     dict for {name ys} $lines {
         set net  [$block findNet $name]
         set wire [swire $net]
-        set x    [dbu [dict get $columns $name]]
-        if {[dict get $edges $name] eq "bottom"} {
-            set y0 [$die yMin]
-            set y1 [expr {[tcl::mathfunc::max {*}$ys] + $half}]
-            set pin [list [$die yMin] [expr {[$die yMin] + [dbu 0.60]}]]
-        } else {
-            set y0 [expr {[tcl::mathfunc::min {*}$ys] - $half}]
-            set y1 [$die yMax]
-            set pin [list [expr {[$die yMax] - [dbu 0.60]}] [$die yMax]]
+        lassign [dict get $straps $name] x edge
+        if {$x < 0} {
+            set x [expr {$die_x + $x}]
         }
-        odb::dbSBox_create $wire $metal4 [expr {$x - $halfstrap}] $y0 \
-            [expr {$x + $halfstrap}] $y1 STRIPE
+        if {$edge eq "bottom"} {
+            set y0 0.0
+            set y1 [expr {[tcl::mathfunc::max {*}$ys] + $halfstrap}]
+            set pin [list 0.0 $strap_width]
+        } elseif {$edge eq "top"} {
+            set y0 [expr {[tcl::mathfunc::min {*}$ys] - $halfstrap}]
+            set y1 $die_y
+            set pin [list [expr {$die_y - $strap_width}] $die_y]
+        } else {
+            error "pc_wiring: edge of $name must be bottom or top, got '$edge'"
+        }
+        box $wire [list TopMetal1 [expr {$x - $halfstrap}] $y0 [expr {$x + $halfstrap}] $y1]
         foreach y $ys {
-            odb::dbSBox_create $wire $via3 $x $y STRIPE
+            odb::dbSBox_create $wire [via TopVia1EWNS] [dbu $x] [dbu $y] STRIPE
+            incr topvias
         }
 
         # block pin on the strap at the die edge
@@ -213,9 +315,9 @@ proc egal::pc::wire {left right columns edges} {
         }
         $bterm setSigType CLOCK
         set bpin [odb::dbBPin_create $bterm]
-        odb::dbBox_create $bpin $metal4 [expr {$x - $halfstrap}] [lindex $pin 0] \
-            [expr {$x + $halfstrap}] [lindex $pin 1]
+        odb::dbBox_create $bpin [layer TopMetal1] [dbu [expr {$x - $halfstrap}]] [dbu [lindex $pin 0]] \
+            [dbu [expr {$x + $halfstrap}]] [dbu [lindex $pin 1]]
         $bpin setPlacementStatus FIRM
     }
-    return $count
+    return [list $stacks $landed $topvias]
 }

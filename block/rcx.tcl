@@ -108,35 +108,49 @@ proc egal::rcx::pin_at {net x y} {
     return NULL
 }
 
-# The one strap of a net runs along y through every Via3 on it; each
-# stripe hangs off the strap by its Via3 and carries the Via2 down to
-# the pads, which are tied to their instance pins.
+# The strap of a net runs along y through every TopVia1 on it, and each
+# stripe hangs off the strap by its TopVia1. Every stack on a stripe
+# drops through Via4 onto its Metal4 landing, through Via3 onto its
+# Metal3 landing and through Via2 onto its pad, which is tied to its
+# instance pin. A landing is drawn out from each via in it to both ends,
+# so one joined from two stacks is covered twice.
 proc egal::rcx::redraw {net} {
     set tech  [ord::get_db_tech]
     set block [ord::get_db_block]
     set name  [$net getName]
+    set long  [expr {2 * [$block getDbUnitsPerMicron]}]
     lassign [special_boxes $net] segments vias
 
-    set straps  [lsearch -all -inline -index 2 $segments y]
-    set stripes [lsearch -all -inline -index 2 $segments x]
+    set straps {}
+    set stripes {}
+    set landings {}
+    foreach segment $segments {
+        lassign $segment - - axis - from to
+        if {$to - $from <= $long} {
+            lappend landings $segment
+        } elseif {$axis eq "y"} {
+            lappend straps $segment
+        } else {
+            lappend stripes $segment
+        }
+    }
     if {[llength $straps] != 1} {
-        error "$name: [llength $straps] vertical boxes, expected one strap"
+        error "$name: [llength $straps] long vertical boxes, expected one strap"
     }
     lassign [lindex $straps 0] strap_layer strap_width - strap_x strap_from strap_to
     set strap_layer [$tech findLayer $strap_layer]
 
-    # vias by the stripe they sit on
-    set on_stripe [dict create]
+    # vias by the stripe they sit on, the stacks by their place
     set crossings {}
+    set stacks [dict create]
     foreach via $vias {
         lassign $via via_name x y
         set tech_via [$tech findVia $via_name]
-        set index [lsearch -exact -index 3 $stripes $y]
-        if {$index < 0} {
-            error "$name: $via_name at $x $y is on no stripe"
-        }
         if {$tech_via eq "NULL"} {
             error "$name: via $via_name not in the technology"
+        }
+        if {[lsearch -exact -index 3 $stripes $y] < 0} {
+            error "$name: $via_name at $x $y is on no stripe"
         }
         if {[$tech_via getTopLayer] eq $strap_layer} {
             if {$x != $strap_x} {
@@ -145,11 +159,16 @@ proc egal::rcx::redraw {net} {
             lappend crossings $y
             set strap_via $tech_via
         } else {
-            dict lappend on_stripe $y [list $x $tech_via]
+            dict set stacks [list $x $y] [[$tech_via getTopLayer] getName] $tech_via
         }
     }
     if {[llength [lsort -unique $crossings]] != [llength $stripes]} {
         error "$name: [llength $stripes] stripes but [llength $crossings] strap vias"
+    }
+    dict for {place levels} $stacks {
+        if {[lsort [dict keys $levels]] ne {Metal3 Metal4 Metal5}} {
+            error "$name: the stack at $place has vias to [lsort [dict keys $levels]]"
+        }
     }
 
     # special wire away, one routed wire in its place
@@ -187,43 +206,71 @@ proc egal::rcx::redraw {net} {
         lassign $stripe layer_name width - y from to
         set layer [$tech findLayer $layer_name]
         set half  [expr {$width / 2}]
-        set drops [expr {[dict exists $on_stripe $y] ? [dict get $on_stripe $y] : {}}]
-        $encoder newPath [dict get $junctions $y]
-        set crossing [$encoder addTechVia $strap_via]
-        set left  {}
-        set right {}
-        foreach drop $drops {
-            if {[lindex $drop 0] < $strap_x} {
-                lappend left $drop
-            } else {
-                lappend right $drop
+        set drops {}
+        dict for {place levels} $stacks {
+            if {[lindex $place 1] == $y} {
+                lappend drops [lindex $place 0]
             }
         }
-        set left  [lsort -integer -decreasing -index 0 $left]
-        set right [lsort -integer -increasing -index 0 $right]
+        $encoder newPath [dict get $junctions $y]
+        set crossing [$encoder addTechVia $strap_via]
+        set left  [lsort -integer -decreasing [lmap x $drops {expr {$x < $strap_x ? $x : [continue]}}]]
+        set right [lsort -integer -increasing [lmap x $drops {expr {$x >= $strap_x ? $x : [continue]}}]]
+        set taps {}
         foreach side [list $left $right] end [list [expr {$from + $half}] [expr {$to - $half}]] {
             branch $encoder $crossing $layer $width
-            set taps {}
-            foreach drop $side {
-                lappend taps [$encoder addPoint [lindex $drop 0] $y] [lindex $drop 1] [lindex $drop 0]
+            foreach x $side {
+                lappend taps [$encoder addPoint $x $y] $x
             }
-            if {[lindex $side end 0] ne $end} {
+            if {[lindex $side end] ne $end} {
                 $encoder addPoint $end $y
             }
-            foreach {junction via x} $taps {
-                $encoder newPath $junction
-                $encoder addTechVia $via
-                set iterm [pin_at $net $x $y]
-                if {$iterm eq "NULL"} {
-                    error "$name: [$via getName] at $x $y lands on no PC pad"
-                }
-                $encoder addITerm $iterm
-                incr pads
+        }
+        foreach {junction x} $taps {
+            set levels [dict get $stacks [list $x $y]]
+            $encoder newPath $junction
+            set down [$encoder addTechVia [dict get $levels Metal5]]
+            landing $encoder $down Metal4 $x $y $landings
+            $encoder newPath $down
+            set down [$encoder addTechVia [dict get $levels Metal4]]
+            landing $encoder $down Metal3 $x $y $landings
+            $encoder newPath $down
+            $encoder addTechVia [dict get $levels Metal3]
+            set iterm [pin_at $net $x $y]
+            if {$iterm eq "NULL"} {
+                error "$name: the stack at $x $y lands on no PC pad"
             }
+            $encoder addITerm $iterm
+            incr pads
         }
     }
     $encoder end
     return [list [llength $stripes] $pads]
+}
+
+# The landing on layer under a via at x y, drawn from the via's junction
+# out to both of its ends.
+proc egal::rcx::landing {encoder junction layer_name x y landings} {
+    set layer [[ord::get_db_tech] findLayer $layer_name]
+    foreach box $landings {
+        lassign $box name width axis line from to
+        set along [expr {$axis eq "x" ? $x : $y}]
+        set across [expr {$axis eq "x" ? $y : $x}]
+        if {$name ne $layer_name || $line != $across || $along < $from || $along > $to} {
+            continue
+        }
+        set half [expr {$width / 2}]
+        foreach end [list [expr {$from + $half}] [expr {$to - $half}]] {
+            branch $encoder $junction $layer $width
+            if {$axis eq "x"} {
+                $encoder addPoint $end $y
+            } else {
+                $encoder addPoint $x $end
+            }
+        }
+        return
+    }
+    error "no $layer_name landing under the stack at $x $y"
 }
 
 # {segments vias} of a routed wire, in the form of special_boxes

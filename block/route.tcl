@@ -173,3 +173,59 @@ proc egal::route::problems {figures} {
     }
     return $problems
 }
+
+#-----------------------------------------------------------------------
+# Layers
+#-----------------------------------------------------------------------
+
+# Signal nets on a layer outside range, a list of the lowest and highest
+# routing layer; layers is a dict of net name to the layers its wire uses.
+proc egal::route::layer_problems {layers range} {
+    set order {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
+    lassign [lmap name $range {lsearch -exact $order $name}] low high
+    if {[llength $range] != 2 || $low < 0 || $high < $low} {
+        error "route: '$range' is not a range of routing layers"
+    }
+    set problems {}
+    dict for {net used} $layers {
+        foreach layer $used {
+            set index [lsearch -exact $order $layer]
+            if {$index < 0} {
+                error "route: net $net uses unknown layer '$layer'"
+            }
+            # pins of the cells are reached from Metal1
+            if {$index > $high || ($index < $low && $layer ne "Metal1")} {
+                lappend problems "signal net $net runs on $layer"
+            }
+        }
+    }
+    return $problems
+}
+
+# PC shapes outside their place, from a list of {net layer dx dy} in um:
+# stripes on Metal5, straps on TopMetal1, and on Metal3 and Metal4 only
+# the landings of the stacks, no longer than landing_limit.
+proc egal::route::pc_problems {shapes {landing_limit 2.0}} {
+    set problems {}
+    if {[llength $shapes] == 0} {
+        return [list "no PC shapes"]
+    }
+    foreach shape $shapes {
+        if {[llength $shape] != 4} {
+            error "route: PC shape '$shape' is not a net, a layer and two sizes"
+        }
+        lassign $shape net layer dx dy
+        switch -- $layer {
+            Metal5 - TopMetal1 {}
+            Metal3 - Metal4 {
+                if {max($dx, $dy) > $landing_limit} {
+                    lappend problems "$net has a $dx by $dy um shape on $layer"
+                }
+            }
+            default {
+                lappend problems "$net has a shape on $layer"
+            }
+        }
+    }
+    return $problems
+}

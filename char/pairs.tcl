@@ -10,11 +10,19 @@ namespace eval egal::pairs {
     # per-pair limits of the rail balance (F)
     variable ground_limit 0.25e-15
     variable coupling_limit 0.02e-15
+    # largest difference of a pair's coupling to the power-clock nets of
+    # the other phases themselves (F)
+    variable foreign_limit 0.5e-15
+    # design target of a gate: predicted imbalance at most this share of
+    # its Eav (%), of which the receiving pins at most pin_limit
+    variable share_limit 1.0
+    variable pin_limit 0.25
     # fill cells hold metal that is tied to nothing
     variable floating {FILLER_*/*}
 }
 source [file join $egal::pairs::here spice.tcl]
 source [file join $egal::pairs::here capacitance.tcl]
+source [file join $egal::pairs::here def.tcl]
 
 #-----------------------------------------------------------------------
 # Structural netlist
@@ -213,6 +221,47 @@ proc egal::pairs::liberty_pin {path cell pin} {
     return [expr {$value * 1e-12}]
 }
 
+# Loads of the input pins that a rail drives (F), by kind: device, the
+# pins' device parts (the Liberty capacitance less the pin's own wiring),
+# which the rail's components hold as pins; ground, the device parts and
+# the pins' own wiring to anything but a power-clock; and each lag, the
+# pins' own wiring to the receiver's power-clock, by the lag of the
+# receiver's phase behind phase, the driver's (next in a block whose
+# egal cells drive the phase after theirs). A kit cell has no
+# power-clock, so all its pins' wiring is ground. own is cell -> its own
+# extraction as cell_capacitance gives it.
+proc egal::pairs::pin_loads {verilog rail phase own egal_lib kit_lib} {
+    variable lags
+    set instances [dict get $verilog instances]
+    set loads [dict create device 0.0 ground 0.0]
+    foreach lag $lags {
+        dict set loads $lag 0.0
+    }
+    foreach receiver [receivers $verilog $rail] {
+        lassign $receiver name pin
+        set cell [dict get $instances $name cell]
+        if {![dict exists $own $cell]} {
+            error "no own extraction of cell $cell"
+        }
+        set capacitance [dict get $own $cell]
+        set library [expr {[is_egal $cell] ? $egal_lib : $kit_lib}]
+        set wiring [wiring $capacitance $pin]
+        set device [expr {[liberty_pin $library $cell $pin] - $wiring}]
+        if {$device <= 0} {
+            error "pin $pin of $cell has no more capacitance in its Liberty than in its wiring"
+        }
+        set to_pc 0.0
+        if {[is_egal $cell]} {
+            set lag [lindex $lags [expr {([phase [dict get $instances $name] $name] - $phase) % 4}]]
+            set to_pc [Value [dict get $capacitance sums] $pin PC]
+            dict set loads $lag [expr {[dict get $loads $lag] + $to_pc}]
+        }
+        dict set loads device [expr {[dict get $loads device] + $device}]
+        dict set loads ground [expr {[dict get $loads ground] + $device + $wiring - $to_pc}]
+    }
+    return $loads
+}
+
 #-----------------------------------------------------------------------
 # Sensitivities
 #-----------------------------------------------------------------------
@@ -268,17 +317,12 @@ proc egal::pairs::read_sensitivity {path} {
 # loads (Y less Y_N, in F): the in-period and carried parts each move
 # the spread of the cycle energies whatever their signs.
 proc egal::pairs::predict {sensitivity cell loads} {
-    variable lags
     if {![dict exists $sensitivity $cell]} {
         error "no sensitivity of cell $cell"
     }
     set within 0.0
     set carried 0.0
-    set differences [list ground [expr {[dict get $loads y] - [dict get $loads y_n]}]]
-    foreach lag $lags y [dict get $loads y_pc] y_n [dict get $loads y_n_pc] {
-        lappend differences $lag [expr {$y - $y_n}]
-    }
-    foreach {load difference} $differences {
+    foreach {load difference} [bench_differences $loads] {
         lassign [dict get $sensitivity $cell $load] a b
         set within [expr {$within + $a * $difference * 1e15}]
         set carried [expr {$carried + $b * $difference * 1e15}]
@@ -288,6 +332,59 @@ proc egal::pairs::predict {sensitivity cell loads} {
         error "cell $cell has no positive baseline energy"
     }
     return [expr {100.0 * (abs($within) + abs($carried)) / $eav}]
+}
+
+# differences of the bench loads, Y less Y_N (F): load -> difference,
+# for ground and each lag
+proc egal::pairs::bench_differences {loads} {
+    variable lags
+    set differences [dict create ground [expr {[dict get $loads y] - [dict get $loads y_n]}]]
+    foreach lag $lags y [dict get $loads y_pc] y_n [dict get $loads y_n_pc] {
+        dict set differences $lag [expr {$y - $y_n}]
+    }
+    return $differences
+}
+
+# Imbalance as a share of the cell's Eav (%) that the sensitivities give
+# for differences (load -> F, true less complement, for ground and each
+# lag): each difference k moves the cycle energies by up to
+# (|a_k| + |b_k|) |difference_k|, whatever its sign and the others'.
+proc egal::pairs::share {sensitivity cell differences} {
+    variable lags
+    if {![dict exists $sensitivity $cell]} {
+        error "no sensitivity of cell $cell"
+    }
+    set sum 0.0
+    foreach load [list ground {*}$lags] {
+        if {![dict exists $differences $load]} {
+            error "no difference for load $load"
+        }
+        lassign [dict get $sensitivity $cell $load] a b
+        set sum [expr {$sum + (abs($a) + abs($b)) * abs([dict get $differences $load]) * 1e15}]
+    }
+    set eav [lindex [dict get $sensitivity $cell baseline] 2]
+    if {$eav <= 0} {
+        error "cell $cell has no positive baseline energy"
+    }
+    return [expr {100.0 * $sum / $eav}]
+}
+
+# The parts of a gate past the design target: "share" when its predicted
+# imbalance (% of Eav) is past share_limit, "pins" when the part of its
+# receiving pins is past pin_limit. A share must pass its limit by more
+# than 1e-9 %, far below the figures printed, so that the rounding of
+# sums of farads held as doubles does not decide a share on its limit.
+proc egal::pairs::target {share pins} {
+    variable share_limit
+    variable pin_limit
+    set past {}
+    if {$share > $share_limit + 1e-9} {
+        lappend past share
+    }
+    if {$pins > $pin_limit + 1e-9} {
+        lappend past pins
+    }
+    return $past
 }
 
 #-----------------------------------------------------------------------
@@ -438,15 +535,23 @@ proc egal::pairs::bench_loads {parts phase phases capacitance pins_of {neighbour
 # Analysis
 #-----------------------------------------------------------------------
 
-# Every pair of the block with its rails' components and, for an output
-# pair, the bench loads and the predicted %NED. options: flat verilog
-# cells (folder of the cells' own extractions) egal_lib kit_lib
-# sensitivity (a table, or "" to predict nothing) and neighbours (pc or
-# ground, as egal::pairs::bench_loads takes it; pc if not given)
+# Every pair of the block with its rails' components, their coupling by
+# lag, the loads of their receiving pins and, with a DEF, the PC stripes
+# that each rail crosses and the PC landings that it passes; for an
+# output pair, the bench loads, the predicted %NED and the imbalance
+# shares. options: flat verilog cells (folder of the cells' own
+# extractions) egal_lib kit_lib sensitivity (a table, or "" to predict
+# nothing), neighbours (pc or ground, as egal::pairs::bench_loads takes
+# it; pc if not given), def (the routed block, or "" or not given for no
+# geometry), and with a def tech_lef (layer widths) and magic_tech
+# (Magic's extraction rules, for the coupling halo).
 proc egal::pairs::analyse {options} {
     variable lags
     variable floating
     set neighbours pc
+    set def ""
+    set tech_lef ""
+    set magic_tech ""
     dict with options {}
     set verilog [read_verilog $verilog]
     set instances [dict get $verilog instances]
@@ -485,31 +590,56 @@ proc egal::pairs::analyse {options} {
         }
     }
 
+    # the power-clock wiring of the routed block, and Magic's halo
+    if {$def ne ""} {
+        if {$tech_lef eq "" || $magic_tech eq ""} {
+            error "a DEF needs a technology LEF and Magic's extraction rules"
+        }
+        set halo [egal::def::sidehalo $magic_tech]
+        set design [egal::def::read_def $def [egal::def::layer_widths $tech_lef]]
+        set nets {}
+        dict for {name instance} $instances {
+            if {[is_egal [dict get $instance cell]]} {
+                lappend nets PC[phase $instance $name]
+            }
+        }
+        set shapes [egal::def::special_shapes $design [lsort -unique $nets]]
+        set stripes [egal::def::stripes $shapes]
+        set landings [egal::def::landings $shapes]
+        if {[llength $stripes] == 0} {
+            error "$def: the power-clocks have no stripe"
+        }
+    }
+
     set results {}
     foreach pair $pairs {
         lassign $pair true complement driver phase
         set parts [dict create]
+        set pins [dict create]
+        set geometry [dict create]
         foreach rail [list $true $complement] other [list $complement $true] {
             if {![dict exists $sums $rail]} {
                 error "net $rail is not in the extracted block"
             }
-            set pins 0.0
-            foreach receiver [receivers $verilog $rail] {
-                lassign $receiver name pin
-                set cell [dict get $instances $name cell]
-                set library [expr {[is_egal $cell] ? $egal_lib : $kit_lib}]
-                set device [expr {[liberty_pin $library $cell $pin] - [wiring [dict get $own $cell] $pin]}]
-                if {$device <= 0} {
-                    error "pin $pin of $cell has no more capacitance in its Liberty than in its wiring"
-                }
-                set pins [expr {$pins + $device}]
-            }
+            dict set pins $rail [pin_loads $verilog $rail $phase $own $egal_lib $kit_lib]
             set context [dict create partner $other phases $phases driver $driver \
                 instances $instances wires $wires]
-            dict set parts $rail [components $context $rail [dict get $sums $rail] $pins]
+            dict set parts $rail [components $context $rail [dict get $sums $rail] \
+                [dict get $pins $rail device]]
+            if {$def ne ""} {
+                set segments [egal::def::net_shapes $design $rail]
+                lassign [egal::def::passed $segments $landings $halo] passed nearest
+                dict set geometry $rail [dict create crossings [egal::def::crossings $segments $stripes] \
+                    landings $passed nearest $nearest]
+            }
         }
         set result [dict create true $true complement $complement driver $driver phase $phase \
-            parts $parts seen [seen $parts $true $complement $phase $phases]]
+            parts $parts seen [seen $parts $true $complement $phase $phases] \
+            by_lag [by_lag $parts $true $complement $phase $phases] pins $pins]
+        if {$def ne ""} {
+            dict set result geometry $geometry
+            dict set result halo $halo
+        }
 
         if {$driver ne ""} {
             set cell [dict get $instances $driver cell]
@@ -525,6 +655,9 @@ proc egal::pairs::analyse {options} {
             dict set result loads $loads
             if {$table ne ""} {
                 dict set result predicted [predict $table $cell $loads]
+                dict set result share [share $table $cell [bench_differences $loads]]
+                dict set result pin_share [share $table $cell [pin_differences $result]]
+                dict set result target [target [dict get $result share] [dict get $result pin_share]]
             }
         }
         lappend results $result
@@ -537,17 +670,76 @@ proc egal::pairs::analyse {options} {
 # nodes of that phase counted as its power-clock.
 proc egal::pairs::seen {parts true complement phase phases} {
     variable lags
+    set split [by_lag $parts $true $complement $phase $phases]
     set seen [dict create]
     foreach rail [list $true $complement] {
-        set part [dict get $parts $rail]
-        set others [others $part $phases]
-        dict set seen $rail ground [grounded $part]
+        dict set seen $rail ground [grounded [dict get $parts $rail]]
         foreach lag $lags {
-            set target [expr {($phase + [lsearch -exact $lags $lag]) % 4}]
-            dict set seen $rail $lag [expr {[dict get $part PC$target] + [dict get $others $target]}]
+            dict set seen $rail $lag [expr {[dict get $split $rail pc $lag] + [dict get $split $rail others $lag]}]
         }
     }
     return $seen
+}
+
+# A rail's coupling by lag behind its pair's phase (F), in two parts: pc,
+# to the power-clock net of that phase itself, and others, to the rails
+# and the other cells' inner nodes of that phase.
+# Returns rail -> {pc {lag F ...} others {lag F ...}}.
+proc egal::pairs::by_lag {parts true complement phase phases} {
+    variable lags
+    set split [dict create]
+    foreach rail [list $true $complement] {
+        set part [dict get $parts $rail]
+        set others [others $part $phases]
+        foreach lag $lags {
+            set target [expr {($phase + [lsearch -exact $lags $lag]) % 4}]
+            dict set split $rail pc $lag [dict get $part PC$target]
+            dict set split $rail others $lag [dict get $others $target]
+        }
+    }
+    return $split
+}
+
+# differences, true rail less complement, of one part (pc or others) of
+# the coupling by lag: lag -> F
+proc egal::pairs::lag_differences {result part} {
+    variable lags
+    if {$part ni {pc others}} {
+        error "part must be pc or others, got '$part'"
+    }
+    set split [dict get $result by_lag]
+    set true [dict get $result true]
+    set complement [dict get $result complement]
+    set found [dict create]
+    foreach lag $lags {
+        dict set found $lag [expr {[dict get $split $true $part $lag] - [dict get $split $complement $part $lag]}]
+    }
+    return $found
+}
+
+# the largest |difference| of a pair's coupling to the power-clock nets
+# of the other phases themselves (F)
+proc egal::pairs::foreign {result} {
+    set differences [lag_differences $result pc]
+    set largest 0.0
+    foreach lag {next opposite previous} {
+        set largest [expr {max($largest, abs([dict get $differences $lag]))}]
+    }
+    return $largest
+}
+
+# differences, true rail less complement, of the loads of the receiving
+# pins (F): load -> difference, for ground and each lag
+proc egal::pairs::pin_differences {result} {
+    variable lags
+    set pins [dict get $result pins]
+    set true [dict get $result true]
+    set complement [dict get $result complement]
+    set found [dict create]
+    foreach key [list ground {*}$lags] {
+        dict set found $key [expr {[dict get $pins $true $key] - [dict get $pins $complement $key]}]
+    }
+    return $found
 }
 
 # differences, true rail less complement, of what a pair's phase sees
@@ -618,6 +810,8 @@ proc egal::pairs::femto {farads} {
 # one pair's components, true and complement rail with the difference
 proc egal::pairs::detail {result} {
     variable lags
+    variable share_limit
+    variable pin_limit
     set true [dict get $result true]
     set complement [dict get $result complement]
     set parts [dict get $result parts]
@@ -659,6 +853,39 @@ proc egal::pairs::detail {result} {
         set y [dict get $seen $complement $key]
         append text [format "  %-16s %9s %9s %9s\n" $key [femto $x] [femto $y] [femto [expr {$x - $y}]]]
     }
+    set split [dict get $result by_lag]
+    foreach part {pc others} title {
+        "the power-clock nets themselves, by lag"
+        "rails and other cells' inner nodes, by the lag of their phase"
+    } {
+        append text "\n  $title\n"
+        foreach lag $lags {
+            set x [dict get $split $true $part $lag]
+            set y [dict get $split $complement $part $lag]
+            append text [format "  %-16s %9s %9s %9s\n" $lag [femto $x] [femto $y] [femto [expr {$x - $y}]]]
+        }
+    }
+    if {[dict exists $result geometry]} {
+        set geometry [dict get $result geometry]
+        append text "\n  power-clock wiring in the DEF\n"
+        foreach key {crossings landings} label {"stripes crossed" "landings passed"} {
+            set x [dict get $geometry $true $key]
+            set y [dict get $geometry $complement $key]
+            append text [format "  %-16s %9d %9d %9d\n" $label $x $y [expr {$x - $y}]]
+        }
+        set nearest {}
+        foreach rail [list $true $complement] {
+            set gap [dict get $geometry $rail nearest]
+            # not by expr, which would give a number back without its zeros
+            if {$gap eq ""} {
+                lappend nearest -
+            } else {
+                lappend nearest [format %.3f $gap]
+            }
+        }
+        append text [format "  %-16s %9s %9s   um, within Magic's halo of %s um\n" "nearest landing" \
+            {*}$nearest [dict get $result halo]]
+    }
     if {[dict exists $result loads]} {
         set loads [dict get $result loads]
         append text "\n  bench loads beyond the cell's own extraction\n"
@@ -668,8 +895,19 @@ proc egal::pairs::detail {result} {
             append text [format "  %-16s %9s %9s %9s\n" $lag [femto $x] [femto $y] [femto [expr {$x - $y}]]]
         }
         append text [format "  %-16s %9s\n" between [femto [dict get $loads cross]]]
+        set pins [dict get $result pins]
+        append text "\n  receiving pins: device and own wiring, by the load it is on\n"
+        foreach key [list ground {*}$lags] {
+            set x [dict get $pins $true $key]
+            set y [dict get $pins $complement $key]
+            append text [format "  %-16s %9s %9s %9s\n" $key [femto $x] [femto $y] [femto [expr {$x - $y}]]]
+        }
         if {[dict exists $result predicted]} {
-            append text [format "  predicted %%NED %.2f\n" [dict get $result predicted]]
+            append text [format "\n  predicted %%NED %.2f\n" [dict get $result predicted]]
+            set past [dict get $result target]
+            append text [format "  predicted imbalance %.3f %% of Eav, of which the pins %.3f %%\
+                (target %s %%, pins %s %%)%s\n" [dict get $result share] [dict get $result pin_share] \
+                $share_limit $pin_limit [expr {[llength $past] ? "  PAST TARGET: [join $past ,]" : ""}]]
         }
     }
     return "$text\n"
@@ -695,13 +933,22 @@ proc egal::pairs::over {differences} {
 # summary of every pair, then the worst ten and the spread
 proc egal::pairs::report {results} {
     variable lags
-    set line [format "%-12s %-10s %-10s %2s %7s %7s %7s %7s %7s %7s %7s %7s %s" \
-        pair driver cell PC true comp ground own next opposite previous NED over]
+    variable foreign_limit
+    variable share_limit
+    variable pin_limit
+    set columns "%-12s %-10s %-10s %2s %7s %7s %7s %7s %7s %7s %7s %7s %7s %6s %6s %5s %5s %-10s %s"
+    set line [format $columns pair driver cell PC true comp ground own next opposite previous NED \
+        foreign share pins cross land target over]
     set text "totals of each rail, and differences of the true rail less the complement\
-        as the pair's phase sees them (fF); predicted %NED\n\n"
+        as the pair's phase sees them (fF); predicted %NED; foreign: the largest |difference|\
+        of the coupling to the power-clock nets of the other phases themselves (fF); share and\
+        pins: predicted imbalance and its part from the receiving pins (% of Eav); cross and\
+        land: PC stripes crossed and PC landings passed, true/complement; target: the parts\
+        past the design target\n\n"
     append text "$line\n[string repeat - [string length $line]]\n"
     set outputs {}
     set rows {}
+    set gates {}
     foreach result $results {
         set true [dict get $result true]
         set complement [dict get $result complement]
@@ -709,17 +956,40 @@ proc egal::pairs::report {results} {
         set differences [differences $result]
         set over [over $differences]
         set driver [dict get $result driver]
+        set foreign [foreign $result]
         set ned [expr {[dict exists $result predicted] ? [format %.2f [dict get $result predicted]] : "-"}]
-        append text [format "%-12s %-10s %-10s %2s %7s %7s %7s %7s %7s %7s %7s %7s %s\n" \
+        set share "-"
+        set pins "-"
+        set target "-"
+        if {[dict exists $result share]} {
+            set share [format %.2f [dict get $result share]]
+            set pins [format %.3f [dict get $result pin_share]]
+            set past [dict get $result target]
+            set target [expr {[llength $past] ? [join $past ,] : "-"}]
+        }
+        set cross "-"
+        set land "-"
+        if {[dict exists $result geometry]} {
+            set geometry [dict get $result geometry]
+            set cross [dict get $geometry $true crossings]/[dict get $geometry $complement crossings]
+            set land [dict get $geometry $true landings]/[dict get $geometry $complement landings]
+        }
+        append text [format "$columns\n" \
             $true [expr {$driver eq "" ? "input" : $driver}] \
             [expr {$driver eq "" ? "-" : [dict get $result cell]}] [dict get $result phase] \
             [femto [total [dict get $parts $true]]] [femto [total [dict get $parts $complement]]] \
             {*}[lmap key [list ground {*}$lags] {femto [dict get $differences $key]}] \
-            $ned [expr {[llength $over] ? [join $over ,] : "-"}]]
-        set row [dict merge $differences [dict create pair $true ned [expr {$ned eq "-" ? 0 : $ned}]]]
+            $ned [femto $foreign] $share $pins $cross $land $target \
+            [expr {[llength $over] ? [join $over ,] : "-"}]]
+        set row [dict merge $differences [dict create pair $true ned [expr {$ned eq "-" ? 0 : $ned}] \
+            foreign $foreign]]
         lappend rows $row
         if {$driver ne ""} {
             lappend outputs $row
+            if {$share ne "-"} {
+                lappend gates [dict create pair $true driver $driver share [dict get $result share] \
+                    pins [dict get $result pin_share] target $target]
+            }
         }
     }
 
@@ -727,15 +997,51 @@ proc egal::pairs::report {results} {
     foreach row [worst $outputs ned 10] {
         append text [format "  %-12s %7s\n" [dict get $row pair] [dict get $row ned]]
     }
+    append text "\nworst ten gates by predicted imbalance (% of Eav, of which the pins)\n"
+    if {[llength $gates] == 0} {
+        append text "  none: no sensitivity table\n"
+    }
+    foreach row [worst $gates share 10] {
+        append text [format "  %-12s %-10s %7.3f %7.3f %s\n" [dict get $row pair] [dict get $row driver] \
+            [dict get $row share] [dict get $row pins] [dict get $row target]]
+    }
     append text "\nspread over [llength $outputs] output pairs and [expr {[llength $rows] - [llength $outputs]}] input pairs (median, upper quartile, largest)\n"
     foreach {label set} [list "output pairs" $outputs "all pairs" $rows] {
-        foreach key [list ground {*}$lags] {
+        foreach key [list ground {*}$lags foreign] {
             lassign [spread [lmap row $set {expr {abs([dict get $row $key]) * 1e15}}]] median quartile largest
-            append text [format "  %-13s %-16s %7.3f %7.3f %7.3f\n" $label "|$key| fF" $median $quartile $largest]
+            append text [format "  %-13s %-16s %7.3f %7.3f %7.3f\n" $label \
+                [expr {$key eq "foreign" ? "|foreign PC| fF" : "|$key| fF"}] $median $quartile $largest]
         }
     }
     lassign [spread [lmap row $outputs {dict get $row ned}]] median quartile largest
     append text [format "  %-13s %-16s %7.2f %7.2f %7.2f\n" "output pairs" "predicted %NED" $median $quartile $largest]
+    if {[llength $gates] > 0} {
+        foreach key {share pins} label {"imbalance % Eav" "pins % Eav"} {
+            lassign [spread [lmap row $gates {dict get $row $key}]] median quartile largest
+            append text [format "  %-13s %-16s %7.3f %7.3f %7.3f\n" gates $label $median $quartile $largest]
+        }
+    }
+
+    set above {}
+    foreach row $rows {
+        if {[dict get $row foreign] > $foreign_limit} {
+            lappend above [dict get $row pair]
+        }
+    }
+    append text [format "\npairs whose foreign PC net difference is above %s fF: %d of %d%s\n" \
+        [expr {$foreign_limit * 1e15}] [llength $above] [llength $rows] \
+        [expr {[llength $above] ? " ([join $above {, }])" : ""}]]
+    if {[llength $gates] > 0} {
+        set past {}
+        foreach row $gates {
+            if {[dict get $row target] ne "-"} {
+                lappend past [dict get $row pair]
+            }
+        }
+        append text [format "gates past the target (imbalance at most %s %% of Eav, pins at most %s %%):\
+            %d of %d%s\n" $share_limit $pin_limit [llength $past] [llength $gates] \
+            [expr {[llength $past] ? " ([join $past {, }])" : ""}]]
+    }
     return $text
 }
 
@@ -767,21 +1073,24 @@ proc egal::pairs::Femtofarads {farads} {
 
 proc egal::pairs::main {argv} {
     variable root
-    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
-        ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     set options [dict create \
         flat        [file join $root build block pe.spice] \
         verilog     [file join $root block pe.v] \
         cells       [file join $root build extracted] \
         egal_lib    [file join $root lib egal_tt_1p20V_27C.lib] \
-        kit_lib     $kit \
+        kit_lib     [file join $kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib] \
         sensitivity [file join $root build sensitivity sensitivity.txt] \
+        def         [file join $root build block pe.def] \
+        tech_lef    [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef] \
+        magic_tech  [file join $kit libs.tech magic ihp-sg13g2-extract.tech] \
         report      [file join $root build block pairs.txt] \
         loads       [file join $root build block loads.txt] \
         neighbours  pc]
     if {[llength $argv] % 2} {
         error "usage: pairs.tcl ?-flat FILE? ?-verilog FILE? ?-cells FOLDER? ?-egal_lib FILE?\
-            ?-kit_lib FILE? ?-sensitivity FILE? ?-report FILE? ?-loads FILE? ?-neighbours pc|ground?"
+            ?-kit_lib FILE? ?-sensitivity FILE? ?-def FILE? ?-tech_lef FILE? ?-magic_tech FILE?\
+            ?-report FILE? ?-loads FILE? ?-neighbours pc|ground?"
     }
     foreach {key value} $argv {
         set key [string trimleft $key -]
@@ -795,7 +1104,12 @@ proc egal::pairs::main {argv} {
     set results [analyse $options]
     set header "# generated by char/pairs.tcl from [dict get $options flat],\
         neighbouring nets as [expr {[dict get $options neighbours] eq "pc" ? "their phase's PC" : "ground"}]\n"
-    set text "$header\n[join [lmap result $results {detail $result}] {}][report $results]"
+    if {[dict get $options def] eq ""} {
+        set text "$header# no DEF: no power-clock stripes or landings\n\n"
+    } else {
+        set text "$header# power-clock wiring from [dict get $options def]\n\n"
+    }
+    append text "[join [lmap result $results {detail $result}] {}][report $results]"
     set loads "$header[loads_text $results]"
     foreach key {report loads} body [list $text $loads] {
         set path [dict get $options $key]

@@ -177,4 +177,93 @@ test route-5.5 {unknown orientation fails} -body {
     egal::pc::place_box {6725 1430 7015 1930} R90 10000 20000 7200 3780
 } -returnCodes error -result {pc_wiring: orientation R90 is not handled}
 
+#-----------------------------------------------------------------------
+# Landings and keep-outs
+#-----------------------------------------------------------------------
+
+proc rounded {boxes} {
+    lmap box $boxes {
+        concat [lindex $box 0] [lmap value [lrange $box 1 end] {format %.3f $value}]
+    }
+}
+
+# Two pads 1.20 um apart stay apart on both layers: the Metal3 landings
+# leave 0.48 um between them, the Metal4 landings 0.99 um.
+test route-6.1 {landings of two pads apart} -body {
+    rounded [egal::pc::landings {11.20 10.00} 5.46]
+} -result {{Metal3 9.640 5.355 10.360 5.565} {Metal3 10.840 5.355 11.560 5.565}\
+    {Metal4 9.895 5.100 10.105 5.820} {Metal4 11.095 5.100 11.305 5.820}}
+
+# Pads of abutting cells 0.75 um apart would leave 0.03 um of Metal3
+# between the landings, so the two become one.
+test route-6.2 {landings of abutting cells joined on Metal3 only} -body {
+    rounded [egal::pc::landings {10.00 10.75} 5.46]
+} -result {{Metal3 9.640 5.355 11.110 5.565} {Metal4 9.895 5.100 10.105 5.820}\
+    {Metal4 10.645 5.100 10.855 5.820}}
+
+# gap 0.42 um is kept, just under it is joined
+test route-6.3 {join gap just inside and just past} -body {
+    list [llength [egal::pc::landings {10.00 11.14} 0]] \
+         [llength [egal::pc::landings {10.00 11.1399} 0]]
+} -result {4 3}
+
+test route-6.4 {a line without pads fails} -body {
+    egal::pc::landings {} 5.46
+} -returnCodes error -result {pc_wiring: no PC pad on the line at 5.46}
+
+test route-6.5 {keep-out of a Metal3 landing covers the next track up and down} -body {
+    rounded [list [egal::pc::keepout_box {Metal3 9.64 5.355 10.36 5.565}]]
+} -result {{Metal3 9.220 4.935 10.780 5.985}}
+
+test route-6.6 {keep-out of a Metal4 landing covers the next track left and right} -body {
+    rounded [list [egal::pc::keepout_box {Metal4 9.895 5.10 10.105 5.82}]]
+} -result {{Metal4 9.415 4.680 10.585 6.240}}
+
+test route-6.7 {no keep-out on another layer} -body {
+    egal::pc::keepout_box {Metal5 0 0 1 1}
+} -returnCodes error -result {pc_wiring: no keep-out for a landing on Metal5}
+
+#-----------------------------------------------------------------------
+# Layers of signals and PC shapes
+#-----------------------------------------------------------------------
+
+test route-7.1 {signals on Metal1 pins and Metal2 to Metal4 pass} -body {
+    egal::route::layer_problems {a {Metal1 Metal2 Metal3} b {Metal4}} {Metal2 Metal4}
+} -result {}
+
+test route-7.2 {a signal on Metal5 fails, in either net order} -body {
+    list [egal::route::layer_problems {a {Metal4 Metal5} b Metal2} {Metal2 Metal4}] \
+         [egal::route::layer_problems {b Metal2 a {Metal4 Metal5}} {Metal2 Metal4}]
+} -result {{{signal net a runs on Metal5}} {{signal net a runs on Metal5}}}
+
+test route-7.3 {unknown layer fails} -body {
+    egal::route::layer_problems {a {Metal9}} {Metal2 Metal4}
+} -returnCodes error -result {route: net a uses unknown layer 'Metal9'}
+
+test route-7.4 {garbled range fails} -body {
+    egal::route::layer_problems {a Metal2} {Metal4 Metal2}
+} -returnCodes error -result {route: 'Metal4 Metal2' is not a range of routing layers}
+
+test route-7.5 {stripes, straps and landings pass} -body {
+    egal::route::pc_problems {{PC0 Metal5 65.3 0.22} {PC0 TopMetal1 1.64 9.9}
+        {PC0 Metal3 0.72 0.21} {PC0 Metal4 0.21 0.72}}
+} -result {}
+
+test route-7.6 {a Metal3 shape just past the landing limit fails, just inside passes} -body {
+    list [egal::route::pc_problems {{PC1 Metal3 2.0 0.21}}] \
+         [egal::route::pc_problems {{PC1 Metal3 2.01 0.21}}]
+} -result {{} {{PC1 has a 2.01 by 0.21 um shape on Metal3}}}
+
+test route-7.7 {a stripe on Metal3, as the first block had, fails} -body {
+    egal::route::pc_problems {{PC2 Metal3 65.28 0.22}}
+} -result {{PC2 has a 65.28 by 0.22 um shape on Metal3}}
+
+test route-7.8 {a PC shape on Metal2 fails, and no shapes at all fail} -body {
+    list [egal::route::pc_problems {{PC3 Metal2 0.29 0.5}}] [egal::route::pc_problems {}]
+} -result {{{PC3 has a shape on Metal2}} {{no PC shapes}}}
+
+test route-7.9 {garbled shape fails} -body {
+    egal::route::pc_problems {{PC3 Metal3 0.72}}
+} -returnCodes error -result {route: PC shape 'PC3 Metal3 0.72' is not a net, a layer and two sizes}
+
 cleanupTests

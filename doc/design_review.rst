@@ -466,3 +466,106 @@ landed. The balancing itself has not.
        and checked against a hand calculation for the grounded case
        (datasheet, section 7.8), the pair report's components, and the
        per-gate runs (section 7.9).
+
+8 Review of the block after Magic extraction
+============================================
+
+A fifth review read the plan for balancing the routed block with the
+rest of the plan, measured coupling with Magic and the kit's rules on
+small test layouts, and rebuilt and extracted the four cells. Its
+findings are below. W3, W5 and W8 are fixed in the layout by the move
+of the power-clocks to Metal5 and the bit-slice columns (datasheet,
+section 7.4). The shielded pairs, the cells' balanced pins and the trim
+wires that answer W4, W6, W7 and X2 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W3
+     - Magic's extraction of the routed block with every net put 24 of
+       its 30 egal gates above 10 %NED at their routed loads at tt
+       (x_c_h0_d 110.4 %, x_hs1 75.3 %). Rails ran along the next
+       phase's Metal3 stripe where their partners did not (c_h1_e:
+       7.98 against 0.35 fF to PC2), rails of different pairs ran side
+       by side for tens of microns, and nets ran up to 40 um along the
+       rows.
+     - high
+     - The PC stripes on Metal5 with via stacks to the pads, signals on
+       Metal2 to Metal4 only, and each bit-slice in a column of its own
+       with every cell above its drivers. Shields and trims follow.
+     - Partly fixed. The pair report and the per-gate runs of the
+       present layout on 2026-12-20 (datasheet, sections 7.7 and 7.9):
+       the largest difference of coupling to a foreign PC net fell
+       from 7.634 to 0.132 fF, 1 of 30 gates is above 10 %NED
+       (x_s0, 10.30 % at tt and 10.73 % at ss), and the row stays open
+       in ``signoff/pending``.
+   * - W5
+     - The Metal3 and Metal4 landings of a PC stack couple 0.06 to
+       0.15 fF to a rail on the next track and nothing to its partner,
+       and a Metal4 rail that crosses a Metal5 stripe picks up 0.038 fF.
+     - high
+     - A routing obstruction around every landing covers the next track
+       on each side, and the pair report counts the stripes that each
+       rail crosses and the landings that it passes within Magic's
+       8 um halo.
+     - The flow's landing and keep-out tests (route-6.1 to route-6.7),
+       the pair report's counts (``tests/def.test`` and
+       ``tests/pairs.test``) and the pair report of the present layout.
+       Open in part: the two rails of several pairs still cross
+       different numbers of stripes (c_in1_d 5 against 1), which the
+       pairs routed as one net are to remove.
+   * - W8
+     - TopMetal1 is 1.64 um wide at 1.64 um space, so four straps do not
+       fit in the 3.84 um fill column, and a strap over the core couples
+       unequally to a pair under its edge.
+     - medium
+     - Two TopMetal1 straps in each side margin, the outer one for the
+       phase whose rows lie farther from its pin edge, and the Metal5
+       stripes run out to them. The die is 3.84 um wider (75.84 by
+       37.80 um).
+     - ``make block`` on 2026-12-20, signoff's routed check (DRC and LVS
+       with the PC nets, no violation) and a run of the kit's
+       ``run_drc.py`` on the block that finds only the minimum density
+       rules (datasheet, section 7.4).
+   * - W4
+     - Two pairs on Metal4 with one free track between them couple
+       0.065 fF/um between the facing rails in Magic, and four free
+       tracks still 0.0225 fF/um.
+     - high
+     - A VSS shield on the third track of every pair, shared with the
+       next pair.
+     - Open. On the present layout rails of different pairs still couple
+       by up to 2.83 fF (p1_n and s_in1_d).
+   * - W6
+     - A fat wire of twice the width cannot be split into two clean
+       rails, and the pins of a pair are not shifted copies of each
+       other.
+     - high
+     - A non-default rule that reserves the pitch plus a wire, a
+       three-track grid and routing abstracts with shifted pins.
+     - Open.
+   * - W7
+     - The input pins of a pair differ by 0.025 fF in their coupling to
+       their own PC on egal_and2, past the 0.02 fF per-pair limit before
+       any wire.
+     - medium
+     - The design target is an energy budget of 1 % of Eav a gate, at
+       most a quarter of it from the pins, and the cells' input pairs
+       are to match within 0.005 fF.
+     - The pair report's imbalance share and pin part (datasheet,
+       section 7.7). Open: the pins alone take 0.88 to 2.51 % of Eav.
+   * - X2
+     - A field solution of the kit's stack differs from Magic by up to
+       2.8 times high on neighbouring wires and 8 times low from Metal5
+       to Metal3.
+     - medium
+     - Pairs are balanced by symmetry first, so the balance holds
+       whichever extractor is right, and trimmed last.
+     - Open. The second extraction by OpenRCX still gives 0.57 to 0.75
+       of Magic on three pairs (datasheet, section 7.6).

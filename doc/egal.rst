@@ -196,8 +196,8 @@ joined to the rails.
 
 A Via1 on the bar under a Metal2 pad of 0.29 by 0.50 um, centred on the
 bar, is drawn at each end of the cell at the x positions below. Both pads
-are shapes of the PC pin, so a routed block reaches PC with a Via2 from
-its Metal3 stripe.
+are shapes of the PC pin, so a routed block reaches PC with a Via2 on
+either pad (section 7.4).
 
 ==========================  ================  =================
 Cells                       Left pad x (um)   Right pad x (um)
@@ -762,86 +762,143 @@ pe-3.3  or2 for the sum xor2 of slice 1      FAIL, 512 mismatches, the vectors
 7.4 Layout
 ----------
 
-``make block`` places and routes the element with OpenROAD
-(``block/flow.tcl``) and writes its GDS with KLayout
-(``block/stream.py``) into ``build/block/``. The flow reads the kit's
-technology and cell LEF, the committed egal LEF and ``block/pe.v``, and
-runs without timing. It does not read the Liberty files of section 8 yet.
+``make block`` places and routes the element with OpenROAD and writes its
+GDS with KLayout (``block/stream.py``) into ``build/block/``. The flow
+reads the kit's technology and cell LEF, the committed egal LEF and
+``block/pe.v``, and runs without timing. It does not read the Liberty
+files of section 8 yet. ``block/flow.tcl`` sources the sizes, the
+placement and the strap positions from ``block/settings.tcl`` and then
+runs the steps below in order.
+
+===================  ==========================================================
+Script               Step
+===================  ==========================================================
+floorplan.tcl        rows, tracks, fixed placement and fill cells
+supplies.tcl         VDD and VSS rails and straps (pdngen)
+power_clock.tcl      PC stripes, stacks, landings, straps and pins
+                     (procedures in ``pc_wiring.tcl``)
+routing.tcl          signal pins, global and detailed routing
+checks.tcl           DEF and database, figures and the flow's own checks
+                     (procedures in ``route.tcl``)
+===================  ==========================================================
 
 The core holds eight rows of 136 CoreSite sites, alternately N and FS,
-with each phase in a pair of rows. Every cell is placed by the flow at a
-fixed position, spread evenly over its row on whole sites, and kit fill
-cells close the gaps. The rows are listed below from the bottom.
+and each phase takes a pair of rows. A column of fill cells 3.84 um wide
+at the left of every row carries the supply straps. Right of it each
+bit-slice has a column of 64 sites (30.72 um), slice 0 on the left, in
+which every cell stands above the cells that drive it, so that most
+nets run up across the rows on Metal4. In the PC0 and PC1 rows the
+column is split in two halves of 32 sites, the partial products and the
+half-adder cells on the left and the quotient terms and the carry-in
+cells on the right. The placement of slice 0 is listed below, with each
+cell's offset in sites from the left of its column. Slice 1 is the same
+64 sites further right, and kit fill cells close the gaps.
 
-===  ======  =====  ========================================================
-Row  Orient  Phase  Cells
-===  ======  =====  ========================================================
-0    N       PC0    x_p0, x_g0, x_s_in0_d, x_c_in0_d
-1    FS      PC0    x_p1, x_g1, x_s_in1_d, x_c_in1_d
-2    N       PC1    x_hs0, x_c_h0_e, x_t0, x_k0
-3    FS      PC1    x_hs1, x_c_h1_e, x_t1, x_k1
-4    N       PC2    x_s0_e, x_u0, x_k0_d, x_c_h0_d
-5    FS      PC2    x_s1_e, x_u1, x_k1_d, x_c_h1_d
-6    N       PC3    x_c_f0, x_s0, x_c_h0, capture of c_f0, s0 and c_h0
-                    (6 sg13g2_inv_1, 6 sg13g2_nand2_1)
-7    FS      PC3    x_c_f1, x_s1, x_c_h1, capture of c_f1, s1 and c_h1
-===  ======  =====  ========================================================
+===  ======  =====  ===========================================================
+Row  Orient  Phase  Cells (offset in sites)
+===  ======  =====  ===========================================================
+0    N       PC0    x_p0 (0), x_g0 (32)
+1    FS      PC0    x_s_in0_d (0), x_c_in0_d (32)
+2    N       PC1    x_hs0 (2), x_t0 (34)
+3    FS      PC1    x_c_h0_e (0), x_k0 (32)
+4    N       PC2    x_c_h0_d (0), x_s0_e (18), x_k0_d (49)
+5    FS      PC2    x_u0 (16)
+6    N       PC3    x_c_h0 (0), x_s0 (17), x_c_f0 (32)
+7    FS      \-     capture of c_h0 (0), s0 (17) and c_f0 (40), each an
+                    sg13g2_inv_1 on Y, a mirrored sg13g2_inv_1 on Y_N beside
+                    it and two sg13g2_nand2_1
+===  ======  =====  ===========================================================
 
-A column of fill cells, 3.84 um wide, runs at the left end of every row.
-pdngen draws the Metal1 rails and one VDD and one VSS strap on Metal4
-(0.80 um wide) in that column, so no supply via stack lands next to an
-output line of an egal cell. The Metal3 tracks are set at 0.42 um pitch
-from the die origin, and the core starts 3.78 um above it, so the PC line
-of every row (1.68 um above the bottom of an N row, 2.10 um in an FS
-row) lies on a track.
+The two inverters of a pair are mirror images and abut, so Y and Y_N
+reach pins at equal distances from their shared edge. Row 7 holds only
+kit cells and has no PC stripe.
 
 ``block/pc_wiring.tcl`` draws the four PC nets as special wires through
-odb, because pdngen does not reach the PC bars of core cells. Each row
-gets a Metal3 stripe of its phase, 0.22 um wide, along its PC line over
-the whole row, kit cells included. A Via2 is placed on every Metal2 pad
-of the PC pin of every egal cell in the row, each pad taken from the LEF
-and placed with the instance's orientation. One Metal4 strap a phase
-joins its two rows through a Via3 each and ends at the die edge as the
-block pin (PC0 and PC1 at the bottom, PC2 and PC3 at the top). The
-signal pins are vertical Metal4 pins at the top and bottom edges, clear
-of the straps. Signals are routed on Metal2 to Metal5.
+odb, because pdngen does not reach the PC bars of core cells. Each row's
+PC net runs on a Metal5 stripe 0.22 um wide along the row's PC line
+(1.68 um above the bottom of an N row, 2.10 um in an FS row), from its
+phase's strap across the whole core. Every Metal2 pad of the PC pin of
+every egal cell is reached from the stripe by a stack of Via2, Via3 and
+Via4 at the pad's centre, each pad taken from the LEF and placed with
+the instance's orientation. The stack has a Metal3 landing of 0.72 by
+0.21 um along the PC line and a Metal4 landing of 0.21 by 0.72 um across
+it (0.151 um2 against the minimum area of 0.144 um2). Metal3 landings
+less than 0.42 um apart, as at the abutting ends of two egal cells, are
+drawn as one. Each landing carries a routing obstruction on its own
+layer that covers the next track on both sides and one 0.42 um pitch
+past each end, so no signal runs on a track beside a landing.
+
+The straps are TopMetal1, 1.64 um wide, two in each side margin at the
+layer's 1.64 um space, and a TopVia1 joins each stripe to the strap of
+its phase. PC0 and PC1 stand in the left margin and end at the bottom
+edge of the die as their block pins, PC2 and PC3 stand in the right
+margin and end at the top edge. Each margin holds the strap of the
+phase whose rows lie farther from its pin edge on the outside, so no
+stripe passes under a strap of another phase. The stripe of each row
+therefore runs out only to the margin of its own strap.
+
+pdngen draws the Metal1 rails and one VDD and one VSS strap on Metal4
+(0.80 um wide) in the fill column, so no supply via stack lands next to
+an output line of an egal cell. Signals are routed on Metal2 to Metal4
+only. The tracks of the horizontal layers are set at 0.42 um pitch from
+the die origin, and the core starts 3.78 um above it, so every PC line
+lies on a Metal3 track. The signal pins are vertical Metal4 pins at the
+top and bottom edges over the two slice columns.
 
 The flow fails on any violation at the end of detailed routing, on an
-unrouted net, and when the lengths and vias that it decodes from the
+unrouted net, when the lengths and vias that it decodes from the
 database disagree with the router's own per-net lengths (by more than
-5 %) or with the vias written to the DEF. The figures below come from
+5 %) or with the vias written to the DEF, when a signal wire runs on a
+layer outside Metal2 to Metal4 (Metal1 only at the pins), and when a PC
+shape lies on a signal layer other than as a landing of at most 2 um
+(tests route-6.1 to route-7.9 in ``tests/route.test``). The figures of
+the present layout come from ``make block`` on 2026-12-20 on the
+revision that moved the power-clocks to Metal5 (``build/block/route.txt``
+and the flow's log). Those of the first routed layout, whose stripes ran
+on Metal3 and whose cells were spread evenly over their rows, come from
 the ``make test`` run of 2026-12-20 on the revision that added the
-always-off devices (``build/block/route.txt`` and the flow's log).
+always-off devices. Both are listed below.
 
-==========================  ======================================
-Figure                      Value
-==========================  ======================================
-Die                         72.00 by 37.80 um (2721.6 um2)
-Core                        65.28 by 30.24 um (1974.1 um2)
-Cells (without fill)        1480.6 um2, 75.0 % of the core
-Instances                   54 cells and 96 fill cells
-PC vias                     60 Via2 on 30 egal cells, 8 Via3
-Signal nets                 104, all routed
-Wirelength                  2254.03 um (centre lines)
-Router's own wirelength     2288.65 um
-Vias                        539
-Violations                  0
-==========================  ======================================
+==========================  ========================  ==========================
+Figure                      First layout              Present layout
+==========================  ========================  ==========================
+Die                         72.00 by 37.80 um         75.84 by 37.80 um
+                            (2721.6 um2)              (2866.8 um2)
+Core                        65.28 by 30.24 um         65.28 by 30.24 um
+Cells (without fill)        1480.6 um2, 75.0 %        1480.6 um2, 75.0 %
+PC stripes                  8 on Metal3               7 on Metal5
+PC vias                     60 Via2, 8 Via3           60 stacks of Via2 to Via4,
+                                                      7 TopVia1
+PC landings                 none                      110 (50 on Metal3,
+                                                      60 on Metal4)
+PC straps                   4 on Metal4, 0.20 um      4 on TopMetal1, 1.64 um,
+                            in the fill column        in the side margins
+Signal layers               Metal2 to Metal5          Metal2 to Metal4
+Signal nets                 104, all routed           104, all routed
+Wirelength                  2254.03 um                1051.34 um
+Metal3 (horizontal)         1410.2 um                 344.3 um
+Router's own wirelength     2288.65 um                1097.23 um
+Vias                        539                       446
+Violations                  0                         0
+==========================  ========================  ==========================
 
-The router's per-net figure is 1.5 % above the decoded centre lines. For
-net a0 of the first routed layout the DEF gave 5.88 um on Metal4 and 0.42
-and 0.48 um on Metal3, 6.78 um in all, which the decoder reproduces (test
-route-2.1), while the router reported 7.05 um.
+The die is 3.84 um wider than before, because both side margins grew
+from 3.36 to 5.28 um to hold two straps each. The core is unchanged,
+because the column placement fits the rows. The Metal3 lengths are
+summed from the DEF files of the two layouts, and the present layout
+has no signal wire on Metal5.
 
-In the same ``make test`` run, signoff's routed check found all four egal
-cells used as now drawn, 480 devices matched in LVS (408 in the 30 egal
-cells, 72 in the 24 kit cells) and no violation of the kit's KLayout DRC
-deck. That check leaves out density and antennas. A separate run of the
-kit's ``run_drc.py`` on the block's GDS of the first routed layout on
-2026-12-20, outside ``make test`` and with the script's default rules,
-found only the nine minimum-density rules violated (Metal1 to Metal5 at
-0.6 to 22 % against 35 %, Activ, GatPoly and both top metals), because
-the block has no fill. The extraction of the routed block and the
+signoff's routed check (``signoff run signoff/egal.toml --only routed``
+on 2026-12-20) found all four egal cells used as now drawn, 480 devices
+matched in LVS with the four PC nets (408 in the 30 egal cells, 72 in the
+24 kit cells) and no violation of the kit's KLayout DRC deck. That check
+leaves out density and antennas. A separate run of the kit's
+``run_drc.py`` on the block's GDS on 2026-12-20, outside ``make test``,
+with the script's default rules and ``--mp=2``, found only the nine
+minimum global density rules violated (M1.j to M5.j, TM1.c, TM2.c, AFil.g
+and GFil.g, one marker each), because the block has no fill. The Icarus
+test of the element (section 7.3) runs on ``block/pe.v``, which this
+layout did not change. The extraction of the routed block and the
 balance of its rails follow in sections 7.5 to 7.9.
 
 7.5 Extraction
@@ -860,21 +917,23 @@ hierarchically (devices, and capacitance to substrate and between nets,
 no resistance, no coupling threshold) and writes the flat netlist
 ``build/block/pe.spice``. Nets inside a cell keep the instance's name
 (``x_p1/a_2158_148#``), and the fill cells' floating metal keeps the
-fill instance's. The run fails when a labelled net names no node. In the
-``block-extract`` stage of ``make test`` it labelled 104 nets and wrote
-480 devices and 5302 capacitors in 30 s on one core.
+fill instance's. The run fails when a labelled net names no node. On the
+present layout (``make build/block/pe.spice`` on 2026-12-20) it labelled
+104 nets and wrote 480 devices and 3739 capacitors, against 5302
+capacitors on the first layout.
 
 7.6 Second extraction
 ---------------------
 
 The block's capacitance was extracted a second time, by OpenRCX with the
 platform's ``IHP_rcx_patterns.rules``, and compared on three pairs.
-``block/rcx.tcl`` redraws the PC stripes, straps and vias as ordinary
-wires of the PC nets in memory (the database on disk is not changed),
-checks the redrawn shapes against the special wires box by box, runs
-OpenRCX and writes ``build/block/pe.spef``. Without the redraw OpenRCX
-leaves out the PC nets, and with it the rail c_f0 gains 3.29 fF of
-coupling to the PC3 stripe beside it.
+``block/rcx.tcl`` redraws the PC straps, stripes, landings and via stacks
+as ordinary wires of the PC nets in memory (the database on disk is not
+changed), checks the redrawn shapes against the special wires box by box,
+runs OpenRCX and writes ``build/block/pe.spef``. Without the redraw
+OpenRCX leaves out the PC nets. On the first layout, whose stripes ran on
+Metal3, the redraw gave the rail c_f0 3.29 fF of coupling to the PC3
+stripe beside it.
 
 ``char/crosscheck.tcl`` takes the three output pairs whose rails differ
 most in Magic's extraction, relative to their mean, and compares each
@@ -884,28 +943,31 @@ passes within 0.80 to 1.25 of Magic's value, so a factor of 2 either way
 fails. The difference of a pair, as a share of its mean, must have
 Magic's sign and lie within 50 % of Magic's share, which a rail swapped
 with its partner misses by at least twice the allowance. The table below
-was printed by the ``crosscheck`` stage of ``make test`` on 2026-12-20.
+was printed by ``tclsh char/crosscheck.tcl`` on the present layout on
+2026-12-20.
 
-=======  ==========  =========  ===========  =====
-Pair     Rail        Magic fF   OpenRCX fF   Ratio
-=======  ==========  =========  ===========  =====
-c_h0_d   c_h0_d      11.265     6.753        0.599
-c_h0_d   c_h0_d_n    4.580      3.131        0.684
-p0       p0          3.692      2.224        0.602
-p0       p0_n        6.635      4.605        0.694
-u0       u0          10.643     6.644        0.624
-u0       u0_n        6.863      4.109        0.599
-=======  ==========  =========  ===========  =====
+=========  ===========  =========  ===========  =====
+Pair       Rail         Magic fF   OpenRCX fF   Ratio
+=========  ===========  =========  ===========  =====
+s_in1_d    s_in1_d      3.244      1.857        0.573
+s_in1_d    s_in1_d_n    1.225      0.888        0.725
+s_in0_d    s_in0_d      2.985      2.015        0.675
+s_in0_d    s_in0_d_n    1.366      0.876        0.642
+c_in0_d    c_in0_d      3.067      1.880        0.613
+c_in0_d    c_in0_d_n    1.456      1.092        0.750
+=========  ===========  =========  ===========  =====
 
-The signs and shares agree (c_h0_d +0.84 against +0.73, p0 -0.57 against
--0.70, u0 +0.43 against +0.47), so no rail is swapped, but every rail
-misses the band on the low side and the check is open. Over all 60
-output rails OpenRCX gives 0.52 to 0.77 of Magic. Most of the gap is
+The signs and shares agree (s_in1_d +0.90 against +0.71, s_in0_d +0.74
+against +0.79, c_in0_d +0.71 against +0.53), so no rail is swapped, but
+every rail misses the band on the low side and the check is open, as it
+was on the first layout (0.60 to 0.69 on its three pairs). Over all 60
+output rails of the first layout OpenRCX gave 0.52 to 0.77 of Magic.
+Most of the gap is
 the coupling between neighbouring wires. Magic's Metal3 sidewall
 coefficient, 37.679 aF/um over the spacing less 0.045 um, gives
 0.228 fF/um at the 0.21 um minimum space, and the OpenRCX rules give
-0.118 fF/um (c_f0 and c_f0_n run 24.5 um side by side and couple by 5.72
-against 2.74 fF). The remaining parts agree within 0.65 to 1.15. No field
+0.118 fF/um (on the first layout c_f0 and c_f0_n ran 24.5 um side by
+side and coupled by 5.72 against 2.74 fF). The remaining parts agree within 0.65 to 1.15. No field
 solver was run, so it is not known which extractor is closer. If
 OpenRCX is, the couplings of sections 7.7 to 7.9 are up to twice too
 large. The per-gate runs were not repeated with OpenRCX's values.
@@ -935,54 +997,94 @@ egal cell, as the PC net of that net's phase, since the net follows that
 PC whenever it is high. The report gives the difference of the true rail
 less the complement for the grounded part (supplies, static nets, fill
 and pins) and for each PC net by its lag behind the pair's own: own,
-next (+T/4), opposite (+T/2) and previous (-T/4). The limits of a pair
-are 0.25 fF on the grounded difference and 0.02 fF on the coupling to
-each other phase's PC. Only one pair (m1) meets them. The full report is
+next (+T/4), opposite (+T/2) and previous (-T/4). It also splits each
+lag into the coupling to the PC net itself (stripes, straps, landings,
+vias and the cells' PC bars) and the coupling to the rails and inner
+nodes of that phase, and gives as foreign the largest difference of a
+pair's coupling to the PC nets of the other three phases themselves.
+The limits of a pair are 0.25 fF on the grounded difference and 0.02 fF
+on the coupling to each other phase's PC. The full report is
 ``build/block/pairs.txt``, and the bench loads of every gate are written
 to ``build/block/loads.txt``.
 
-The ten output pairs with the largest predicted %NED are listed below
-from the ``pairs`` stage of ``make test`` on 2026-12-20. The differences
-are in fF.
+``char/pairs.tcl`` also reads the routed DEF. For each rail it counts the
+PC stripes that a segment of the rail on another layer crosses, and the
+PC landings that a segment on the same layer faces within Magic's
+coupling halo, the ``sidehalo`` of the kit's extraction rules (8 um). A
+PC shape on Metal5, or one longer than 2 um on Metal3 or Metal4, counts
+as a stripe, and a shorter one as a landing.
 
-=======  ==========  ==  ======  ======  ======  ======  ========  =========
-Pair     Cell        PC  Total   Total   Ground  Next    Previous  Predicted
-                         true    comp                              %NED
-=======  ==========  ==  ======  ======  ======  ======  ========  =========
-c_h0_d   egal_buf    2   16.093  9.467   -1.337  6.585   0.420     169.3
-c_h1_d   egal_buf    2   13.001  14.098  1.686   -3.503  0.245     93.0
-s0       egal_buf    3   13.464  16.373  -0.137  0.000   -4.401    90.1
-hs1      egal_xor2   1   22.314  21.898  -0.340  7.033   -0.024    85.7
-c_in0_d  egal_buf    0   22.995  21.120  -1.025  3.286   0.634     85.4
-c_h1_e   egal_and2   1   20.118  15.565  -0.089  7.286   -1.295    82.2
-c_f1     egal_or2    3   16.781  15.713  -0.739  0.000   -5.437    58.4
-t0       egal_xor2   1   26.255  29.249  -0.525  -2.002  0.832     52.4
-c_h0     egal_buf    3   13.500  17.074  -2.558  0.000   -0.593    46.1
-s_in1_d  egal_buf    0   27.218  29.913  -0.476  2.009   0.235     45.0
-=======  ==========  ==  ======  ======  ======  ======  ========  =========
+A gate's predicted imbalance is the sum over its bench loads of
+``(|a| + |b|)`` times the magnitude of the load's difference, with the
+sensitivities of section 7.8, as a share of its Eav. The part of it from the receiving
+pins uses the pins' device parts and their own wiring in the receiving
+cell's extraction, split into ground and the receiver's PC. The design
+target of a gate is an imbalance of at most 1 % of its Eav, of which the
+pins take at most 0.25 %. The report flags a gate past either part but
+does not fail on it.
 
-The spread of the differences is given below as the median, the upper
-quartile and the largest magnitude over the 30 output pairs.
+The spread of the differences over the 30 output pairs is given below
+as the median, the upper quartile and the largest magnitude, for the
+first layout and for the present one (Now). The first layout's figures come
+from the present ``char/pairs.tcl`` run on 2026-12-20 on the first
+layout's extraction and DEF (``-flat``, ``-def``, ``-cells`` and
+``-sensitivity`` pointed at a build of the revision before the PC nets
+moved to Metal5). The present figures come from ``make pairs`` on
+2026-12-20 on this revision. Differences are in fF, shares in % of Eav.
 
-=================  ======  ========  =======
-Difference         Median  Quartile  Largest
-=================  ======  ========  =======
-Ground (fF)        0.406   0.568     2.558
-Own PC (fF)        1.085   3.090     7.236
-Next PC (fF)       1.029   2.009     7.286
-Opposite PC (fF)   0.004   0.022     2.256
-Previous PC (fF)   0.572   1.418     5.437
-Predicted %NED     32.3    52.4      169.3
-=================  ======  ========  =======
+=====================  ======  ========  =======  ======  ========  =======
+Difference             First   First     First    Now     Now       Now
+                       median  quartile  largest  median  quartile  largest
+=====================  ======  ========  =======  ======  ========  =======
+Ground                 0.406   0.568     2.558    0.173   0.351     0.735
+Own PC (folded)        1.085   3.090     7.236    0.183   0.386     2.175
+Next PC (folded)       1.029   2.009     7.286    0.099   0.174     0.666
+Opposite PC (folded)   0.004   0.022     2.256    0.002   0.005     0.053
+Previous PC (folded)   0.572   1.418     5.437    0.173   0.336     0.794
+Foreign PC nets        0.893   2.229     7.634    0.027   0.042     0.101
+Predicted %NED         32.3    52.4      169.3    3.79    5.87      8.71
+Imbalance share        40.0    66.4      175.0    6.44    9.11      28.2
+Part of the pins       1.41    2.26      2.51     1.41    2.26      2.51
+=====================  ======  ========  =======  ======  ========  =======
 
-Three patterns make up most of it. A true rail runs along the next
-phase's stripe where its complement does not (c_h1_e: 7.98 against
-0.35 fF to PC2; hs1: 5.52 against 1.51 fF). One rail of a pair runs beside
-one rail of another pair for tens of microns (hs1_n and t1: 4.30 fF; c_h0_d
-and c_h0_n: 4.21 fF; s_in0_d_n and s_in1_d_n: 4.47 fF). And the two rails
-of one pair run side by side (hs1 and hs1_n: 4.66 fF), which costs
-nothing by itself but places both rails on one side of their
-neighbours.
+The coupling to the foreign PC nets themselves is now at most 0.132 fF
+over all 40 pairs (q, a block input), against 7.634 fF on c_h1_e before,
+and no pair is above 0.5 fF (17 of 40 before). The ten gates with the
+largest predicted imbalance are listed below from the same run of the
+present layout, with the PC stripes crossed and the landings passed by
+the true and the complement rail.
+
+=========  ==========  ==  =======  ========  ====  =====  =======  =========
+Pair       Cell        PC  Ground   Foreign   %NED  Share  Crossed  Landings
+=========  ==========  ==  =======  ========  ====  =====  =======  =========
+c_in1_d    egal_buf    0   -0.490   0.054     8.71  28.2   5/1      6/2
+c_in0_d    egal_buf    0   -0.606   0.100     2.26  21.3   3/1      4/3
+s_in1_d    egal_buf    0   -0.642   0.096     4.85  19.5   3/1      4/4
+s_in0_d    egal_buf    0   0.118    0.003     7.34  11.4   3/1      5/0
+p0         egal_and2   0   -0.017   0.038     7.28  11.1   3/3      4/4
+k0_d       egal_buf    2   -0.735   0.024     6.97  9.69   3/3      4/8
+c_h1_d     egal_buf    2   -0.535   0.041     5.87  9.17   3/3      5/9
+u0         egal_and2   2   0.038    0.028     6.93  9.11   1/1      2/3
+c_h0_d     egal_buf    2   -0.605   0.063     3.10  8.75   3/0      3/0
+t1         egal_xor2   1   0.228    0.014     5.74  8.70   3/3      8/8
+=========  ==========  ==  =======  ========  ====  =====  =======  =========
+
+Only x_c_h1 meets the design target (0.81 %), and the pins alone take
+0.88 to 2.51 % on every gate that drives egal cells, because the two
+input pins of a pair differ in the cells themselves (design review,
+W1 and W7). Of
+the three patterns that made up most of the imbalance on the first
+layout, the rail along the next phase's stripe is gone, because no PC
+shape lies on a signal layer but the landings and no signal runs beside
+them. Long horizontal runs are shorter (1410.2 um of Metal3 before,
+344.3 um now), and the longest left is the block input b, which both
+slices share (29.28 um). Rails of different pairs side by side remain,
+at smaller values (p1_n and s_in1_d 2.83 fF, c_in1_d and g1_n 2.61 fF,
+against 4.47 fF for s_in0_d_n and s_in1_d_n before), and carry most of
+the folded own and previous differences. Several pairs also cross
+different numbers of stripes or pass different numbers of landings with
+their two rails (c_in1_d 5 against 1 crossings), because the two rails
+are still routed apart.
 
 7.8 Sensitivities
 -----------------
@@ -1052,61 +1154,70 @@ return more energy than it draws here, because coupling to other PC
 nets carries energy from one period into the next, so the bench accepts
 a negative cycle energy as long as the mean stays positive.
 
-In ``signoff run signoff/egal.toml`` on 2026-12-20 the worst gate was
-x_c_h0_d at 110.43 %NED at tt and 104.31 % at ss, and 24 of the 30 gates
-lie above the specification's 10 % at both corners. No output sample
-was off its rail. The table below lists every gate, with the
-prediction of the pair report at tt and, in the last column, the same
-run at tt with every neighbouring rail and inner node of another cell
-counted as ground instead of as its phase's PC (``tclsh
-char/pairs.tcl -neighbours ground -loads build/block/loads_ground.txt``
-and ``tclsh char/block_gates.tcl -loads build/block/loads_ground.txt``).
+On the first layout, in ``signoff run signoff/egal.toml`` on 2026-12-20,
+the worst gate was x_c_h0_d at 110.43 %NED at tt and 104.31 % at ss, and
+24 of the 30 gates lay above the specification's 10 % at both corners.
+On the present layout the 30 gates were run on 2026-12-20 with
+``tclsh char/block_gates.tcl`` at tt (27 C, 1.2 V) and with ``-process ss
+-temp 125 -vdd 1.08``, on the loads of ``make pairs``. The worst gate is
+x_s0 at 10.30 %NED at tt and 10.73 % at ss, the only one above 10 %, and
+no output sample was off its rail. The table below lists every gate on
+both layouts, with the prediction of the pair report at tt and, in the
+ground columns, the same run at tt with every neighbouring rail and
+inner node of another cell counted as ground instead of as its phase's
+PC (``tclsh char/pairs.tcl -neighbours ground -loads
+build/block/loads_ground.txt`` and ``tclsh char/block_gates.tcl -loads
+build/block/loads_ground.txt``). The first layout's columns are those of
+the same runs on that layout.
 
-=========  ==========  =====  ======  ======  ======  =========  ======
-Gate       Cell        Phase  Eav fJ  tt      ss      Predicted  Ground
-=========  ==========  =====  ======  ======  ======  =========  ======
-x_p0       egal_and2   PC0    4.57    7.5     7.9     7.5        11.2
-x_p1       egal_and2   PC0    4.57    37.4    30.7    28.9       44.8
-x_g0       egal_and2   PC0    5.27    5.2     5.3     4.7        2.5
-x_g1       egal_and2   PC0    5.08    6.9     5.0     2.4        19.7
-x_s_in0_d  egal_buf    PC0    3.21    27.1    21.0    28.5       48.2
-x_s_in1_d  egal_buf    PC0    3.72    30.9    23.8    45.0       18.9
-x_c_in0_d  egal_buf    PC0    3.07    57.9    51.1    85.4       38.7
-x_c_in1_d  egal_buf    PC0    3.65    5.4     3.8     8.7        1.7
-x_hs0      egal_xor2   PC1    5.05    26.7    22.6    25.3       45.5
-x_hs1      egal_xor2   PC1    4.67    75.3    65.6    85.7       46.8
-x_c_h0_e   egal_and2   PC1    6.04    32.6    35.2    38.7       20.4
-x_c_h1_e   egal_and2   PC1    4.86    72.5    66.0    82.2       73.2
-x_t0       egal_xor2   PC1    6.00    39.6    31.5    52.4       6.4
-x_t1       egal_xor2   PC1    5.77    28.7    23.9    37.3       1.2
-x_k0       egal_and2   PC1    4.15    19.4    17.7    14.6       20.8
-x_k1       egal_and2   PC1    4.03    5.1     5.7     4.5        3.2
-x_s0_e     egal_xor2   PC2    4.69    19.4    18.0    19.7       7.1
-x_s1_e     egal_xor2   PC2    3.69    6.5     4.3     2.0        4.6
-x_u0       egal_and2   PC2    5.97    15.1    16.6    17.7       6.1
-x_u1       egal_and2   PC2    5.64    30.8    33.1    39.5       2.5
-x_k0_d     egal_buf    PC2    3.46    29.7    25.7    38.3       68.4
-x_k1_d     egal_buf    PC2    3.28    20.7    17.8    25.5       9.3
-x_c_h0_d   egal_buf    PC2    2.09    110.4   104.3   169.3      26.5
-x_c_h1_d   egal_buf    PC2    1.92    82.3    77.4    93.0       22.2
-x_c_f0     egal_or2    PC3    5.88    17.5    19.0    18.6       18.3
-x_c_f1     egal_or2    PC3    5.22    42.2    45.4    58.4       23.5
-x_s0       egal_buf    PC3    4.43    47.6    48.8    90.1       41.0
-x_s1       egal_buf    PC3    3.46    17.1    18.1    23.2       3.0
-x_c_h0     egal_buf    PC3    4.23    26.8    24.0    46.1       23.1
-x_c_h1     egal_buf    PC3    2.52    30.0    32.0    35.8       9.5
-=========  ==========  =====  ======  ======  ======  =========  ======
+=========  ==========  =====  ======  ======  ======  ======  ======  ======  =========  ======
+Gate       Cell        Phase  First   First   First   Eav     tt      ss      Predicted  Ground
+                              tt      ss      ground  fJ
+=========  ==========  =====  ======  ======  ======  ======  ======  ======  =========  ======
+x_p0       egal_and2   PC0    7.5     7.9     11.2    4.77    8.2     8.7     7.3        5.1
+x_p1       egal_and2   PC0    37.4    30.7    44.8    4.68    1.8     1.9     1.1        7.4
+x_g0       egal_and2   PC0    5.2     5.3     2.5     4.73    7.1     7.7     5.8        2.3
+x_g1       egal_and2   PC0    6.9     5.0     19.7    4.67    4.4     4.7     4.5        8.1
+x_s_in0_d  egal_buf    PC0    27.1    21.0    48.2    3.08    4.7     5.2     7.3        4.6
+x_s_in1_d  egal_buf    PC0    30.9    23.8    18.9    2.94    4.9     6.2     4.8        9.5
+x_c_in0_d  egal_buf    PC0    57.9    51.1    38.7    2.99    2.6     4.0     2.3        7.4
+x_c_in1_d  egal_buf    PC0    5.4     3.8     1.7     2.90    8.0     5.1     8.7        4.8
+x_hs0      egal_xor2   PC1    26.7    22.6    45.5    4.53    1.7     1.6     1.2        3.0
+x_hs1      egal_xor2   PC1    75.3    65.6    46.8    4.61    2.6     2.9     2.5        3.3
+x_c_h0_e   egal_and2   PC1    32.6    35.2    20.4    3.90    3.1     2.8     1.1        2.3
+x_c_h1_e   egal_and2   PC1    72.5    66.0    73.2    3.87    2.8     2.6     1.1        2.3
+x_t0       egal_xor2   PC1    39.6    31.5    6.4     5.71    1.3     1.3     0.8        2.7
+x_t1       egal_xor2   PC1    28.7    23.9    1.2     6.08    5.0     5.2     5.7        0.5
+x_k0       egal_and2   PC1    19.4    17.7    20.8    3.91    2.8     2.4     1.4        2.6
+x_k1       egal_and2   PC1    5.1     5.7     3.2     3.92    2.5     2.5     1.5        2.6
+x_s0_e     egal_xor2   PC2    19.4    18.0    7.1     4.06    6.9     6.1     4.7        2.5
+x_s1_e     egal_xor2   PC2    6.5     4.3     4.6     4.04    7.2     6.5     5.1        2.3
+x_u0       egal_and2   PC2    15.1    16.6    6.1     4.07    9.5     8.9     6.9        4.3
+x_u1       egal_and2   PC2    30.8    33.1    2.5     4.04    2.2     2.1     1.5        2.7
+x_k0_d     egal_buf    PC2    29.7    25.7    68.4    2.63    8.1     8.2     7.0        3.3
+x_k1_d     egal_buf    PC2    20.7    17.8    9.3     2.43    1.5     1.6     0.5        1.2
+x_c_h0_d   egal_buf    PC2    110.4   104.3   26.5    1.78    5.2     5.8     3.1        5.9
+x_c_h1_d   egal_buf    PC2    82.3    77.4    22.2    1.94    9.3     9.1     5.9        5.4
+x_c_f0     egal_or2    PC3    17.5    19.0    18.3    4.67    7.0     7.9     6.8        3.6
+x_c_f1     egal_or2    PC3    42.2    45.4    23.5    4.62    1.5     1.7     1.4        1.3
+x_s0       egal_buf    PC3    47.6    48.8    41.0    2.14    10.3    10.7    7.2        6.3
+x_s1       egal_buf    PC3    17.1    18.1    3.0     2.16    8.4     8.6     5.5        4.3
+x_c_h0     egal_buf    PC3    26.8    24.0    23.1    2.04    2.0     1.9     3.0        0.6
+x_c_h1     egal_buf    PC3    30.0    32.0    9.5     2.06    2.5     2.3     0.2        4.0
+=========  ==========  =====  ======  ======  ======  ======  ======  ======  =========  ======
 
-The prediction lies within 5 points of the simulation for 13 of the 30
-gates and above it for 22, most of all on the worst ones (x_c_h0_d 169
-against 110 %, x_s0 90 against 48 %), because it is linear in the loads
-while their extra energy is no longer small against Eav. With neighbours counted as ground the worst gate is
-still at 73.2 % and 18 gates stay above 10 %, because much of the
-imbalance lies in the PC coupling itself and in the grounded parts. The
-block is therefore far from the specification's 10 %NED once its wiring
-is counted, while the same cells with equal 10 fF loads stay under
-2.3 % (section 6.1). The open rows and their figures stand in
-``signoff/pending``.
+On the first layout the prediction lay within 5 points of the simulation
+for 13 of the 30 gates and above it for 22, most of all on the worst
+ones (x_c_h0_d 169 against 110 %), because it is linear in the loads
+while their extra energy was no longer small against Eav. On the present
+layout it lies within 5 points for all 30 gates and above the simulation
+for 5. With neighbours counted as ground every gate stays under 10 %
+(worst x_s_in1_d, 9.5 %), against 18 gates above 10 % before. The two
+ways of counting the neighbours make different gates the worst, and the
+coupling to the PC nets themselves is small (section 7.7), so what
+remains lies in the neighbouring rails and the grounded parts. The
+same cells with equal 10 fF loads stay under 2.3 % (section 6.1). The
+open row and its figures stand in ``signoff/pending``.
 
 8 Timing and Liberty
 ====================

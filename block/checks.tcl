@@ -79,7 +79,6 @@ report_wire_length -net * -detailed_route -file $lengths
 lassign [egal::route::report_length $lengths] reported reported_nets
 set written [egal::route::def_vias [file join $output pe.def]]
 set violations [egal::route::violations $report]
-set die_area [$block getDieArea]
 
 set figures [dict create \
     die_um        [format "%.2f %.2f" $die_x $die_y] \

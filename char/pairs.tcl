@@ -957,7 +957,10 @@ proc egal::pairs::report {results} {
         set over [over $differences]
         set driver [dict get $result driver]
         set foreign [foreign $result]
-        set ned [expr {[dict exists $result predicted] ? [format %.2f [dict get $result predicted]] : "-"}]
+        set ned -
+        if {[dict exists $result predicted]} {
+            set ned [format %.2f [dict get $result predicted]]
+        }
         set share "-"
         set pins "-"
         set target "-"

@@ -788,9 +788,9 @@ at the left of every row carries the supply straps. Right of it each
 bit-slice has a column of 64 sites (30.72 um), slice 0 on the left, in
 which every cell stands above the cells that drive it, so that most
 nets run up across the rows on Metal4. In the PC0 and PC1 rows the
-column is split in two halves of 32 sites, the partial products and the
-half-adder cells on the left and the quotient terms and the carry-in
-cells on the right. The placement of slice 0 is listed below, with each
+column is split in two halves of 32 sites, with the cells that form or
+carry p, s_in, hs and c_h on the left and those of g, c_in, t and k on
+the right. The placement of slice 0 is listed below, with each
 cell's offset in sites from the left of its column. Slice 1 is the same
 64 sites further right, and kit fill cells close the gaps.
 

@@ -93,7 +93,7 @@ BLOCK_SOURCES := block/pe.v block/flow.tcl block/settings.tcl block/floorplan.tc
 
 block: build/block/pe.gds
 
-build/block/pe.odb build/block/pe.def &: $(BLOCK_SOURCES)
+build/block/pe.odb build/block/pe.def build/block/shapes.txt &: $(BLOCK_SOURCES)
 	@mkdir -p build/block
 	$(OPENROAD) block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
 	@grep '^flow:' build/block/flow.log
@@ -110,7 +110,7 @@ build/block/pe.spice: build/block/pe.gds build/block/pe.def block/extract.tcl
 build/extracted/sg13g2_inv_1.spice:
 	$(SIGNOFF) extract $(CONFIG) sg13g2_inv_1
 
-PAIR_INPUTS := build/block/pe.spice build/block/pe.def block/pe.v char/pairs.tcl char/def.tcl char/capacitance.tcl \
+PAIR_INPUTS := build/block/pe.spice build/block/shapes.txt block/pe.v char/pairs.tcl char/shapes.tcl char/capacitance.tcl \
                $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice \
                lib/egal_tt_1p20V_27C.lib build/sensitivity/sensitivity.txt
 

@@ -10,17 +10,15 @@ namespace eval egal::pc {
     variable strap_width  1.64
     # PC line above the row's bottom edge, by row orientation
     variable line {R0 1.68 MX 2.10}
-    # Metal3 and Metal4 landings of a PC stack, long side along the
-    # layer's direction, a little over the 0.144 um2 minimum area
+    # landing sides, just over the 0.144 um2 minimum area
     variable landing_long  0.72
     variable landing_short 0.21
     # Landings closer than this on one PC line are joined, because two
     # landings of abutting cells would otherwise break the 0.21 um space.
     variable join_gap 0.42
-    # Keep-out around a landing: one track of the layer on each side
-    # across its direction, and one horizontal pitch along it
+    # keep-out across and along a landing
     variable keepout {Metal3 {0.42 0.42} Metal4 {0.48 0.42}}
-    # half size of the Metal5 pad of TopVia1EWNS
+    # TopVia1EWNS Metal5 half size
     variable topvia_half 0.31
 }
 
@@ -179,7 +177,7 @@ proc egal::pc::landings {centres y} {
     return $boxes
 }
 
-# routing obstruction around a landing box, in microns
+# landing keep-out
 proc egal::pc::keepout_box {box} {
     variable keepout
     lassign $box layer xl yl xh yh
@@ -278,7 +276,7 @@ proc egal::pc::wire {straps core_left core_right} {
         dict lappend lines $name $y
     }
 
-    # one strap a phase, from its edge past the farthest of its rows
+    # straps and TopVia1
     set topvias 0
     set halfstrap [expr {$strap_width / 2.0}]
     dict for {name ys} $lines {

@@ -22,7 +22,7 @@ namespace eval egal::pairs {
 }
 source [file join $egal::pairs::here spice.tcl]
 source [file join $egal::pairs::here capacitance.tcl]
-source [file join $egal::pairs::here def.tcl]
+source [file join $egal::pairs::here shapes.tcl]
 
 #-----------------------------------------------------------------------
 # Structural netlist
@@ -536,21 +536,20 @@ proc egal::pairs::bench_loads {parts phase phases capacitance pins_of {neighbour
 #-----------------------------------------------------------------------
 
 # Every pair of the block with its rails' components, their coupling by
-# lag, the loads of their receiving pins and, with a DEF, the PC stripes
-# that each rail crosses and the PC landings that it passes; for an
+# lag, the loads of their receiving pins and, with the routed shapes, the
+# PC stripes that each rail crosses and the PC landings that it passes; for an
 # output pair, the bench loads, the predicted %NED and the imbalance
 # shares. options: flat verilog cells (folder of the cells' own
 # extractions) egal_lib kit_lib sensitivity (a table, or "" to predict
 # nothing), neighbours (pc or ground, as egal::pairs::bench_loads takes
-# it; pc if not given), def (the routed block, or "" or not given for no
-# geometry), and with a def tech_lef (layer widths) and magic_tech
+# it; pc if not given), shapes (the file that block/checks.tcl writes,
+# or "" or not given for no geometry), and with shapes magic_tech
 # (Magic's extraction rules, for the coupling halo).
 proc egal::pairs::analyse {options} {
     variable lags
     variable floating
     set neighbours pc
-    set def ""
-    set tech_lef ""
+    set shapes ""
     set magic_tech ""
     dict with options {}
     set verilog [read_verilog $verilog]
@@ -591,23 +590,23 @@ proc egal::pairs::analyse {options} {
     }
 
     # the power-clock wiring of the routed block, and Magic's halo
-    if {$def ne ""} {
-        if {$tech_lef eq "" || $magic_tech eq ""} {
-            error "a DEF needs a technology LEF and Magic's extraction rules"
+    if {$shapes ne ""} {
+        if {$magic_tech eq ""} {
+            error "routed shapes need Magic's extraction rules"
         }
-        set halo [egal::def::sidehalo $magic_tech]
-        set design [egal::def::read_def $def [egal::def::layer_widths $tech_lef]]
+        set halo [egal::shapes::sidehalo $magic_tech]
+        set design [egal::shapes::read_shapes $shapes]
         set nets {}
         dict for {name instance} $instances {
             if {[is_egal [dict get $instance cell]]} {
                 lappend nets PC[phase $instance $name]
             }
         }
-        set shapes [egal::def::special_shapes $design [lsort -unique $nets]]
-        set stripes [egal::def::stripes $shapes]
-        set landings [egal::def::landings $shapes]
+        set wiring [egal::shapes::of $design [lsort -unique $nets]]
+        set stripes [egal::shapes::stripes $wiring]
+        set landings [egal::shapes::landings $wiring]
         if {[llength $stripes] == 0} {
-            error "$def: the power-clocks have no stripe"
+            error "$shapes: the power-clocks have no stripe"
         }
     }
 
@@ -626,17 +625,17 @@ proc egal::pairs::analyse {options} {
                 instances $instances wires $wires]
             dict set parts $rail [components $context $rail [dict get $sums $rail] \
                 [dict get $pins $rail device]]
-            if {$def ne ""} {
-                set segments [egal::def::net_shapes $design $rail]
-                lassign [egal::def::passed $segments $landings $halo] passed nearest
-                dict set geometry $rail [dict create crossings [egal::def::crossings $segments $stripes] \
+            if {$shapes ne ""} {
+                set segments [egal::shapes::of $design [list $rail]]
+                lassign [egal::shapes::passed $segments $landings $halo] passed nearest
+                dict set geometry $rail [dict create crossings [egal::shapes::crossings $segments $stripes] \
                     landings $passed nearest $nearest]
             }
         }
         set result [dict create true $true complement $complement driver $driver phase $phase \
             parts $parts seen [seen $parts $true $complement $phase $phases] \
             by_lag [by_lag $parts $true $complement $phase $phases] pins $pins]
-        if {$def ne ""} {
+        if {$shapes ne ""} {
             dict set result geometry $geometry
             dict set result halo $halo
         }
@@ -707,12 +706,19 @@ proc egal::pairs::lag_differences {result part} {
     if {$part ni {pc others}} {
         error "part must be pc or others, got '$part'"
     }
-    set split [dict get $result by_lag]
+    return [Rails $result by_lag $part $lags]
+}
+
+# True rail less complement of one figure of a result, kept as table ->
+# rail -> prefix... -> key: key -> difference.
+proc egal::pairs::Rails {result table prefix keys} {
+    set values [dict get $result $table]
     set true [dict get $result true]
     set complement [dict get $result complement]
     set found [dict create]
-    foreach lag $lags {
-        dict set found $lag [expr {[dict get $split $true $part $lag] - [dict get $split $complement $part $lag]}]
+    foreach key $keys {
+        dict set found $key [expr {[dict get $values $true {*}$prefix $key] \
+            - [dict get $values $complement {*}$prefix $key]}]
     }
     return $found
 }
@@ -732,27 +738,13 @@ proc egal::pairs::foreign {result} {
 # pins (F): load -> difference, for ground and each lag
 proc egal::pairs::pin_differences {result} {
     variable lags
-    set pins [dict get $result pins]
-    set true [dict get $result true]
-    set complement [dict get $result complement]
-    set found [dict create]
-    foreach key [list ground {*}$lags] {
-        dict set found $key [expr {[dict get $pins $true $key] - [dict get $pins $complement $key]}]
-    }
-    return $found
+    return [Rails $result pins {} [list ground {*}$lags]]
 }
 
 # differences, true rail less complement, of what a pair's phase sees
 proc egal::pairs::differences {result} {
     variable lags
-    set seen [dict get $result seen]
-    set true [dict get $result true]
-    set complement [dict get $result complement]
-    set found [dict create]
-    foreach key [list ground {*}$lags] {
-        dict set found $key [expr {[dict get $seen $true $key] - [dict get $seen $complement $key]}]
-    }
-    return $found
+    return [Rails $result seen {} [list ground {*}$lags]]
 }
 
 proc egal::pairs::total {part} {
@@ -867,7 +859,7 @@ proc egal::pairs::detail {result} {
     }
     if {[dict exists $result geometry]} {
         set geometry [dict get $result geometry]
-        append text "\n  power-clock wiring in the DEF\n"
+        append text "\n  power-clock wiring of the routed block\n"
         foreach key {crossings landings} label {"stripes crossed" "landings passed"} {
             set x [dict get $geometry $true $key]
             set y [dict get $geometry $complement $key]
@@ -1084,15 +1076,14 @@ proc egal::pairs::main {argv} {
         egal_lib    [file join $root lib egal_tt_1p20V_27C.lib] \
         kit_lib     [file join $kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib] \
         sensitivity [file join $root build sensitivity sensitivity.txt] \
-        def         [file join $root build block pe.def] \
-        tech_lef    [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef] \
+        shapes      [file join $root build block shapes.txt] \
         magic_tech  [file join $kit libs.tech magic ihp-sg13g2-extract.tech] \
         report      [file join $root build block pairs.txt] \
         loads       [file join $root build block loads.txt] \
         neighbours  pc]
     if {[llength $argv] % 2} {
         error "usage: pairs.tcl ?-flat FILE? ?-verilog FILE? ?-cells FOLDER? ?-egal_lib FILE?\
-            ?-kit_lib FILE? ?-sensitivity FILE? ?-def FILE? ?-tech_lef FILE? ?-magic_tech FILE?\
+            ?-kit_lib FILE? ?-sensitivity FILE? ?-shapes FILE? ?-magic_tech FILE?\
             ?-report FILE? ?-loads FILE? ?-neighbours pc|ground?"
     }
     foreach {key value} $argv {
@@ -1107,10 +1098,10 @@ proc egal::pairs::main {argv} {
     set results [analyse $options]
     set header "# generated by char/pairs.tcl from [dict get $options flat],\
         neighbouring nets as [expr {[dict get $options neighbours] eq "pc" ? "their phase's PC" : "ground"}]\n"
-    if {[dict get $options def] eq ""} {
-        set text "$header# no DEF: no power-clock stripes or landings\n\n"
+    if {[dict get $options shapes] eq ""} {
+        set text "$header# no routed shapes: no power-clock stripes or landings\n\n"
     } else {
-        set text "$header# power-clock wiring from [dict get $options def]\n\n"
+        set text "$header# power-clock wiring from [dict get $options shapes]\n\n"
     }
     append text "[join [lmap result $results {detail $result}] {}][report $results]"
     set loads "$header[loads_text $results]"

@@ -515,7 +515,7 @@ wires that answer W4, W6, W7 and X2 are not built yet.
        rail crosses and the landings that it passes within Magic's
        8 um halo.
      - The flow's landing and keep-out tests (route-6.1 to route-6.7),
-       the pair report's counts (``tests/def.test`` and
+       the pair report's counts (``tests/shapes.test`` and
        ``tests/pairs.test``) and the pair report of the present layout.
        Open in part: the two rails of several pairs still cross
        different numbers of stripes (c_in1_d 5 against 1), which the

@@ -1007,7 +1007,9 @@ on the coupling to each other phase's PC. The full report is
 ``build/block/pairs.txt``, and the bench loads of every gate are written
 to ``build/block/loads.txt``.
 
-``char/pairs.tcl`` also reads the routed DEF. For each rail it counts the
+``char/pairs.tcl`` also reads ``build/block/shapes.txt``, which the flow
+writes from its database with every metal rectangle of the signal wires
+and the PC nets. For each rail it counts the
 PC stripes that a segment of the rail on another layer crosses, and the
 PC landings that a segment on the same layer faces within Magic's
 coupling halo, the ``sidehalo`` of the kit's extraction rules (8 um). A
@@ -1025,11 +1027,13 @@ does not fail on it.
 
 The spread of the differences over the 30 output pairs is given below
 as the median, the upper quartile and the largest magnitude, for the
-first layout and for the present one (Now). The first layout's figures come
-from the present ``char/pairs.tcl`` run on 2026-12-20 on the first
-layout's extraction and DEF (``-flat``, ``-def``, ``-cells`` and
-``-sensitivity`` pointed at a build of the revision before the PC nets
-moved to Metal5). The present figures come from ``make pairs`` on
+first layout and for the present one (Now). The first layout's figures
+come from a run of ``char/pairs.tcl`` of this revision on 2026-12-20 on
+the first layout's extraction (``-flat``, ``-cells`` and ``-sensitivity``
+pointed at a build of the revision before the PC nets moved to Metal5).
+That run took the layout's shapes from its DEF, through a reader that
+the flow's shapes file has since replaced, and none of the figures below
+depend on the shapes. The present figures come from ``make pairs`` on
 2026-12-20 on this revision. Differences are in fF, shares in % of Eav.
 
 =====================  ======  ========  =======  ======  ========  =======

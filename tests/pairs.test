@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases pairs]
-set def_cases [file join $root tests cases def]
+set shape_cases [file join $root tests cases shapes]
 source [file join $root char pairs.tcl]
 
 proc near {value expected {tolerance 1e-6}} {
@@ -19,12 +19,12 @@ proc femto {farads} {
 }
 
 proc options {args} {
-    global cases def_cases
+    global cases shape_cases
     dict merge [dict create flat [file join $cases small.spice] verilog [file join $cases small.v] \
         cells [file join $cases cells] egal_lib [file join $cases egal.lib] \
         kit_lib [file join $cases kit.lib] sensitivity [file join $cases sensitivity.txt] \
-        def [file join $def_cases small.def] tech_lef [file join $def_cases tech.lef] \
-        magic_tech [file join $def_cases extract.tech]] $args
+        shapes [file join $shape_cases small.txt] \
+        magic_tech [file join $shape_cases extract.tech]] $args
 }
 
 proc result {results true} {
@@ -337,10 +337,10 @@ test spread-1 {median, upper quartile and largest} -body {
 } -result {{2.5 3 4} {3 5 5}}
 
 #-----------------------------------------------------------------------
-# Power-clock wiring from the DEF
+# Power-clock wiring of the routed block
 #-----------------------------------------------------------------------
 
-# tests/cases/def/small.def: p crosses PC0's Metal5 stripe on Metal2 and
+# tests/cases/shapes/small.txt: p crosses PC0's Metal5 stripe on Metal2 and
 # passes PC0's Metal3 landing 7.999 um off, p_n passes it 8.001 um off;
 # q crosses PC1's Metal4 strap on Metal3 and passes PC1's Metal4 landing
 # 7.8 um off, q_n 8.0 um off; a crosses PC0's stripe on Metal4.
@@ -385,29 +385,32 @@ test geometry-8 {nearest gaps printed with their zeros} -body {
     regsub -all { +} [string trim $line] " "
 } -result {nearest landing 7.800 8.000 um, within Magic's halo of 8 um}
 
-test geometry-3 {a rail missing from the DEF fails} -body {
-    set handle [open [file join $def_cases small.def]]
+test geometry-3 {a rail missing from the routed shapes fails} -body {
+    set handle [open [file join $shape_cases small.txt]]
     set text [read $handle]
     close $handle
-    regsub {NETS 9 ;} $text {NETS 8 ;} text
-    regsub {    - q_n [^;]*;\n} $text {} text
-    egal::pairs::analyse [options def [makeFile $text no_q_n.def]]
-} -returnCodes error -result {net q_n is not in the DEF's NETS section}
+    regsub -line {^q_n .*$} $text {} text
+    egal::pairs::analyse [options shapes [makeFile $text no_q_n.txt]]
+} -returnCodes error -result {net q_n has no routed shapes}
 
-test geometry-4 {a missing DEF fails} -body {
-    egal::pairs::analyse [options def [file join $def_cases no_such.def]]
-} -returnCodes error -match glob -result {*no_such.def: no such DEF}
+test geometry-4 {a missing shapes file fails} -body {
+    egal::pairs::analyse [options shapes [file join $shape_cases no_such.txt]]
+} -returnCodes error -match glob -result {*no_such.txt: no such shapes file}
 
-test geometry-5 {a DEF without the layer widths fails} -body {
-    egal::pairs::analyse [options tech_lef ""]
-} -returnCodes error -result {a DEF needs a technology LEF and Magic's extraction rules}
+test geometry-5 {routed shapes without Magic's rules fail} -body {
+    egal::pairs::analyse [options magic_tech ""]
+} -returnCodes error -result {routed shapes need Magic's extraction rules}
 
 test geometry-6 {Magic's rules without a sidehalo fail} -body {
-    egal::pairs::analyse [options magic_tech [file join $def_cases no_sidehalo.tech]]
+    egal::pairs::analyse [options magic_tech [file join $shape_cases no_sidehalo.tech]]
 } -returnCodes error -match glob -result {*no_sidehalo.tech: no sidehalo line}
 
-test geometry-7 {no DEF, no counts} -body {
-    dict exists [result [egal::pairs::analyse [options def ""]] p] geometry
+test geometry-9 {a garbled shapes file fails} -body {
+    egal::pairs::analyse [options shapes [makeFile "p Metal3 1.0 2.0 oops 3.0\n" garbled.txt]]
+} -returnCodes error -match glob -result {*garbled.txt line 1: 'oops' is not a number}
+
+test geometry-7 {no routed shapes, no counts} -body {
+    dict exists [result [egal::pairs::analyse [options shapes ""]] p] geometry
 } -result 0
 
 #-----------------------------------------------------------------------

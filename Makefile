@@ -20,7 +20,7 @@ export PDK_ROOT FLOW_HOME
 # a failed flow leaves no result behind for the next make
 .DELETE_ON_ERROR:
 
-.PHONY: all cells extract block pairs characterise protocol signoff capacitance crosscheck sensitivity sizing sizing-check balance unit test views clean
+.PHONY: all cells extract block block-bench block-bench-short pairs characterise protocol signoff capacitance crosscheck sensitivity sizing sizing-check balance unit test views clean
 
 all: signoff
 
@@ -164,6 +164,64 @@ sizing:
 	tclsh char/sizing.tcl
 
 #-----------------------------------------------------------------------
+# Block energy bench
+#-----------------------------------------------------------------------
+
+# The whole extracted block over the model's first 256 vectors, a copy
+# with a planted extra load, and the function in kit cells; a report of
+# about 36 minutes on 8 cores, not a CI gate.
+YOSYS       := yosys
+BLOCK_BENCH := char/block_bench.tcl char/pairs.tcl char/shapes.tcl char/capacitance.tcl \
+               block/pe.v block/pe_model.tcl $(BENCH)
+
+block-bench: build/block/bench/figures.txt build/block/bench_planted/figures.txt \
+             build/block/bench/compare.txt build/kit/bench/figures.txt
+	@tclsh char/block_bench.tcl raised build/block/bench/figures.txt \
+	 build/block/bench_planted/figures.txt pc0
+	tclsh char/plot_bench.tcl build/block/bench/periods.txt 3 build/kit/bench/periods.txt \
+	 doc/block_bench.svg "make block-bench of $$(date +%F)"
+	@cat build/block/bench/figures.txt build/block/bench/compare.txt build/kit/bench/figures.txt
+
+build/block/bench/figures.txt: build/block/pe.spice $(BLOCK_BENCH)
+	tclsh char/block_bench.tcl -dir build/block/bench
+
+# the planted case: a patch on a copy of the extracted block
+build/block/bench_planted/figures.txt: build/block/pe.spice tests/faults/block_extra_load.patch $(BLOCK_BENCH)
+	@mkdir -p build/block/bench_planted
+	cp build/block/pe.spice build/block/bench_planted/pe.spice
+	patch -F0 build/block/bench_planted/pe.spice < tests/faults/block_extra_load.patch
+	tclsh char/block_bench.tcl -netlist build/block/bench_planted/pe.spice -dir build/block/bench_planted
+
+# each phase against the sum of its gates in the per-gate bench
+build/block/bench/gates/gates.txt: build/block/loads.txt $(CELLS:%=build/extracted/%.spice) char/block_gates.tcl $(BENCH)
+	tclsh char/block_gates.tcl -dir build/block/bench/gates
+
+# PC3 is a listed miss: its gates drive the kit capture row, which the
+# per-gate bench takes as linear loads (datasheet, section 7.10).
+build/block/bench/compare.txt: build/block/bench/figures.txt build/block/bench/gates/gates.txt
+	tclsh char/block_bench.tcl compare build/block/bench/figures.txt build/block/bench/gates/gates.txt PC3 > $@ \
+	 || { cat $@; rm -f $@; exit 1; }
+
+build/kit/pe_kit.v: block/pe_function.v block/kit_synth.tcl
+	@mkdir -p build/kit
+	$(YOSYS) -q -c block/kit_synth.tcl -l build/kit/synth.log
+
+# every kit cell of the synthesised netlist, by signoff extract
+build/kit/cells.stamp: build/kit/pe_kit.v
+	for cell in $$(grep -o 'sg13g2_[a-z0-9_]*' $< | sort -u); do \
+	    $(SIGNOFF) extract $(CONFIG) $$cell || exit 1; done
+	touch $@
+
+build/kit/bench/figures.txt: build/kit/pe_kit.v build/kit/cells.stamp char/kit_bench.tcl $(BLOCK_BENCH)
+	tclsh char/kit_bench.tcl -dir build/kit/bench
+
+# Two chunks of two vectors of each bench, for CI: the code and the
+# captured outputs, not the report's figures.
+block-bench-short: build/block/pe.spice build/kit/pe_kit.v build/kit/cells.stamp
+	tclsh char/block_bench.tcl -vectors 4 -chunks 2 -dir build/block/bench_short
+	tclsh char/kit_bench.tcl -vectors 4 -chunks 2 -dir build/kit/bench_short
+
+#-----------------------------------------------------------------------
 # Tests
 #-----------------------------------------------------------------------
 
@@ -183,6 +241,7 @@ test:
 	@$(STAGE) capacitance $(MAKE) --no-print-directory capacitance
 	@$(STAGE) block $(MAKE) --no-print-directory block
 	@$(STAGE) block-extract $(MAKE) --no-print-directory build/block/pe.spice build/extracted/sg13g2_inv_1.spice
+	@$(STAGE) block-bench $(MAKE) --no-print-directory block-bench-short
 	@$(STAGE) sensitivity $(MAKE) --no-print-directory build/sensitivity/sensitivity.txt
 	@$(STAGE) pairs $(MAKE) --no-print-directory pairs
 	@$(STAGE) crosscheck sh -c '$(MAKE) --no-print-directory $(CROSSCHECK_INPUTS) && \

@@ -32,6 +32,24 @@ proc egal::bench::signoff_settings {options} {
     return $options
 }
 
+# corner and run numbers of a bench that runs many decks, and every
+# core unless -jobs is given
+proc egal::bench::check_options {options} {
+    foreach key {vdd freq steps} {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "-$key must be a positive number, got '$value'"
+        }
+    }
+    if {![string is double -strict [dict get $options temp]]} {
+        error "-temp must be a number, got '[dict get $options temp]'"
+    }
+    if {[dict get $options jobs] eq ""} {
+        dict set options jobs [egal::spice::cores]
+    }
+    return $options
+}
+
 #-----------------------------------------------------------------------
 # Netlist
 #-----------------------------------------------------------------------

@@ -14,12 +14,7 @@ namespace eval egal::gates {}
 # Gates from the pair report's loads file, each a dict: gate cell phase
 # true complement loads (in F, as egal::bench::deck takes them).
 proc egal::gates::read_loads {path} {
-    if {![file isfile $path]} {
-        error "$path: no such loads file"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [egal::spice::read_text $path "loads file"]
     set gates {}
     set number 0
     foreach line [split $text \n] {
@@ -86,19 +81,7 @@ proc egal::gates::settings {argv} {
         dict set options $key $value
     }
 
-    set options [egal::bench::signoff_settings $options]
-    foreach key {vdd freq steps} {
-        set value [dict get $options $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "-$key must be a positive number, got '$value'"
-        }
-    }
-    if {![string is double -strict [dict get $options temp]]} {
-        error "-temp must be a number, got '[dict get $options temp]'"
-    }
-    if {[dict get $options jobs] eq ""} {
-        dict set options jobs [egal::spice::cores]
-    }
+    set options [egal::bench::check_options [egal::bench::signoff_settings $options]]
     if {[dict get $options dir] eq ""} {
         dict set options dir [file join $root build block gates \
             [format "%s_%sC_%sMHz" [dict get $options process] [dict get $options temp] [dict get $options freq]]]

@@ -15,25 +15,12 @@ namespace eval egal::shapes {
     # database grid, for the rounding of microns held as doubles
     variable slack 1e-6
 }
-
-#-----------------------------------------------------------------------
-# Inputs
-#-----------------------------------------------------------------------
-
-proc egal::shapes::Read {path what} {
-    if {![file isfile $path]} {
-        error "$path: no such $what"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 # net -> rectangles, from the shapes file that block/checks.tcl writes:
 # one rectangle a line, "net layer x1 y1 x2 y2" in um
 proc egal::shapes::read_shapes {path} {
-    set text [Read $path "shapes file"]
+    set text [egal::spice::read_text $path "shapes file"]
     set shapes [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -76,7 +63,7 @@ proc egal::shapes::of {shapes names} {
 # Magic's coupling halo (um): the sidehalo of the extraction rules, in
 # the style's units, which must be microns
 proc egal::shapes::sidehalo {path} {
-    set text [Read $path "Magic technology file"]
+    set text [egal::spice::read_text $path "Magic technology file"]
     set units ""
     set found {}
     set number 0

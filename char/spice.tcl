@@ -32,6 +32,17 @@ proc egal::spice::number {text} {
 # Netlists
 #-----------------------------------------------------------------------
 
+# whole text of an input file, which must exist
+proc egal::spice::read_text {path what} {
+    if {![file isfile $path]} {
+        error "$path: no such $what"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # netlist text with continuation lines joined
 proc egal::spice::read_netlist {path} {
     if {![file isfile $path] || ![file readable $path]} {

@@ -569,3 +569,51 @@ wires that answer W4, W6, W7 and X2 are not built yet.
        whichever extractor is right, and trimmed last.
      - Open. The second extraction by OpenRCX still gives 0.57 to 0.75
        of Magic on three pairs (datasheet, section 7.6).
+
+9 Review of the block energy bench
+==================================
+
+Review C2 of the plan found that the whole extracted block in ngspice
+would not fit CI. The block energy bench has now run over 256 vectors
+(datasheet, section 7.10), and its first figures open two findings of
+their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - One period of the block's 480 devices was estimated at 9 to 13 s
+       at T/800 on one thread, 39 to 56 minutes for 256 vectors in one
+       run, which the CI budget did not hold.
+     - medium
+     - Eight chunks of 32 vectors run in parallel, each after a fill
+       period, in ``make block-bench``, a report and not a CI gate; CI
+       runs two chunks of two vectors.
+     - ``make block-bench`` on 2026-12-20: 942 to 967 s a chunk of 34
+       periods, 28 s a period, 69.1 MB at most, about 36 minutes for the
+       whole target on 8 cores.
+   * - E1
+     - The block's power-clocks follow the weight of what their phase
+       evaluates: r = -0.68 on PC3, -0.51 on PC1, -0.41 on PC0, and
+       -0.38 for the egal total, though every gate stays under
+       10.3 %NED at its routed loads.
+     - high
+     - The shielded pairs and the cells' balanced pins, which are to
+       remove the complement rails' extra load (27 of 40 pairs heavier
+       on the complement rail in the pair report).
+     - Open. The planted 5 fF on p0 moved PC0 from -0.41 to -0.26 in
+       the same bench, so the bench sees a load of this size.
+   * - E2
+     - The capture row draws 1480 fJ a period from VDD, 15.6 times the
+       egal cells' total, as crossbar current while its inverters'
+       inputs follow the 25 ns PC3 ramps.
+     - medium
+     - Not decided: a capture whose static inputs switch fast, or the
+       capture outside the protected block.
+     - Open. Its correlation with the captured outputs' weight is +0.03.

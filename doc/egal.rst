@@ -340,11 +340,14 @@ the Verilog models (truth tables, a three-stage buffer chain over phases
 testbench (section 7), the energy bench's procedures, the capacitance
 report, the sizing bench, the balance checker, the block flow's counts,
 the pair report, the sensitivity fit and its hand check, the cross-check
-of the two extractions, the per-gate bench's loads, the characteriser's
+of the two extractions, the per-gate bench's loads, the block energy
+bench's and its kit version's procedures on committed logs, the characteriser's
 procedures, the Verilog writer, the logic vectors and the held values of
 the missing-device fault. It also runs the balance checker on every
-schematic (section 2.1), the block's extraction, sensitivities, pair
-report and cross-check (sections 7.5 to 7.8), and after characterisation
+schematic (section 2.1), the block's extraction, two chunks of two
+vectors of the block energy bench and of its kit version (section 7.10),
+sensitivities, pair report and cross-check (sections 7.5 to 7.8), and
+after characterisation
 the protocol checks and the tests in ``tests/built/`` (section 8.5).
 
 6 Characterisation
@@ -1222,6 +1225,142 @@ coupling to the PC nets themselves is small (section 7.7), so what
 remains lies in the neighbouring rails and the grounded parts. The
 same cells with equal 10 fF loads stay under 2.3 % (section 6.1). The
 open row and its figures stand in ``signoff/pending``.
+
+7.10 Block energy bench
+-----------------------
+
+The block energy bench, ``char/block_bench.tcl``, runs the whole routed
+block as Magic extracts it from its GDS (section 7.5): 480 devices and
+3739 capacitors, the PC nets and the kit capture row included. The
+capture row's devices and their capacitors to VDD (72 lines) are moved
+onto a port of their own, VDD_CAPTURE, and both ports are held at 1.2 V
+by separate sources, so that the egal cells' VDD current and the
+capture row's are measured apart on an unchanged circuit. Four
+trapezoidal PC sources, a quarter period apart as in the energy bench,
+drive PC0 to PC3, and the 20 input rails are shaped as phase 3's
+outputs. The run is at tt, 27 C, 10 MHz and T/800, over the first 256
+vectors of the model's list (seed 1) in eight chunks of 32 that run in
+parallel, one ngspice thread each. Every chunk starts with a fill
+period on the vector before its first one in the list and ends with the
+vector after its last, so each measured period follows the same vector
+as in one long run. A phase's energy is taken over its own period, from
+the start of its idle to the next, for vector n, and both VDD sources
+over PC0's period. For every vector the bench samples both rails of the
+six PC3 outputs in hold and the six capture latches after the rails have
+fallen, against the model, and fails on any sample more than 10 % of
+VPC from its rail. The input sources are ideal and their energy is not
+counted; the block's output pins carry only their routed wiring and the
+capture row.
+
+The same function in kit cells is the kit version: ``block/pe_function.v``
+holds it in single-rail Verilog, ``block/kit_synth.tcl`` maps it with
+Yosys onto the kit's typical library (18 cells: six sg13g2_a21oi_1, four
+sg13g2_and3_1 and two each of sg13g2_nand3_1, sg13g2_nor2_1, sg13g2_or2_1
+and sg13g2_xnor2_1, 185.07 um2 by the Liberty's areas, against
+1328.1 um2 for the block's 30 egal cells), and ``char/kit_bench.tcl``
+simulates it on the cells' netlists from ``signoff extract`` with 2 fF to
+ground on every net, from a 1.2 V supply, its inputs switching at the
+start of each period with 0.1 ns edges, over the same vectors and chunks
+at T/800. Its outputs are sampled at 0.95 T against the model.
+
+The figures below come from ``make block-bench`` on 2026-12-20, which
+ran both benches, the planted case and the comparison below. Every
+captured output and every PC3 rail equalled the model for all 256
+vectors in both benches. r is the Pearson correlation of a supply's
+energy in each period with the Hamming weight of what it evaluates in
+that period: for a power-clock, the true rails high among its phase's
+gate outputs; for the egal cells' VDD and for their total (the four
+power-clocks and VDD), those of all four phases; for the capture row,
+the six captured outputs. The kit version is given against the weight
+of its inputs and of its outputs and against their Hamming distance from
+the vector before. %NED and %NSD are not given for a supply whose mean
+is not positive.
+
+============================  ========  ========  ========  ======  ======  ======
+Supply                        Eav (fJ)  Min (fJ)  Max (fJ)  %NED    %NSD    r
+============================  ========  ========  ========  ======  ======  ======
+PC0                           22.19     19.72     24.62     19.91   4.27    -0.41
+PC1                           28.88     27.52     30.97     11.14   2.69    -0.51
+PC2                           17.99     16.22     19.01     14.66   3.47    +0.05
+PC3                           25.90     24.68     27.34     9.73    2.08    -0.68
+egal cells' VDD               -0.02     \-        \-        \-      \-      +0.46
+egal total                    94.93     91.48     98.80     7.41    1.49    -0.38
+capture row's VDD             1479.81   1419.27   1554.70   8.71    1.81    +0.03
+kit version, VDD              69.33     -4.59     154.71    102.96  43.82   see below
+============================  ========  ========  ========  ======  ======  ======
+
+The kit version's energy correlates with the Hamming distance of its
+inputs (+0.38) and of its outputs (+0.48) and hardly with their weights
+(-0.04 and -0.07). Its sigma over the vectors is 30.4 fJ against 1.41 fJ
+for the egal total, 21 times less spread for 1.37 times the mean energy.
+The egal block's energy still follows its data: each phase correlates
+with the weight of what it evaluates, most of all PC3 at -0.68, and a
+power-clock line is a supply of its own that a probe can reach. The sign
+agrees with the pair report, in which 27 of the 40 pairs carry more
+capacitance in total on the complement rail (section 7.7), so a period
+that raises more true rails costs less. The per-gate runs of section 7.9,
+each gate under 10.3 %NED, do not bound this correlation. The capture
+row draws 1480 fJ a period from its VDD, 15.6 times the egal cells'
+total, mostly as crossbar current while its inverters' inputs follow
+the 25 ns ramps of the PC3 rails; it correlates with the captured
+outputs' weight by +0.03.
+
+The plot ``doc/block_bench.svg`` (written by ``char/plot_bench.tcl``
+from the same run) shows the energy of every period of PC3 against its
+weight, and the kit version's against the weight of its outputs.
+
+Each phase's Eav is compared with the sum of the Eav of its gates in the
+per-gate bench at their routed loads (section 7.9, run again by ``make
+block-bench`` at tt), within a tolerance of 30 %, and the egal total with
+the sum over all 30 gates. The per-gate bench counts what a gate draws
+from every power-clock and VDD, the block bench a phase's own source,
+so a share of the coupling to other phases moves between the two; PC3's
+gates also drive the capture row, whose inverters the per-gate bench
+takes as linear loads, and PC3 is a listed miss of this comparison.
+
+=====  =====  ==============  ===============  =====
+Phase  Gates  Block Eav (fJ)  Gates' sum (fJ)  Ratio
+=====  =====  ==============  ===============  =====
+PC0    8      22.19           30.75            0.722
+PC1    8      28.88           36.53            0.790
+PC2    8      17.99           25.00            0.720
+PC3    6      25.90           17.68            1.465
+Total  30     94.93           109.96           0.863
+=====  =====  ==============  ===============  =====
+
+The planted case is the same bench on a copy of the extracted block to
+which ``tests/faults/block_extra_load.patch`` adds 5 fF from the true
+rail p0 (x_p0, egal_and2, PC0) to VSS. It raised PC0's correlation from
+-0.4068 to -0.2598 and its Eav by 0.294 fJ; the other phases moved by at
+most 0.009 in r. p0 rises in 68 of the 256 vectors (a0 and b high), and
+in those periods PC0 drew 1.107 fJ more on average, against 0.997 fJ
+from the sensitivity table of section 7.8 (5 fF times 0.1994 fJ/fF for
+egal_and2 to ground), 11 % above it, while the other 188 periods moved
+by 0.0004 fJ. ``make block-bench`` fails if the planted load does not
+raise PC0's correlation.
+
+Each chunk of the block bench ran 34 periods in 942 to 967 s on one
+thread, 28 s a period, about 2.5 times review C2's estimate of 9 to 13 s,
+with a peak of 69.1 MB; a chunk of the kit version ran in 91 to 99 s
+with a peak of 31.4 MB. ``make block-bench`` takes about 36 minutes on 8
+cores: 16 minutes for each of the two block runs, about 2 minutes for
+the per-gate bench and 2 for the kit version. A chunk whose deck,
+netlist and model header are unchanged keeps its earlier log, so a
+second ``make block-bench`` reruns no simulation. The bench is a report
+figure and not a CI gate: ``make test`` runs two chunks of two vectors
+of each bench on the block extracted in CI, which checks the code and
+the captured outputs, and ``tests/block_bench.test`` tests the figures
+code on committed logs of such a run.
+
+The time step was checked as for the cell bench (section 6.2) on two
+chunks of two vectors: the same four periods at T/3200 (``tclsh
+char/block_bench.tcl -vectors 4 -chunks 2 -steps 3200`` on 2026-12-20)
+gave every power-clock's energy of a period within 0.04 fJ (0.2 %) of
+T/800, each one lower by about the same amount, and PC0's and PC2's
+%NED over the four periods at 5.342 and 11.517 against 5.331 and
+11.485. The kit version over 16 vectors gave an Eav of 62.40 fJ at
+T/3200 against 62.54 fJ at T/800 and a %NSD of 46.51 against 46.33.
+T/400 was not tried.
 
 8 Timing and Liberty
 ====================

@@ -224,10 +224,16 @@ proc egal::block::chunks {order vectors count} {
 # Deck
 #-----------------------------------------------------------------------
 
-# Start of the measured window of a phase in period n; the egal cells'
-# and the capture row's VDD share PC0's windows.
+# Start of the measured window of a supply for vector n: a phase's own
+# period from its idle on, PC0's for the egal cells' VDD, and PC3's for
+# the capture row, which takes PC3's outputs as they evaluate.
 proc egal::block::window {supply n period} {
-    set lag [expr {[regexp {^pc([0-3])$} $supply -> k] ? $k : 0}]
+    set lag 0
+    if {[regexp {^pc([0-3])$} $supply -> phase]} {
+        set lag $phase
+    } elseif {$supply eq "vdd_capture"} {
+        set lag 3
+    }
     return [expr {($n + $lag / 4.0) * $period}]
 }
 
@@ -245,7 +251,7 @@ proc egal::block::deck {options} {
     foreach port $ports {
         lappend nodes [expr {$port eq "VSS" ? 0 : [string tolower $port]}]
     }
-    set lines [list "* block bench: $subckt, [expr {$periods - 2}] vectors at $frequency MHz" ""]
+    set lines [list "* block bench: $subckt, $measured vectors at $frequency MHz" ""]
     lappend lines ".include $header" ".include $netlist" ".options reltol=1e-4" "" \
         "Xblock [join $nodes { }] $subckt" "Vvdd vdd 0 $level" "Vvdd_capture vdd_capture 0 $level"
     for {set k 0} {$k < 4} {incr k} {
@@ -253,7 +259,6 @@ proc egal::block::deck {options} {
     }
 
     # input rails shaped as phase 3's outputs
-    set rails {}
     foreach name $egal::pe::inputs {
         set true {}
         foreach number $numbers {

@@ -1244,8 +1244,9 @@ parallel, one ngspice thread each. Every chunk starts with a fill
 period on the vector before its first one in the list and ends with the
 vector after its last, so each measured period follows the same vector
 as in one long run. A phase's energy is taken over its own period, from
-the start of its idle to the next, for vector n, and both VDD sources
-over PC0's period. For every vector the bench samples both rails of the
+the start of its idle to the next, for vector n, the egal cells' VDD
+over PC0's period and the capture row's over PC3's, in which it takes
+PC3's outputs. For every vector the bench samples both rails of the
 six PC3 outputs in hold and the six capture latches after the rails have
 fallen, against the model, and fails on any sample more than 10 % of
 VPC from its rail. The input sources are ideal and their energy is not

@@ -118,10 +118,10 @@ test chunks-3 {more vectors than the order holds fail} -body {
     egal::block::chunks {5 6 7 8} 5 1
 } -returnCodes error -result {-vectors must be 1 to 4, got '5'}
 
-test window-1 {a phase's period starts its lag of quarters late} -body {
+test window-1 {a phase's period starts its lag of quarters late, the capture row with PC3} -body {
     list [egal::block::window pc3 2 100e-9] [egal::block::window pc0 2 100e-9] \
         [egal::block::window vdd_capture 2 100e-9]
-} -result {2.75e-7 2e-7 2e-7}
+} -result {2.75e-7 2e-7 2.75e-7}
 
 test deck-1 {the deck measures every supply and output of each period} -body {
     set deck [egal::block::deck [dict create header h.spice netlist b.spice \
@@ -166,6 +166,24 @@ test periods-5 {a captured output off its rail is counted} -body {
     set text [regsub -line {^(q_s0_1\s+=\s+)\S+} [read_case chunk0.out] "\\10.6"]
     lmap row [dict get [egal::block::periods $text $numbers 1.2] rows] {dict get $row errors}
 } -result {1 0}
+
+# chunk0.out and chunk1.out: both chunks of the two-vector run; PC0 over
+# the four periods 21.7431 21.8834 22.6485 21.4410 fJ has a mean of 21.9290
+test collect-1 {figures of both chunks of a short run} -body {
+    set chunks [egal::block::chunks [egal::pe::order 1] 4 2]
+    lassign [egal::block::collect $chunks [list [read_case chunk0.out] [read_case chunk1.out]] \
+        egal::block::periods 1.2] rows table
+    set figures [egal::block::figures $rows $pe 4]
+    list [llength $rows] [llength [split $table \n]] \
+        [format %.4f [dict get $figures pc0 eav]] [format %.3f [dict get $figures pc0 ned]] \
+        [format %+.4f [dict get $figures pc0 correlation]] [format %+.4f [dict get $figures pc2 correlation]] \
+        [egal::block::strongest $figures]
+} -result {4 3 21.9290 5.331 +0.7652 -0.9339 pc2}
+
+test collect-2 {a chunk whose log is missing fails} -body {
+    set chunks [egal::block::chunks [egal::pe::order 1] 4 2]
+    egal::block::collect $chunks [list [read_case chunk0.out] ""] egal::block::periods 1.2
+} -returnCodes error -match glob -result {*measure 'e_pc0_1' is missing*}
 
 #-----------------------------------------------------------------------
 # Correlation

@@ -702,9 +702,13 @@ proc egal::block::main {argv} {
     set changed [update $netlist "* $subckt from [dict get $options netlist],\
         capture row's VDD on VDD_CAPTURE (block_bench.tcl)\n$text"]
     set ports [egal::bench::ports $netlist $subckt]
-    set before [expr {[file isfile [file join $folder header.spice]] ? [egal::spice::read_netlist [file join $folder header.spice]] : ""}]
+    # a new corner reruns every chunk
+    set before ""
+    if {[file isfile [file join $folder header.spice]]} {
+        set before [egal::spice::read_text [file join $folder header.spice] "model header"]
+    }
     set header [egal::spice::header [dict get $options process] [dict get $options temp] $level $folder]
-    if {[egal::spice::read_netlist $header] ne $before} {
+    if {[egal::spice::read_text $header "model header"] ne $before} {
         set changed 1
     }
 
@@ -730,7 +734,8 @@ proc egal::block::main {argv} {
 
     # every period
     set handle [open [file join $folder periods.txt] w]
-    puts $handle "# energy of each period in fJ, each supply over its own phase's period"
+    puts $handle "# energy of each period in fJ: a power-clock over its phase's period,\
+        the egal cells' VDD over PC0's, the capture row's over PC3's"
     puts $handle [format "%-7s %-10s %-10s %-10s %-10s %-10s %-12s %s" vector {*}$supplies errors]
     foreach row $rows {
         puts $handle [format "%-7d %-10.4f %-10.4f %-10.4f %-10.4f %-10.4f %-12.4f %d" \

@@ -595,9 +595,9 @@ their own.
      - Eight chunks of 32 vectors run in parallel, each after a fill
        period, in ``make block-bench``, a report and not a CI gate; CI
        runs two chunks of two vectors.
-     - ``make block-bench`` on 2026-12-20: 942 to 967 s a chunk of 34
-       periods, 28 s a period, 69.1 MB at most, about 36 minutes for the
-       whole target on 8 cores.
+     - The first block bench run on 2026-12-20: 942 to 967 s a chunk of
+       34 periods, 28 s a period, 69.1 MB at most; about 36 minutes for
+       the whole of ``make block-bench`` on 8 cores.
    * - E1
      - The block's power-clocks follow the weight of what their phase
        evaluates: r = -0.68 on PC3, -0.51 on PC1, -0.41 on PC0, and
@@ -610,10 +610,10 @@ their own.
      - Open. The planted 5 fF on p0 moved PC0 from -0.41 to -0.26 in
        the same bench, so the bench sees a load of this size.
    * - E2
-     - The capture row draws 1480 fJ a period from VDD, 15.6 times the
+     - The capture row draws 1479 fJ a period from VDD, 15.6 times the
        egal cells' total, as crossbar current while its inverters'
        inputs follow the 25 ns PC3 ramps.
      - medium
      - Not decided: a capture whose static inputs switch fast, or the
        capture outside the protected block.
-     - Open. Its correlation with the captured outputs' weight is +0.03.
+     - Open. Its correlation with the captured outputs' weight is +0.04.

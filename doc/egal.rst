@@ -1264,7 +1264,7 @@ ground on every net, from a 1.2 V supply, its inputs switching at the
 start of each period with 0.1 ns edges, over the same vectors and chunks
 at T/800. Its outputs are sampled at 0.95 T against the model.
 
-The figures below come from ``make block-bench`` on 2026-12-20, which
+The figures below come from ``make -j2 block-bench`` on 2026-12-20, which
 ran both benches, the planted case and the comparison below. Every
 captured output and every PC3 rail equalled the model for all 256
 vectors in both benches. r is the Pearson correlation of a supply's
@@ -1286,7 +1286,7 @@ PC2                           17.99     16.22     19.01     14.66   3.47    +0.0
 PC3                           25.90     24.68     27.34     9.73    2.08    -0.68
 egal cells' VDD               -0.02     \-        \-        \-      \-      +0.46
 egal total                    94.93     91.48     98.80     7.41    1.49    -0.38
-capture row's VDD             1479.81   1419.27   1554.70   8.71    1.81    +0.03
+capture row's VDD             1479.18   1421.48   1542.99   7.88    1.66    +0.04
 kit version, VDD              69.33     -4.59     154.71    102.96  43.82   see below
 ============================  ========  ========  ========  ======  ======  ======
 
@@ -1301,14 +1301,15 @@ agrees with the pair report, in which 27 of the 40 pairs carry more
 capacitance in total on the complement rail (section 7.7), so a period
 that raises more true rails costs less. The per-gate runs of section 7.9,
 each gate under 10.3 %NED, do not bound this correlation. The capture
-row draws 1480 fJ a period from its VDD, 15.6 times the egal cells'
+row draws 1479 fJ a period from its VDD, 15.6 times the egal cells'
 total, mostly as crossbar current while its inverters' inputs follow
 the 25 ns ramps of the PC3 rails; it correlates with the captured
-outputs' weight by +0.03.
+outputs' weight by +0.04.
 
-The plot ``doc/block_bench.svg`` (written by ``char/plot_bench.tcl``
-from the same run) shows the energy of every period of PC3 against its
-weight, and the kit version's against the weight of its outputs.
+The plot ``doc/block_bench.svg``, which ``make block-bench`` writes with
+``char/plot_bench.tcl`` from these figures, shows the energy of every
+period of PC3 against its weight, and the kit version's against the
+weight of its outputs.
 
 Each phase's Eav is compared with the sum of the Eav of its gates in the
 per-gate bench at their routed loads (section 7.9, run again by ``make
@@ -1340,12 +1341,15 @@ egal_and2 to ground), 11 % above it, while the other 188 periods moved
 by 0.0004 fJ. ``make block-bench`` fails if the planted load does not
 raise PC0's correlation.
 
-Each chunk of the block bench ran 34 periods in 942 to 967 s on one
-thread, 28 s a period, about 2.5 times review C2's estimate of 9 to 13 s,
-with a peak of 69.1 MB; a chunk of the kit version ran in 91 to 99 s
-with a peak of 31.4 MB. ``make block-bench`` takes about 36 minutes on 8
-cores: 16 minutes for each of the two block runs, about 2 minutes for
-the per-gate bench and 2 for the kit version. A chunk whose deck,
+Each chunk of the block bench ran 34 periods on one thread in 942 to
+967 s when the bench ran alone on the 8 cores (its first run on
+2026-12-20), 28 s a period, about 2.5 times review C2's estimate of 9 to
+13 s, and in 1926 to 1958 s in ``make -j2 block-bench``, beside the
+planted run; the peak was 69.1 MB. A chunk of the kit version ran in 87
+to 99 s with a peak of 31.4 MB. ``make block-bench`` takes about 36
+minutes on 8 cores, with or without ``-j2``: 16 minutes for each of the
+two block runs, about 2 minutes for the per-gate bench and 2 for the kit
+version. A chunk whose deck,
 netlist and model header are unchanged keeps its earlier log, so a
 second ``make block-bench`` reruns no simulation. The bench is a report
 figure and not a CI gate: ``make test`` runs two chunks of two vectors

@@ -185,6 +185,30 @@ test collect-2 {a chunk whose log is missing fails} -body {
     egal::block::collect $chunks [list [read_case chunk0.out] ""] egal::block::periods 1.2
 } -returnCodes error -match glob -result {*measure 'e_pc0_1' is missing*}
 
+test run-1 {a chunk with its deck unchanged and a finished log keeps it} -body {
+    set folder [file join [temporaryDirectory] kept]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder block.sp]
+    egal::block::update $deck "* kept\n.end\n"
+    egal::block::update [file join $folder block.out] "e_pc0_1 = 1e-15\nbench done\n"
+    egal::block::run_chunks [list [list $deck "* kept\n.end\n" $folder]] 1 0
+} -cleanup {
+    file delete -force $folder
+} -result [list "e_pc0_1 = 1e-15\nbench done\n"] -output "1 chunks, 1 with their logs kept from an earlier run of the same deck\n"
+
+test run-2 {a changed netlist reruns it, and a deck that stops short fails} -body {
+    set folder [file join [temporaryDirectory] rerun]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder block.sp]
+    egal::block::update $deck "* short\n.end\n"
+    egal::block::update [file join $folder block.out] "bench done\n"
+    egal::block::run_chunks [list [list $deck "* short\n.end\n" $folder]] 1 1
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {1 of 1 runs failed: run *rerun/block.sp failed*}
+
 #-----------------------------------------------------------------------
 # Correlation
 #-----------------------------------------------------------------------

@@ -24,7 +24,7 @@ Other targets:
 | `make pairs` | extracts the routed block with Magic and reports the rail capacitance of every dual-rail pair, its coupling to the PC nets and the PC stripes and landings near each rail, in `build/block/pairs.txt` |
 | `make sensitivity` | the energy of every cell against 1 fF more on Y, to ground and to each PC net |
 | `make crosscheck` | a second extraction of the block by OpenRCX, compared with Magic's on three pairs |
-| `make block-bench` | the block energy bench: the whole extracted block in ngspice over 256 vectors of the model in eight parallel chunks, a copy with a planted 5 fF load, each phase against its gates' per-gate figures, and the same function in kit cells; about 40 minutes on 8 cores, figures in `build/block/bench/` and `build/kit/bench/` |
+| `make block-bench` | the block energy bench: the whole extracted block in ngspice over 256 vectors of the model in eight parallel chunks, a copy with a planted 5 fF load, each phase against its gates' per-gate figures, and the same function in kit cells; about 36 minutes on 8 cores, figures in `build/block/bench/` and `build/kit/bench/` |
 
 The energy bench also runs on its own, for example `tclsh char/energy.tcl egal_and2 -process ss -temp 125 -vdd 1.08 -freq 100` on `build/extracted/egal_and2.spice`, and so does the bench of every gate of the block at its routed loads, `tclsh char/block_gates.tcl -process tt -freq 10`.
 

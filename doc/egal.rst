@@ -1349,9 +1349,9 @@ planted run; the peak was 69.1 MB. A chunk of the kit version ran in 87
 to 99 s with a peak of 31.4 MB. ``make block-bench`` takes about 36
 minutes on 8 cores, with or without ``-j2``: 16 minutes for each of the
 two block runs, about 2 minutes for the per-gate bench and 2 for the kit
-version. A chunk whose deck,
-netlist and model header are unchanged keeps its earlier log, so a
-second ``make block-bench`` reruns no simulation. The bench is a report
+version. A chunk of the block bench whose deck, netlist and model header
+are unchanged keeps its earlier log, so a second ``make block-bench``
+reruns no block simulation; the kit version runs again. The bench is a report
 figure and not a CI gate: ``make test`` runs two chunks of two vectors
 of each bench on the block extracted in CI, which checks the code and
 the captured outputs, and ``tests/block_bench.test`` tests the figures

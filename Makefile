@@ -167,9 +167,7 @@ sizing:
 # Block energy bench
 #-----------------------------------------------------------------------
 
-# The whole extracted block over the model's first 256 vectors, a copy
-# with a planted extra load, and the function in kit cells; a report of
-# about 36 minutes on 8 cores, not a CI gate.
+# A report of about 36 minutes on 8 cores, not a CI gate.
 YOSYS       := yosys
 BLOCK_BENCH := char/block_bench.tcl char/pairs.tcl char/shapes.tcl char/capacitance.tcl \
                block/pe.v block/pe_model.tcl $(BENCH)
@@ -185,14 +183,14 @@ block-bench: build/block/bench/figures.txt build/block/bench_planted/figures.txt
 build/block/bench/figures.txt: build/block/pe.spice $(BLOCK_BENCH)
 	tclsh char/block_bench.tcl -dir build/block/bench
 
-# the planted case: a patch on a copy of the extracted block
+# planted case on a copy
 build/block/bench_planted/figures.txt: build/block/pe.spice tests/faults/block_extra_load.patch $(BLOCK_BENCH)
 	@mkdir -p build/block/bench_planted
 	cp build/block/pe.spice build/block/bench_planted/pe.spice
 	patch -F0 build/block/bench_planted/pe.spice < tests/faults/block_extra_load.patch
 	tclsh char/block_bench.tcl -netlist build/block/bench_planted/pe.spice -dir build/block/bench_planted
 
-# each phase against the sum of its gates in the per-gate bench
+# second measurement
 build/block/bench/gates/gates.txt: build/block/loads.txt $(CELLS:%=build/extracted/%.spice) char/block_gates.tcl $(BENCH)
 	tclsh char/block_gates.tcl -dir build/block/bench/gates
 
@@ -206,7 +204,7 @@ build/kit/pe_kit.v: block/pe_function.v block/kit_synth.tcl
 	@mkdir -p build/kit
 	$(YOSYS) -q -c block/kit_synth.tcl -l build/kit/synth.log
 
-# every kit cell of the synthesised netlist, by signoff extract
+# kit cells of the netlist
 build/kit/cells.stamp: build/kit/pe_kit.v
 	for cell in $$(grep -o 'sg13g2_[a-z0-9_]*' $< | sort -u); do \
 	    $(SIGNOFF) extract $(CONFIG) $$cell || exit 1; done
@@ -215,8 +213,7 @@ build/kit/cells.stamp: build/kit/pe_kit.v
 build/kit/bench/figures.txt: build/kit/pe_kit.v build/kit/cells.stamp char/kit_bench.tcl $(BLOCK_BENCH)
 	tclsh char/kit_bench.tcl -dir build/kit/bench
 
-# Two chunks of two vectors of each bench, for CI: the code and the
-# captured outputs, not the report's figures.
+# two chunks of two vectors, for CI
 block-bench-short: build/block/pe.spice build/kit/pe_kit.v build/kit/cells.stamp
 	tclsh char/block_bench.tcl -vectors 4 -chunks 2 -dir build/block/bench_short
 	tclsh char/kit_bench.tcl -vectors 4 -chunks 2 -dir build/kit/bench_short

@@ -32,8 +32,7 @@ proc egal::bench::signoff_settings {options} {
     return $options
 }
 
-# corner and run numbers of a bench that runs many decks, and every
-# core unless -jobs is given
+# corner and run options, every core by default
 proc egal::bench::check_options {options} {
     foreach key {vdd freq steps} {
         set value [dict get $options $key]

@@ -9,8 +9,6 @@
 
 namespace eval egal::block {
     variable here [file dirname [file normalize [info script]]]
-    # measured sources: the four power-clocks, the egal cells' VDD and the
-    # capture row's VDD
     variable supplies  {pc0 pc1 pc2 pc3 vdd vdd_capture}
     variable subckt    egal_pe
     # a phase's Eav against the sum of its gates, relative
@@ -24,9 +22,7 @@ source [file join [file dirname $egal::block::here] block pe_model.tcl]
 # Structure of the netlist
 #-----------------------------------------------------------------------
 
-# Gates and capture cells of the structural Verilog: a dict with gates
-# (name cell phase output pins, in the file's order), capture (kit
-# instance names) and capture_nets (nets that kit cells drive).
+# egal gates and capture row of the netlist
 proc egal::block::structure {path} {
     set gates {}
     set capture {}
@@ -59,8 +55,7 @@ proc egal::block::structure {path} {
     return [dict create gates $gates capture $capture capture_nets $driven]
 }
 
-# True value of every gate's output for one vector (input name -> bit),
-# gate by gate; the outputs must agree with the reference model.
+# every gate's output, checked against the model
 proc egal::block::values {structure vector} {
     set values $vector
     set waiting [dict get $structure gates]
@@ -196,9 +191,8 @@ proc egal::block::split_supply {text structure} {
 # Vectors and chunks
 #-----------------------------------------------------------------------
 
-# Vector numbers of every chunk: the fill vector, the measured vectors
-# and the one after, each taken from the model's fixed-seed order, so
-# that every measured period follows the vector before it in the list.
+# Each chunk starts on the vector before its first in the list, so that
+# every measured period follows the same vector as in one long run.
 proc egal::block::chunks {order vectors count} {
     set total [llength $order]
     if {![string is integer -strict $vectors] || $vectors < 1 || $vectors > $total} {
@@ -305,9 +299,7 @@ proc egal::block::deck {options} {
 # Results
 #-----------------------------------------------------------------------
 
-# Periods of one chunk's log: a dict for each measured period with its
-# vector number, the energy of each supply in fJ and the count of output
-# samples off their rail, plus the run's time and peak size.
+# periods of one chunk's log
 proc egal::block::periods {text numbers level} {
     variable supplies
     set outputs $egal::pe::outputs
@@ -348,7 +340,7 @@ proc egal::block::periods {text numbers level} {
     return [dict merge [dict create rows $rows] [usage $text]]
 }
 
-# Pearson correlation of two series of equal length
+# Pearson correlation
 proc egal::block::correlation {xs ys} {
     if {[llength $xs] != [llength $ys]} {
         error "series of [llength $xs] and [llength $ys] values"
@@ -378,11 +370,9 @@ proc egal::block::correlation {xs ys} {
     return [expr {$sxy / sqrt($sxx * $syy)}]
 }
 
-# Figures of every supply over the measured periods: Eav, %NED, %NSD and
-# the correlation with the Hamming weight that goes with the supply (its
-# phase's values for a power-clock, all phases' for the egal cells' VDD
-# and for their sum, egal, the six captured outputs for the capture
-# row's VDD). A supply whose mean is not positive has no %NED or %NSD.
+# Figures of every supply, and of egal, the sum of the power-clocks and
+# the egal cells' VDD. The capture row is correlated with the weight of
+# the captured outputs, the VDD rows with that of all four phases.
 proc egal::block::figures {rows structure expected} {
     variable supplies
     if {[llength $rows] != $expected} {
@@ -420,8 +410,7 @@ proc egal::block::figures {rows structure expected} {
     return $result
 }
 
-# Eav, largest and least energy, and %NED and %NSD where Eav > 0 (empty
-# where it is not)
+# %NED and %NSD stay empty where Eav is not positive
 proc egal::block::spread {energies count} {
     if {[llength $energies] != $count} {
         error "[llength $energies] period energies, expected $count"
@@ -439,8 +428,7 @@ proc egal::block::spread {energies count} {
         min [tcl::mathfunc::min {*}$energies] ned "" nsd ""]
 }
 
-# the power-clock with the largest magnitude of correlation, the first
-# in the list on a tie
+# power-clock of the largest |r|
 proc egal::block::strongest {figures} {
     set best ""
     foreach supply {pc0 pc1 pc2 pc3} {
@@ -460,7 +448,7 @@ proc egal::block::strongest {figures} {
 # Chunk runs
 #-----------------------------------------------------------------------
 
-# Write a file only where its content changes; returns 1 if it did.
+# write only a changed file
 proc egal::block::update {path text} {
     if {[file isfile $path]} {
         set handle [open $path]
@@ -510,7 +498,7 @@ proc egal::block::run_chunks {chunks jobs changed} {
 # Second measurement and planted case
 #-----------------------------------------------------------------------
 
-# supply -> {eav ned nsd correlation} from a figures file of this bench
+# figures file of this bench
 proc egal::block::read_figures {path} {
     variable supplies
     set text [egal::spice::read_text $path "figures file"]
@@ -538,7 +526,7 @@ proc egal::block::read_figures {path} {
     return $figures
 }
 
-# The planted case must raise the supply's correlation; equal is a miss.
+# planted case: equal is a miss
 proc egal::block::raised {base planted supply} {
     set before [dict get [read_figures $base] $supply correlation]
     set after [dict get [read_figures $planted] $supply correlation]
@@ -605,7 +593,7 @@ proc egal::block::compare {figures gates {listed {}}} {
     return [list [join $lines \n] $misses]
 }
 
-# gate phase eav from the per-gate bench's gates.txt
+# per-gate bench's gates.txt
 proc egal::block::read_gates {path} {
     set text [egal::spice::read_text $path "per-gate figures file"]
     set gates {}
@@ -729,7 +717,7 @@ proc egal::block::main {argv} {
     set logs [run_chunks $runs [dict get $options jobs] $changed]
 
     lassign [collect $chunks $logs egal::block::periods $level] rows lines
-    set errors 0
+    set errors [tcl::mathop::+ {*}[lmap row $rows {dict get $row errors}]]
     set figures [figures $rows $structure [dict get $options vectors]]
 
     # every period
@@ -740,7 +728,6 @@ proc egal::block::main {argv} {
     foreach row $rows {
         puts $handle [format "%-7d %-10.4f %-10.4f %-10.4f %-10.4f %-10.4f %-12.4f %d" \
             [dict get $row vector] {*}[lmap supply $supplies {dict get $row $supply}] [dict get $row errors]]
-        incr errors [dict get $row errors]
     }
     close $handle
 

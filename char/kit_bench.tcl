@@ -11,9 +11,7 @@
 source [file join [file dirname [file normalize [info script]]] block_bench.tcl]
 
 namespace eval egal::kit {
-    # wire load of every net, in F
     variable wire 2e-15
-    # input edges, in s
     variable edge 0.1e-9
 }
 
@@ -21,8 +19,7 @@ namespace eval egal::kit {
 # Gate-level netlist
 #-----------------------------------------------------------------------
 
-# Cells of the Yosys netlist: a list of {cell name pins}, pins a dict of
-# pin -> net
+# kit cells of the Yosys netlist
 proc egal::kit::instances {path} {
     set cells {}
     dict for {name instance} [dict get [egal::pairs::read_verilog $path] instances] {
@@ -35,7 +32,7 @@ proc egal::kit::instances {path} {
     return $cells
 }
 
-# node of a Verilog net: ports keep their names, other nets get a prefix
+# node name of a Verilog net
 proc egal::kit::node {net} {
     set ports [concat $egal::pe::inputs $egal::pe::outputs]
     if {$net in $ports} {
@@ -51,8 +48,7 @@ proc egal::kit::node {net} {
 # Deck
 #-----------------------------------------------------------------------
 
-# Input of one vector bit a period, switched at the start of each
-# period with the bench's edges
+# one input, switched at each period's start
 proc egal::kit::input_source {name node values period level} {
     variable edge
     set points [list "0 [expr {[lindex $values 0] ? $level : 0}]"]
@@ -134,7 +130,7 @@ proc egal::kit::deck {options} {
 # Results
 #-----------------------------------------------------------------------
 
-# Periods of one chunk's log, as egal::block::periods gives them
+# periods of one chunk's log
 proc egal::kit::periods {text numbers level} {
     set measured [expr {[llength $numbers] - 2}]
     if {$measured < 1} {
@@ -152,15 +148,15 @@ proc egal::kit::periods {text numbers level} {
         set samples [lmap name $egal::pe::outputs {
             list [dict get $values o_${name}_$n] [expr {[dict get $expected $name] * $level}]
         }]
-        lappend rows [dict create vector $number previous [lindex $numbers [expr {$n - 1}]] \
+        set previous [lindex $numbers [expr {$n - 1}]]
+        lappend rows [dict merge [dict create vector $number previous $previous \
             vdd [expr {[dict get $values e_vdd_$n] * 1e15}] \
-            errors [egal::figures::output_errors $samples $level]]
+            errors [egal::figures::output_errors $samples $level]] [counts $number $previous]]
     }
     return [dict merge [dict create rows $rows] [egal::block::usage $text]]
 }
 
-# ones of a vector's inputs or outputs, and bits that differ from the
-# vector before
+# Hamming weights and distances
 proc egal::kit::counts {number previous} {
     set now [egal::pe::vector $number]
     set before [egal::pe::vector $previous]
@@ -178,7 +174,7 @@ proc egal::kit::counts {number previous} {
     return $counts
 }
 
-# Eav, %NED, %NSD and the correlation with each count
+# Eav, %NED, %NSD and correlations
 proc egal::kit::figures {rows expected} {
     if {[llength $rows] != $expected} {
         error "[llength $rows] measured periods, expected $expected"
@@ -191,7 +187,7 @@ proc egal::kit::figures {rows expected} {
         error "the mean energy from VDD is not positive: [dict get $figures eav] fJ"
     }
     foreach key {input_weight output_weight input_distance output_distance} {
-        set series [lmap row $rows {dict get [counts [dict get $row vector] [dict get $row previous]] $key}]
+        set series [lmap row $rows {dict get $row $key}]
         dict set figures $key [egal::block::correlation $series $energies]
     }
     return $figures
@@ -252,16 +248,13 @@ proc egal::kit::main {argv} {
     lassign [egal::block::collect $chunks $logs egal::kit::periods $level] rows lines
     set figures [figures $rows [dict get $options vectors]]
 
-    set errors 0
+    set errors [tcl::mathop::+ {*}[lmap row $rows {dict get $row errors}]]
     set handle [open [file join $folder periods.txt] w]
     puts $handle "# energy of each period in fJ from VDD, and the counts it is correlated with"
     puts $handle [format "%-7s %-10s %-6s %-6s %-6s %-6s %s" vector vdd in_w out_w in_d out_d errors]
     foreach row $rows {
-        set counts [counts [dict get $row vector] [dict get $row previous]]
         puts $handle [format "%-7d %-10.4f %-6d %-6d %-6d %-6d %d" [dict get $row vector] [dict get $row vdd] \
-            [dict get $counts input_weight] [dict get $counts output_weight] \
-            [dict get $counts input_distance] [dict get $counts output_distance] [dict get $row errors]]
-        incr errors [dict get $row errors]
+            {*}[lmap key {input_weight output_weight input_distance output_distance errors} {dict get $row $key}]]
     }
     close $handle
 

@@ -20,8 +20,7 @@ namespace eval egal::plot {
 # Points
 #-----------------------------------------------------------------------
 
-# {weight energy} of every period of a block bench's periods.txt, for
-# the power-clock of one phase
+# block bench: weight and energy of a phase
 proc egal::plot::block_points {path phase} {
     set structure [egal::block::structure [file join $egal::spice::root block pe.v]]
     set column [expr {1 + $phase}]
@@ -34,8 +33,7 @@ proc egal::plot::block_points {path phase} {
     return $points
 }
 
-# {weight energy} of every period of a kit bench's periods.txt, by the
-# weight of the outputs
+# kit bench: output weight and energy
 proc egal::plot::kit_points {path} {
     set points {}
     foreach line [data_lines $path 7] {
@@ -44,7 +42,7 @@ proc egal::plot::kit_points {path} {
     return $points
 }
 
-# lines of a periods file that hold numbers, each of count words
+# numeric lines of a periods file
 proc egal::plot::data_lines {path count} {
     set text [egal::spice::read_text $path "periods file"]
     set lines {}
@@ -74,7 +72,7 @@ proc egal::plot::data_lines {path count} {
 # Drawing
 #-----------------------------------------------------------------------
 
-# one scatter panel with its axes, ticks and title, its origin at left
+# one scatter panel
 proc egal::plot::panel {left title xlabel points} {
     variable panel_width
     variable panel_height

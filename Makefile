@@ -13,6 +13,7 @@ STAGE    := scripts/stage
 CONFIG   := signoff/egal.toml
 
 CELLS    := egal_buf egal_and2 egal_or2 egal_xor2
+KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1 sg13g2_or2_1 sg13g2_xor2_1
 GENERATOR := layout/build.tcl layout/template.tcl layout/devices.tcl layout/finish.tcl
 
 export PDK_ROOT FLOW_HOME
@@ -20,7 +21,7 @@ export PDK_ROOT FLOW_HOME
 # a failed flow leaves no result behind for the next make
 .DELETE_ON_ERROR:
 
-.PHONY: all cells extract block block-bench block-bench-short pairs characterise protocol signoff capacitance crosscheck sensitivity sizing sizing-check balance unit test views clean
+.PHONY: all cells extract block block-bench block-bench-short pairs characterise protocol signoff capacitance crosscheck sensitivity sizing sizing-check balance corners corners-ci report unit test views clean
 
 all: signoff
 
@@ -106,9 +107,10 @@ build/block/pe.spice: build/block/pe.gds build/block/pe.def block/extract.tcl
 	$(MAGIC) block/extract.tcl < /dev/null > build/block/extract.log 2>&1 || { tail -20 build/block/extract.log; exit 1; }
 	@grep '^extract.tcl:' build/block/extract.log
 
-# the kit's capture inverter on its own, for its pin wiring
-build/extracted/sg13g2_inv_1.spice:
-	$(SIGNOFF) extract $(CONFIG) sg13g2_inv_1
+# the kit's capture inverter, also the hand calculation's, and the
+# nearest kit cells of the corner report
+build/extracted/sg13g2_inv_1.spice $(KIT_CELLS:%=build/extracted/%.spice):
+	$(SIGNOFF) extract $(CONFIG) $(basename $(notdir $@))
 
 PAIR_INPUTS := build/block/pe.spice build/block/shapes.txt block/pe.v char/pairs.tcl char/shapes.tcl char/capacitance.tcl \
                $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice \
@@ -162,6 +164,30 @@ balance:
 # evaluation widths per network depth, from the schematics
 sizing:
 	tclsh char/sizing.tcl
+
+#-----------------------------------------------------------------------
+# Corners and the kit comparison
+#-----------------------------------------------------------------------
+
+CORNER_INPUTS := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice) \
+                 char/corners.tcl char/kit_cell.tcl signoff/egal.limits.toml $(BENCH)
+
+# every cell and its kit cell over 84 points, and mismatch; about 12
+# minutes on 8 cores
+corners: $(CORNER_INPUTS)
+	tclsh char/corners.tcl -set all
+
+# the specification's nominal corners, and the hand calculation
+corners-ci: $(CORNER_INPUTS) build/extracted/sg13g2_inv_1.spice
+	tclsh char/kit_cell.tcl hand
+	tclsh char/corners.tcl -set ci
+
+build/signoff/egal/report.json:
+	$(MAKE) --no-print-directory signoff
+
+# doc/results.rst and doc/transitions.svg
+report: corners build/signoff/egal/report.json
+	tclsh char/report.tcl
 
 #-----------------------------------------------------------------------
 # Block energy bench
@@ -239,6 +265,7 @@ test:
 	@$(STAGE) block $(MAKE) --no-print-directory block
 	@$(STAGE) block-extract $(MAKE) --no-print-directory build/block/pe.spice build/extracted/sg13g2_inv_1.spice
 	@$(STAGE) block-bench $(MAKE) --no-print-directory block-bench-short
+	@$(STAGE) corners $(MAKE) --no-print-directory corners-ci
 	@$(STAGE) sensitivity $(MAKE) --no-print-directory build/sensitivity/sensitivity.txt
 	@$(STAGE) pairs $(MAKE) --no-print-directory pairs
 	@$(STAGE) crosscheck sh -c '$(MAKE) --no-print-directory $(CROSSCHECK_INPUTS) && \

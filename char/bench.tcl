@@ -32,8 +32,8 @@ proc egal::bench::signoff_settings {options} {
     return $options
 }
 
-# corner and run options, every core by default
-proc egal::bench::check_options {options} {
+# corner options
+proc egal::bench::check_numbers {options} {
     foreach key {vdd freq steps} {
         set value [dict get $options $key]
         if {![string is double -strict $value] || $value <= 0} {
@@ -43,6 +43,12 @@ proc egal::bench::check_options {options} {
     if {![string is double -strict [dict get $options temp]]} {
         error "-temp must be a number, got '[dict get $options temp]'"
     }
+    return $options
+}
+
+# corner and run options, every core by default
+proc egal::bench::check_options {options} {
+    check_numbers $options
     if {[dict get $options jobs] eq ""} {
         dict set options jobs [egal::spice::cores]
     }

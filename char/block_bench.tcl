@@ -448,50 +448,19 @@ proc egal::block::strongest {figures} {
 # Chunk runs
 #-----------------------------------------------------------------------
 
-# write only a changed file
-proc egal::block::update {path text} {
-    if {[file isfile $path]} {
-        set handle [open $path]
-        set old [read $handle]
-        close $handle
-        if {$old eq $text} {
-            return 0
-        }
-    }
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return 1
-}
-
 # Run the chunks given as {deck text folder}, at most jobs at a time. A
 # chunk whose deck is unchanged, with changed unset and a log that
 # reached the deck's end, keeps its log. Returns the logs in order.
 proc egal::block::run_chunks {chunks jobs changed} {
-    set runs {}
-    set kept 0
-    foreach chunk $chunks {
+    set runs [lmap chunk $chunks {
         lassign $chunk deck text folder
-        file mkdir $folder
-        set log [file join $folder [file rootname [file tail $deck]].out]
-        if {![update $deck $text] && !$changed && [file isfile $log]
-                && ![catch {egal::spice::finished $folder [file tail $deck] [file tail $log]}]} {
-            incr kept
-            continue
-        }
-        file delete $log
-        lappend runs [list $deck $folder]
-    }
-    if {[llength $runs] > 0} {
-        egal::spice::run_all $runs $jobs
-    }
+        list [file tail $folder] $deck $text $folder $changed
+    }]
+    lassign [egal::spice::run_kept $runs $jobs "block bench"] logs kept
     if {$kept > 0} {
         puts "[llength $chunks] chunks, $kept with their logs kept from an earlier run of the same deck"
     }
-    return [lmap chunk $chunks {
-        lassign $chunk deck text folder
-        egal::spice::finished $folder [file tail $deck] [file rootname [file tail $deck]].out
-    }]
+    return $logs
 }
 
 #-----------------------------------------------------------------------
@@ -687,7 +656,7 @@ proc egal::block::main {argv} {
 
     lassign [split_supply [egal::spice::read_netlist [dict get $options netlist]] $structure] text moved
     set netlist [file join $folder block.spice]
-    set changed [update $netlist "* $subckt from [dict get $options netlist],\
+    set changed [egal::spice::update $netlist "* $subckt from [dict get $options netlist],\
         capture row's VDD on VDD_CAPTURE (block_bench.tcl)\n$text"]
     set ports [egal::bench::ports $netlist $subckt]
     # a new corner reruns every chunk

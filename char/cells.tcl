@@ -12,6 +12,11 @@ namespace eval egal::cells {
     }
 }
 
+proc egal::cells::names {} {
+    variable functions
+    return [dict keys $functions]
+}
+
 proc egal::cells::inputs {cell} {
     variable functions
     if {![dict exists $functions $cell]} {

@@ -48,22 +48,10 @@ proc egal::kit::node {net} {
 # Deck
 #-----------------------------------------------------------------------
 
-# one input, switched at each period's start
-proc egal::kit::input_source {name node values period level} {
-    variable edge
-    set points [list "0 [expr {[lindex $values 0] ? $level : 0}]"]
-    for {set n 1} {$n < [llength $values]} {incr n} {
-        set before [expr {[lindex $values [expr {$n - 1}]] ? $level : 0}]
-        set after [expr {[lindex $values $n] ? $level : 0}]
-        set start [expr {$n * $period}]
-        lappend points [format "%.9g %s" $start $before] [format "%.9g %s" [expr {$start + $edge}] $after]
-    }
-    return "$name $node 0 PWL([join $points { }])"
-}
-
 # options: header netlists cells level frequency steps numbers
 proc egal::kit::deck {options} {
     variable wire
+    variable edge
     dict with options {}
     set period [expr {1e-6 / $frequency}]
     set periods [llength $numbers]
@@ -105,7 +93,7 @@ proc egal::kit::deck {options} {
 
     foreach name $egal::pe::inputs {
         set values [lmap number $numbers {dict get [egal::pe::vector $number] $name}]
-        lappend lines [input_source V$name $name $values $period $level]
+        lappend lines [egal::stimulus::switched V$name $name $values $period $level $edge]
     }
 
     set saved [list v(vdd) i(vvdd) {*}[lmap name $egal::pe::outputs {string cat v( $name )}]]

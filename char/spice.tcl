@@ -126,22 +126,33 @@ proc egal::spice::measures {text names} {
 # Model header
 #-----------------------------------------------------------------------
 
-# kit models of one corner, for a standalone run, written into folder
-proc egal::spice::header {process temp vdd folder} {
+# Kit models of one corner. With a seed, the corner's mismatch section is
+# read; the seed must come ahead of the .lib line for the draw to repeat.
+proc egal::spice::header_text {process temp vdd {seed ""}} {
     if {![info exists ::env(PDK_ROOT)]} {
         set ::env(PDK_ROOT) /opt/pdk
     }
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     if {$process ni {tt ss ff sf fs}} {
-        error "unknown process corner '$process'"
+        error "unknown process corner '$process', expected one of tt ss ff sf fs"
     }
+    set section mos_$process
+    set lines [list "* $process $temp C"]
+    if {$seed ne ""} {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "mismatch seed must be a positive integer, got '$seed'"
+        }
+        set section mos_${process}_mismatch
+        lappend lines "* mismatch, seed $seed" ".options seed=$seed"
+    }
+    lappend lines ".lib [file join $models cornerMOSlv.lib] $section" ".temp $temp" ".param vdd=$vdd"
+    return [join $lines \n]\n
+}
+
+# the same, for a standalone run, written into folder
+proc egal::spice::header {process temp vdd folder {seed ""}} {
     set path [file join $folder header.spice]
-    set handle [open $path w]
-    puts $handle "* $process $temp C"
-    puts $handle ".lib [file join $models cornerMOSlv.lib] mos_$process"
-    puts $handle ".temp $temp"
-    puts $handle ".param vdd=$vdd"
-    close $handle
+    update $path [header_text $process $temp $vdd $seed]
     return $path
 }
 
@@ -191,9 +202,10 @@ proc egal::spice::run {deck folder} {
     return [finished $folder $name $log]
 }
 
-# Run decks given as {deck folder} pairs, at most count at a time.
-# Returns the logs in the order given.
-proc egal::spice::run_all {runs count} {
+# Run decks given as {deck folder} pairs, at most count at a time, with
+# an optional command called as each one ends. Returns the logs in the
+# order given.
+proc egal::spice::run_all {runs count {progress {}}} {
     set jobs [dict create]
     set names [dict create]
     foreach run $runs {
@@ -205,8 +217,64 @@ proc egal::spice::run_all {runs count} {
         dict set jobs [file join $folder $name] [command $folder $name $log]
         dict set names $folder [list $name $log]
     }
-    run_parallel $jobs $count
+    run_parallel $jobs $count $progress
     return [lmap run $runs {finished [lindex $run 1] {*}[dict get $names [lindex $run 1]]}]
+}
+
+# write only a changed file; returns 1 when it was written
+proc egal::spice::update {path text} {
+    if {[file isfile $path]} {
+        set handle [open $path]
+        set old [read $handle]
+        close $handle
+        if {$old eq $text} {
+            return 0
+        }
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return 1
+}
+
+# Runs given as {name deck text folder changed}, at most jobs at a time.
+# A run whose deck is unchanged, with changed unset and a log that
+# reached the deck's end, keeps its log. With a label, each finished run
+# prints one line. Returns the logs in order and the count of kept ones.
+proc egal::spice::run_kept {runs jobs {label ""}} {
+    set pending {}
+    set names [dict create]
+    set kept 0
+    foreach run $runs {
+        lassign $run name deck text folder changed
+        file mkdir $folder
+        set log [file join $folder [file rootname [file tail $deck]].out]
+        if {![update $deck $text] && !$changed && [file isfile $log]
+                && ![catch {finished $folder [file tail $deck] [file tail $log]}]} {
+            incr kept
+            continue
+        }
+        file delete $log
+        lappend pending [list $deck $folder]
+        dict set names [file join $folder [file tail $deck]] $name
+    }
+    set progress {}
+    if {$label ne ""} {
+        set progress [list egal::spice::Progress $label $names]
+    }
+    if {[llength $pending] > 0} {
+        run_all $pending $jobs $progress
+    }
+    set logs [lmap run $runs {
+        lassign $run name deck text folder
+        finished $folder [file tail $deck] [file rootname [file tail $deck]].out
+    }]
+    return [list $logs $kept]
+}
+
+proc egal::spice::Progress {label names job done total} {
+    puts "$label: [dict get $names $job], $done of $total"
+    flush stdout
 }
 
 #-----------------------------------------------------------------------
@@ -221,16 +289,19 @@ proc egal::spice::cores {} {
     return $count
 }
 
-# Runs every job (name -> command list), at most limit at a time.
-# Returns name -> output. Once a job fails no new one starts, and the
-# error names every failed job after the running ones have ended.
-proc egal::spice::run_parallel {jobs limit} {
+# Runs every job (name -> command list), at most limit at a time, and
+# calls progress with the job's name, the count done and the total as
+# each one succeeds. Returns name -> output. Once a job fails no new one
+# starts, and the error names every failed job after the running ones
+# have ended.
+proc egal::spice::run_parallel {jobs limit {progress {}}} {
     variable Pool
     variable Outputs
     if {![string is integer -strict $limit] || $limit < 1} {
         error "run count must be a positive integer, got '$limit'"
     }
-    set Pool [dict create waiting $jobs limit $limit running 0 failures {} finished 0]
+    set Pool [dict create waiting $jobs limit $limit running 0 failures {} finished 0 \
+        done 0 total [dict size $jobs] progress $progress]
     array unset Outputs
     Launch
     while {![dict get $Pool finished]} {
@@ -283,6 +354,11 @@ proc egal::spice::Collect {name handle} {
     if {[catch {close $handle} message]} {
         set lines [split [string trim $Outputs($name)] \n]
         dict lappend Pool failures "run $name failed: [join [lrange $lines end-2 end] { | }]"
+    } else {
+        dict incr Pool done
+        if {[llength [dict get $Pool progress]]} {
+            {*}[dict get $Pool progress] $name [dict get $Pool done] [dict get $Pool total]
+        }
     }
     dict incr Pool running -1
     Launch

@@ -112,3 +112,15 @@ proc egal::stimulus::rail {name node values period level} {
     lappend points [format "%.6g 0" [expr {$i * $period}]]
     return "$name $node 0 PWL([join $points { }])"
 }
+
+# single-rail input switched at each period's start, as a kit cell's
+proc egal::stimulus::switched {name node values period level edge} {
+    set points [list "0 [expr {[lindex $values 0] ? $level : 0}]"]
+    for {set n 1} {$n < [llength $values]} {incr n} {
+        set before [expr {[lindex $values [expr {$n - 1}]] ? $level : 0}]
+        set after [expr {[lindex $values $n] ? $level : 0}]
+        set start [expr {$n * $period}]
+        lappend points [format "%.9g %s" $start $before] [format "%.9g %s" [expr {$start + $edge}] $after]
+    }
+    return "$name $node 0 PWL([join $points { }])"
+}

@@ -190,8 +190,8 @@ test run-1 {a chunk with its deck unchanged and a finished log keeps it} -body {
     file delete -force $folder
     file mkdir $folder
     set deck [file join $folder block.sp]
-    egal::block::update $deck "* kept\n.end\n"
-    egal::block::update [file join $folder block.out] "e_pc0_1 = 1e-15\nbench done\n"
+    egal::spice::update $deck "* kept\n.end\n"
+    egal::spice::update [file join $folder block.out] "e_pc0_1 = 1e-15\nbench done\n"
     egal::block::run_chunks [list [list $deck "* kept\n.end\n" $folder]] 1 0
 } -cleanup {
     file delete -force $folder
@@ -202,8 +202,8 @@ test run-2 {a changed netlist reruns it, and a deck that stops short fails} -bod
     file delete -force $folder
     file mkdir $folder
     set deck [file join $folder block.sp]
-    egal::block::update $deck "* short\n.end\n"
-    egal::block::update [file join $folder block.out] "bench done\n"
+    egal::spice::update $deck "* short\n.end\n"
+    egal::spice::update [file join $folder block.out] "bench done\n"
     egal::block::run_chunks [list [list $deck "* short\n.end\n" $folder]] 1 1
 } -cleanup {
     file delete -force $folder
@@ -347,8 +347,8 @@ test read-3 {a supply listed twice fails} -body {
 
 test update-1 {a file is written only when its content changes} -body {
     set path [makeFile "" update.txt]
-    list [egal::block::update $path "one\n"] [egal::block::update $path "one\n"] \
-        [egal::block::update $path "two\n"]
+    list [egal::spice::update $path "one\n"] [egal::spice::update $path "one\n"] \
+        [egal::spice::update $path "two\n"]
 } -result {1 0 1}
 
 proc gates_of {sums} {
@@ -418,7 +418,7 @@ endmodule" assign.v]
 } -returnCodes error -match glob -result {*statement not understood: 'assign c_h0 = s0'}
 
 test kit-3 {an input switches at each period's start with the bench's edge} -body {
-    egal::kit::input_source Va0 a0 {1 0 0 1} 100e-9 1.2
+    egal::stimulus::switched Va0 a0 {1 0 0 1} 100e-9 1.2 0.1e-9
 } -result {Va0 a0 0 PWL(0 1.2 1e-07 1.2 1.001e-07 0 2e-07 0 2.001e-07 0 3e-07 0 3.001e-07 1.2)}
 
 # vector 1023 after 0: ten inputs high and changed; outputs c_h c_f high

@@ -51,6 +51,31 @@ test parallel-2 {a failing run fails the lot and is named} -body {
         three [job fine 0]] 1
 } -returnCodes error -result {1 of 3 runs failed: run two failed: broken}
 
+test parallel-3 {one progress call a finished run, with the count done and the total} -body {
+    set ::calls {}
+    egal::spice::run_parallel [dict create one [job first 0] two [job second 0]] 1 \
+        [list apply {{name done total} {lappend ::calls [list $name $done $total]}}]
+    set ::calls
+} -result {{one 1 2} {two 2 2}}
+
+test parallel-4 {a failed run makes no progress call} -body {
+    set ::calls {}
+    catch {egal::spice::run_parallel [dict create one [job broken 3]] 1 \
+        [list apply {{name done total} {lappend ::calls $name}}]}
+    set ::calls
+} -result {}
+
+test kept-1 {a rerun prints one line with its name, a kept run none} -body {
+    set folder [makeDirectory kept_run]
+    set deck [file join $folder divider.sp]
+    set text [egal::spice::read_text [file join $cases divider.sp] deck]
+    set first [egal::spice::run_kept [list [list "divider one" $deck $text $folder 0]] 1 test]
+    set second [egal::spice::run_kept [list [list "divider one" $deck $text $folder 0]] 1 test]
+    set third [egal::spice::run_kept [list [list "divider one" $deck $text $folder 1]] 1 test]
+    list [lindex $first 1] [lindex $second 1] [lindex $third 1] \
+        [regexp {v\(middle\) = 9\.0+e-01} [lindex $second 0 0]]
+} -result {0 1 0 1}
+
 test pool-4 {the core count is a positive integer} -body {
     expr {[egal::spice::cores] >= 1}
 } -result 1

@@ -1,0 +1,500 @@
+#!/usr/bin/env tclsh
+#=======================================================================
+# corners.tcl    egal and kit cells over corners and mismatch
+#=======================================================================
+
+source [file join [file dirname [file normalize [info script]]] kit_cell.tcl]
+
+namespace eval egal::corners {
+    variable processes {tt ff ss sf fs}
+    variable temperatures {-40 27 125 150}
+    variable frequencies {1 10 100}
+    # supply corners beside the 1.2 V grid
+    variable supplies {ss 1.08 ff 1.32}
+    # the specification's nominal corners, as signoff runs them
+    variable nominal {{tt 1.2 27} {ss 1.08 125}}
+    variable mismatch_points {{ff 1.2 125 1} {tt 1.2 27 10}}
+    variable seeds {1 2 3 4 5 6 7 8 9 10}
+    variable independent {egal_and2 egal_or2 egal_xor2}
+    variable row brief:report:corners
+}
+
+#-----------------------------------------------------------------------
+# Points
+#-----------------------------------------------------------------------
+
+# points as {process vdd temp freq}: every corner, or CI's own
+proc egal::corners::points {set} {
+    variable processes
+    variable temperatures
+    variable frequencies
+    variable supplies
+    variable nominal
+    set points {}
+    switch -- $set {
+        all {
+            set corners {}
+            foreach process $processes {
+                lappend corners [list $process 1.2]
+            }
+            foreach {process vdd} $supplies {
+                lappend corners [list $process $vdd]
+            }
+            foreach corner $corners {
+                foreach temp $temperatures {
+                    foreach freq $frequencies {
+                        lappend points [list {*}$corner $temp $freq]
+                    }
+                }
+            }
+        }
+        ci {
+            foreach corner $nominal {
+                foreach freq $frequencies {
+                    lappend points [list {*}$corner $freq]
+                }
+            }
+        }
+        default {
+            error "unknown set of points '$set', expected all or ci"
+        }
+    }
+    return $points
+}
+
+# folder name of a point, as the kit names its corners
+proc egal::corners::name {point {seed ""}} {
+    lassign $point process vdd temp freq
+    set name [format "%s_%sV_%sC_%sMHz" $process [string map {. p} [format %.2f $vdd]] \
+        [string map {- m} $temp] $freq]
+    if {$seed ne ""} {
+        append name _seed$seed
+    }
+    return $name
+}
+
+proc egal::corners::label {cell point {seed ""}} {
+    lassign $point process vdd temp freq
+    set label [format "%s %s %.2f V %s C %s MHz" $cell $process $vdd $temp $freq]
+    if {$seed ne ""} {
+        append label " seed $seed"
+    }
+    return $label
+}
+
+#-----------------------------------------------------------------------
+# Runs
+#-----------------------------------------------------------------------
+
+# One run: {family cell point seed name deck text folder changed}. The
+# netlist is copied into the run folder's root, so that a rebuilt but
+# unchanged netlist keeps the logs.
+proc egal::corners::runs {folder cells points {mismatch {}}} {
+    variable seeds
+    set runs {}
+    set netlists [dict create]
+    foreach cell $cells {
+        set kit [egal::kitcell::nearest $cell]
+        foreach {family name} [list egal $cell kit $kit] {
+            set source [file join $egal::spice::root build extracted $name.spice]
+            set copy [file join $folder netlists $name.spice]
+            file mkdir [file dirname $copy]
+            dict set netlists $name [egal::spice::update $copy \
+                [egal::spice::read_text $source "extracted netlist (signoff extract)"]]
+            set changed [dict get $netlists $name]
+            foreach point $points {
+                lappend runs [run $folder $family $name $point "" $copy $changed]
+            }
+            if {$family eq "egal"} {
+                foreach point $mismatch {
+                    foreach seed $seeds {
+                        lappend runs [run $folder mismatch $name $point $seed $copy $changed]
+                    }
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+proc egal::corners::run {folder family cell point seed netlist changed} {
+    lassign $point process vdd temp freq
+    set place [file join $folder $family $cell [name $point $seed]]
+    file mkdir $place
+    if {[egal::spice::update [file join $place header.spice] \
+            [egal::spice::header_text $process $temp $vdd $seed]]} {
+        set changed 1
+    }
+    set options [dict create cell $cell header [file join $place header.spice] netlist $netlist \
+        level $vdd frequency $freq steps 800]
+    if {$family eq "kit"} {
+        set deck [file join $place kit.sp]
+        set text [egal::kitcell::deck [dict merge $options [dict create load $egal::kitcell::load]]]
+    } else {
+        set deck [file join $place energy.sp]
+        set text [egal::bench::deck $options]
+    }
+    return [list $family $cell $point $seed [label $cell $point $seed] $deck $text $place $changed]
+}
+
+# Runs them all on jobs cores. Returns one row a run, as
+# {family cell process vdd temp freq seed eav ned nsd errors}, and the
+# count of logs kept from an earlier run.
+proc egal::corners::run_all {runs jobs} {
+    set pool [lmap run $runs {lrange $run 4 end}]
+    lassign [egal::spice::run_kept $pool $jobs corners] logs kept
+    set rows {}
+    foreach run $runs log $logs {
+        lassign $run family cell point seed name deck text place
+        lassign $point process vdd temp freq
+        if {$family eq "kit"} {
+            set figures [egal::kitcell::results $cell $vdd $log]
+            egal::kitcell::write_energies [file join $place energies.txt] [dict get $figures cycles]
+        } else {
+            set figures [egal::bench::results $cell $vdd $log]
+            write_energies [file join $place energies.txt] [dict get $figures cycles]
+        }
+        lappend rows [list $family $cell $process $vdd $temp $freq [expr {$seed eq "" ? "-" : $seed}] \
+            {*}[lmap key {eav ned nsd errors} {dict get $figures $key}]]
+    }
+    return [list $rows $kept]
+}
+
+proc egal::corners::write_energies {path rows} {
+    set handle [open $path w]
+    puts $handle [format "%-6s %-5s %-5s %-10s %-10s %-10s %s" cycle from to energy_fJ y_hold y_n_hold y_exp]
+    foreach row $rows {
+        lassign $row cycle from to energy idle idle_n hold hold_n expected
+        puts $handle [format "%-6d %-5d %-5d %-10.5f %-10.5f %-10.5f %.3f" \
+            $cycle $from $to $energy $hold $hold_n $expected]
+    }
+    close $handle
+}
+
+#-----------------------------------------------------------------------
+# Points file
+#-----------------------------------------------------------------------
+
+proc egal::corners::write_points {path rows run} {
+    set handle [open $path w]
+    puts $handle "# $run"
+    puts $handle [format "%-9s %-14s %-7s %-5s %-5s %-5s %-5s %-10s %-9s %-9s %s" \
+        family cell process vdd temp freq seed eav_fJ ned_pct nsd_pct errors]
+    foreach row $rows {
+        puts $handle [format "%-9s %-14s %-7s %-5.2f %-5s %-5s %-5s %-10.4f %-9.3f %-9.3f %d" {*}$row]
+    }
+    close $handle
+}
+
+# rows of a points file, with its run line
+proc egal::corners::read_points {path} {
+    set text [egal::spice::read_text $path "points file"]
+    set run ""
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "#"} {
+            set run [string trim [string range $line 1 end]]
+            continue
+        }
+        if {[string trim $line] eq "" || [lindex $line 0] eq "family"} {
+            continue
+        }
+        if {[llength $line] != 11} {
+            error "$path line $number: expected 11 fields, got '$line'"
+        }
+        lassign $line family cell process vdd temp freq seed eav ned nsd errors
+        if {$family ni {egal kit mismatch}} {
+            error "$path line $number: unknown family '$family'"
+        }
+        foreach value [list $vdd $temp $freq $eav $ned $nsd $errors] {
+            if {![string is double -strict $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    if {$run eq ""} {
+        error "$path: no run line"
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no points"
+    }
+    return [list $run $rows]
+}
+
+#-----------------------------------------------------------------------
+# Specification limits
+#-----------------------------------------------------------------------
+
+# max of the spec rows ned_CELL and errors_CELL of the limits file
+proc egal::corners::limits {path cells} {
+    set text [egal::spice::read_text $path "limits file"]
+    set rows [dict create]
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
+        if {[regexp {\nname\s*=\s*"([^"]+)"} \n$block -> name]
+                && [regexp {\nmax\s*=\s*([-0-9.eE+]+)} \n$block -> max]} {
+            dict set rows $name $max
+        }
+    }
+    set limits [dict create]
+    foreach cell $cells {
+        foreach figure {ned errors} {
+            if {![dict exists $rows ${figure}_$cell]} {
+                error "$path: no spec row ${figure}_$cell with a max"
+            }
+            dict set limits $cell $figure [dict get $rows ${figure}_$cell]
+        }
+    }
+    return $limits
+}
+
+#-----------------------------------------------------------------------
+# Misses and the pending list
+#-----------------------------------------------------------------------
+
+# egal points above the specification's %NED or with an output error
+proc egal::corners::misses {rows limits} {
+    set misses {}
+    foreach row $rows {
+        lassign $row family cell process vdd temp freq seed eav ned nsd errors
+        if {$family ne "egal"} {
+            continue
+        }
+        if {![dict exists $limits $cell]} {
+            error "no limits for $cell"
+        }
+        if {$ned > [dict get $limits $cell ned] || $errors > [dict get $limits $cell errors]} {
+            lappend misses [list [label $cell [list $process $vdd $temp $freq]] $ned $errors]
+        }
+    }
+    return $misses
+}
+
+# Every miss must be named in the pending row. Over every point, a row
+# with no miss under it is stale. Returns the lines to print.
+proc egal::corners::check_pending {path misses {complete 1}} {
+    variable row
+    set text [egal::spice::read_text $path "pending list"]
+    set reason ""
+    set found 0
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $row} {
+            set found 1
+            set reason [string trim [string range [string trimleft $line] [string length $row] end]]
+        }
+    }
+    set lines {}
+    set unlisted {}
+    foreach miss $misses {
+        lassign $miss label ned errors
+        set line [format "corners: %s: %.3f %%NED, %d output errors" $label $ned $errors]
+        if {$found && [string first $label $reason] >= 0} {
+            lappend lines "$line (listed miss)"
+        } else {
+            lappend unlisted $line
+        }
+    }
+    if {[llength $unlisted]} {
+        error "[join $unlisted \n]\n[llength $unlisted] points miss the specification and are not\
+            named in the row $row of $path"
+    }
+    if {[llength $misses] == 0 && $found && $complete} {
+        error "$path: the row $row is stale, every point meets the specification"
+    }
+    return $lines
+}
+
+#-----------------------------------------------------------------------
+# Gate independence and mismatch
+#-----------------------------------------------------------------------
+
+# population sigma of values, and their mean
+proc egal::corners::sigma {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list [expr {sqrt($squares / [llength $values])}] $mean]
+}
+
+# Per family and point, the sigma of Eav across cells, its mean and its
+# share of the mean in %: {family process vdd temp freq sigma mean share}
+proc egal::corners::independence {rows cells} {
+    set eav [dict create]
+    set points {}
+    foreach row $rows {
+        lassign $row family cell process vdd temp freq seed value
+        if {$family ni {egal kit}} {
+            continue
+        }
+        set key [list $family $process $vdd $temp $freq]
+        dict set eav $key $cell $value
+        if {$key ni $points} {
+            lappend points $key
+        }
+    }
+    set table {}
+    foreach key $points {
+        set names [expr {[lindex $key 0] eq "kit" ? [lmap cell $cells {egal::kitcell::nearest $cell}] : $cells}]
+        set values {}
+        foreach name $names {
+            if {![dict exists $eav $key $name]} {
+                error "no Eav of $name at [lrange $key 1 end]"
+            }
+            lappend values [dict get $eav $key $name]
+        }
+        lassign [sigma $values] spread mean
+        lappend table [list {*}$key $spread $mean [expr {100.0 * $spread / $mean}]]
+    }
+    return $table
+}
+
+# row of the largest share of a family
+proc egal::corners::worst {table family} {
+    set worst {}
+    foreach entry $table {
+        if {[lindex $entry 0] eq $family && ($worst eq "" || [lindex $entry 7] > [lindex $worst 7])} {
+            set worst $entry
+        }
+    }
+    if {$worst eq ""} {
+        error "no points of family $family"
+    }
+    return $worst
+}
+
+# Per cell and point: seeds, mean, sigma, least and greatest %NED, the
+# worst seed and the sum of output errors.
+proc egal::corners::mismatch {rows} {
+    set groups [dict create]
+    foreach row $rows {
+        lassign $row family cell process vdd temp freq seed eav ned nsd errors
+        if {$family eq "mismatch"} {
+            dict lappend groups [list $cell $process $vdd $temp $freq] [list $seed $ned $errors]
+        }
+    }
+    set table {}
+    dict for {key samples} $groups {
+        set values [lmap sample $samples {lindex $sample 1}]
+        lassign [sigma $values] spread mean
+        set worst [lindex $samples 0]
+        foreach sample $samples {
+            if {[lindex $sample 1] > [lindex $worst 1]} {
+                set worst $sample
+            }
+        }
+        lappend table [list {*}$key [llength $samples] $mean $spread \
+            [tcl::mathfunc::min {*}$values] [lindex $worst 1] [lindex $worst 0] \
+            [tcl::mathop::+ {*}[lmap sample $samples {lindex $sample 2}]]]
+    }
+    return $table
+}
+
+#-----------------------------------------------------------------------
+# Run record
+#-----------------------------------------------------------------------
+
+proc egal::corners::revision {} {
+    if {[catch {exec git -C $egal::spice::root describe --always --dirty} revision]} {
+        error "git gave no revision: $revision"
+    }
+    return $revision
+}
+
+#-----------------------------------------------------------------------
+# Main
+#-----------------------------------------------------------------------
+
+proc egal::corners::usage {} {
+    return "usage: corners.tcl ?-set all|ci? ?-dir FOLDER? ?-jobs N? ?-pending FILE? ?-limits FILE?"
+}
+
+proc egal::corners::settings {argv} {
+    set root $egal::spice::root
+    set options [dict create set all dir "" jobs "" \
+        pending [file join $root signoff pending] limits [file join $root signoff egal.limits.toml]]
+    if {[llength $argv] % 2} {
+        error [usage]
+    }
+    foreach {key value} $argv {
+        set name [string trimleft $key -]
+        if {![dict exists $options $name] || [string index $key 0] ne "-"} {
+            error "unknown option '$key'\n[usage]"
+        }
+        dict set options $name $value
+    }
+    points [dict get $options set]
+    if {[dict get $options dir] eq ""} {
+        dict set options dir [file join $root build [expr {[dict get $options set] eq "ci" ? "corners_ci" : "corners"}]]
+    }
+    if {[dict get $options jobs] eq ""} {
+        dict set options jobs [egal::spice::cores]
+    }
+    return $options
+}
+
+proc egal::corners::main {argv} {
+    variable mismatch_points
+    variable independent
+    set options [settings $argv]
+    set folder [file normalize [dict get $options dir]]
+    set cells [egal::cells::names]
+    set limits [limits [dict get $options limits] $cells]
+    set points [points [dict get $options set]]
+    set mismatch [expr {[dict get $options set] eq "all" ? $mismatch_points : {}}]
+
+    set runs [runs $folder $cells $points $mismatch]
+    puts "corners: [llength $runs] runs of [llength $cells] egal cells and their kit cells,\
+        [dict get $options jobs] at a time"
+    lassign [run_all $runs [dict get $options jobs]] rows kept
+    set run "corners.tcl -set [dict get $options set] of [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
+        revision [revision], T/800"
+    if {$kept > 0} {
+        append run ", $kept of [llength $runs] logs kept from an earlier run of the same decks"
+    }
+    write_points [file join $folder points.txt] $rows $run
+
+    # gate independence, and mismatch
+    set table [independence $rows $independent]
+    set handle [open [file join $folder independence.txt] w]
+    puts $handle "# $run"
+    puts $handle [format "%-6s %-7s %-5s %-5s %-5s %-10s %-10s %s" family process vdd temp freq sigma_fJ mean_fJ share_pct]
+    foreach entry $table {
+        puts $handle [format "%-6s %-7s %-5.2f %-5s %-5s %-10.4f %-10.4f %.3f" {*}$entry]
+    }
+    close $handle
+    foreach family {egal kit} {
+        lassign [worst $table $family] family process vdd temp freq spread mean share
+        puts [format "corners: sigma of Eav across [join $independent {, }] (%s), greatest %.3f fJ,\
+            %.2f %% of %.3f fJ at %s %.2f V %s C %s MHz" $family $spread $share $mean $process $vdd $temp $freq]
+    }
+    if {[llength $mismatch]} {
+        set handle [open [file join $folder mismatch.txt] w]
+        puts $handle "# $run"
+        puts $handle [format "%-10s %-7s %-5s %-5s %-5s %-6s %-9s %-9s %-9s %-9s %-5s %s" \
+            cell process vdd temp freq seeds mean_ned sigma_ned least_ned worst_ned seed errors]
+        foreach entry [mismatch $rows] {
+            puts $handle [format "%-10s %-7s %-5.2f %-5s %-5s %-6d %-9.3f %-9.3f %-9.3f %-9.3f %-5s %d" {*}$entry]
+        }
+        close $handle
+    }
+
+    foreach line [check_pending [dict get $options pending] [misses $rows $limits] \
+            [expr {[dict get $options set] eq "all"}]] {
+        puts $line
+    }
+    puts "corners: [llength $rows] points in [file join $folder points.txt]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {egal::corners::main $argv} message]} {
+        puts stderr "corners.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,7 @@
+* hand-made inverter for the hand calculation tests
+.subckt sg13g2_inv_1 Y A VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos ad=2p pd=6u as=2p ps=6u w=2u l=0.13u
+Cw0 Y VSS 1e-15
+Cw1 A VDD 5e-15
+.ends sg13g2_inv_1

@@ -86,9 +86,8 @@ proc egal::corners::label {cell point {seed ""}} {
 # Runs
 #-----------------------------------------------------------------------
 
-# One run: {family cell point seed name deck text folder changed}. The
-# netlist is copied into the run folder's root, so that a rebuilt but
-# unchanged netlist keeps the logs.
+# The netlist is copied beside the runs, so that a rebuilt netlist of the
+# same content keeps their logs.
 proc egal::corners::runs {folder cells points {mismatch {}}} {
     variable seeds
     set runs {}
@@ -137,9 +136,7 @@ proc egal::corners::run {folder family cell point seed netlist changed} {
     return [list $family $cell $point $seed [label $cell $point $seed] $deck $text $place $changed]
 }
 
-# Runs them all on jobs cores. Returns one row a run, as
-# {family cell process vdd temp freq seed eav ned nsd errors}, and the
-# count of logs kept from an earlier run.
+# figures of every run, and the count of logs kept
 proc egal::corners::run_all {runs jobs} {
     set pool [lmap run $runs {lrange $run 4 end}]
     lassign [egal::spice::run_kept $pool $jobs corners] logs kept
@@ -323,8 +320,7 @@ proc egal::corners::sigma {values} {
     return [list [expr {sqrt($squares / [llength $values])}] $mean]
 }
 
-# Per family and point, the sigma of Eav across cells, its mean and its
-# share of the mean in %: {family process vdd temp freq sigma mean share}
+# sigma of Eav across cells, per family and point
 proc egal::corners::independence {rows cells} {
     set eav [dict create]
     set points {}
@@ -369,8 +365,7 @@ proc egal::corners::worst {table family} {
     return $worst
 }
 
-# Per cell and point: seeds, mean, sigma, least and greatest %NED, the
-# worst seed and the sum of output errors.
+# %NED over the seeds, per cell and point
 proc egal::corners::mismatch {rows} {
     set groups [dict create]
     foreach row $rows {

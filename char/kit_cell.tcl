@@ -87,7 +87,7 @@ proc egal::kitcell::connections {cell ports} {
 # Deck
 #-----------------------------------------------------------------------
 
-# options: cell header netlist level frequency steps load (fF)
+# load in fF
 proc egal::kitcell::deck {options} {
     variable edge
     dict with options {}

@@ -202,9 +202,8 @@ proc egal::spice::run {deck folder} {
     return [finished $folder $name $log]
 }
 
-# Run decks given as {deck folder} pairs, at most count at a time, with
-# an optional command called as each one ends. Returns the logs in the
-# order given.
+# Run decks given as {deck folder} pairs, at most count at a time.
+# Returns the logs in the order given.
 proc egal::spice::run_all {runs count {progress {}}} {
     set jobs [dict create]
     set names [dict create]
@@ -237,10 +236,8 @@ proc egal::spice::update {path text} {
     return 1
 }
 
-# Runs given as {name deck text folder changed}, at most jobs at a time.
 # A run whose deck is unchanged, with changed unset and a log that
-# reached the deck's end, keeps its log. With a label, each finished run
-# prints one line. Returns the logs in order and the count of kept ones.
+# reached the deck's end, keeps its log.
 proc egal::spice::run_kept {runs jobs {label ""}} {
     set pending {}
     set names [dict create]
@@ -289,11 +286,9 @@ proc egal::spice::cores {} {
     return $count
 }
 
-# Runs every job (name -> command list), at most limit at a time, and
-# calls progress with the job's name, the count done and the total as
-# each one succeeds. Returns name -> output. Once a job fails no new one
-# starts, and the error names every failed job after the running ones
-# have ended.
+# Runs every job (name -> command list), at most limit at a time.
+# Returns name -> output. Once a job fails no new one starts, and the
+# error names every failed job after the running ones have ended.
 proc egal::spice::run_parallel {jobs limit {progress {}}} {
     variable Pool
     variable Outputs

@@ -91,4 +91,55 @@ test worst-3 {a cell with no 150 C point fails} -body {
     egal::report::worst_points [list [row egal egal_and2 2.0 125]] egal_and2
 } -returnCodes error -result {no hot points of egal_and2}
 
+#-----------------------------------------------------------------------
+# Document
+#-----------------------------------------------------------------------
+
+# every drawn cell at 27 and 150 C with its kit cell, and two seeds;
+# egal_or2 at 150 C just past the specification's 10 %NED
+proc small_points {path} {
+    set rows {}
+    foreach cell [egal::cells::names] {
+        set kit [egal::kitcell::nearest $cell]
+        foreach temp {27 150} {
+            set ned [expr {$cell eq "egal_or2" && $temp == 150 ? 10.5 : 1.5}]
+            lappend rows [row egal $cell $ned $temp 4.0] [row kit $kit 95.0 $temp 6.0]
+        }
+        lappend rows [list mismatch $cell ff 1.2 125 1 1 4.0 8.0 3.0 0] [list mismatch $cell ff 1.2 125 1 2 4.0 12.0 4.0 0]
+    }
+    egal::corners::write_points $path $rows "corners.tcl of a test"
+    return $path
+}
+
+test write-1 {every section, a table a cell and the missed point} -body {
+    set points [small_points [file join [temporaryDirectory] small_points.txt]]
+    set signoff [dict create verdict OPEN time "2026-12-21 00:00 UTC"]
+    foreach cell [egal::cells::names] {
+        dict set signoff $cell [dict create area 58.0 ned 1.5 errors 0.0]
+    }
+    set areas [dict create]
+    foreach cell [egal::cells::names] {
+        dict set areas [egal::kitcell::nearest $cell] 9.0
+    }
+    set out [file join [temporaryDirectory] results.rst]
+    egal::report::write $out $points $signoff $areas
+    set text [egal::spice::read_text $out results]
+    list [regexp -all -line {^[1-7] [A-Z]} $text] [regexp -all -line {^2\.[1-4] egal_\S+ beside sg13g2_} $text] \
+        [regexp -all -line {  missed  } $text] [regexp {egal_or2   1\.50  tt 1\.20 27 10 +10\.50} $text] \
+        [regexp -line {^egal_and2  ff +1\.20  125 +1 +2 +10\.00 +2\.00 +8\.00 +12\.00 +2 +0$} $text]
+} -cleanup {
+    file delete $points $out
+} -result {7 4 1 1 1}
+
+test write-2 {a points file without mismatch runs fails} -body {
+    set path [file join [temporaryDirectory] no_mismatch.txt]
+    egal::corners::write_points $path [lsearch -all -inline -not -index 0 \
+        [lindex [egal::corners::read_points [small_points $path]] 1] mismatch] "corners.tcl of a test"
+    egal::report::write [file join [temporaryDirectory] results.rst] $path \
+        [dict create verdict OPEN time now egal_buf {area 1 ned 1 errors 0} egal_and2 {area 1 ned 1 errors 0} \
+            egal_or2 {area 1 ned 1 errors 0} egal_xor2 {area 1 ned 1 errors 0}] {}
+} -cleanup {
+    file delete $path [file join [temporaryDirectory] results.rst]
+} -returnCodes error -match glob -result {*no_mismatch.txt: no mismatch points}
+
 cleanupTests

@@ -85,6 +85,11 @@ proc egal::report::Line {row widths} {
     return [string trimright [join $entries "  "]]
 }
 
+# section title, underlined to its length
+proc egal::report::heading {title {mark =}} {
+    return [list $title [string repeat $mark [string length $title]] ""]
+}
+
 proc egal::report::Relative {path} {
     set path [file normalize $path]
     set root $egal::spice::root/
@@ -162,7 +167,7 @@ proc egal::report::write {path points_path signoff kit_areas} {
         {*}[independence_section $rows] \
         {*}[mismatch_section $rows $points_path] \
         {*}[area_section $cells $signoff $kit_areas]
-    lappend lines "7 Energy of each transition" "===========================" "" \
+    lappend lines {*}[heading "7 Energy of each transition"] \
         "The figure below gives the energy of every input transition of each" \
         "cell beside its kit cell at tt, 1.2 V, 27 C and 10 MHz (run A)." "" \
         ".. image:: transitions.svg" ""
@@ -175,7 +180,7 @@ proc egal::report::write {path points_path signoff kit_areas} {
 
 proc egal::report::runs_section {run points_path signoff} {
     variable kit_lef
-    return [list "1 Runs" "======" "" \
+    return [list {*}[heading "1 Runs"] \
         "The tables below name the run that made them. This file was written at" \
         "revision [egal::corners::revision]." "" \
         [table {{Run Source}} [list \
@@ -185,7 +190,7 @@ proc egal::report::runs_section {run points_path signoff} {
 }
 
 proc egal::report::balance_section {rows cells limits} {
-    set lines [list "2 Energy balance" "================" "" \
+    set lines [list {*}[heading "2 Energy balance"] \
         "The table below gives the greatest %NED of each egal cell from -40 to" \
         "125 C and at 150 C (run A), against the specification's 10 %NED." ""]
     set summary {}
@@ -208,8 +213,7 @@ proc egal::report::balance_section {rows cells limits} {
     set index 1
     foreach cell $cells {
         set kit [egal::kitcell::nearest $cell]
-        set title "2.$index $cell beside $kit"
-        lappend lines $title [string repeat - [string length $title]] "" \
+        lappend lines {*}[heading "2.$index $cell beside $kit" -] \
             [table {{Process VDD "T (C)" MHz "Eav fJ" "%NED" "%NSD" Errors Spec "Kit Eav fJ" "Kit %NED" "Kit %NSD"}} \
                 [energy_rows $rows $cell $kit $limits]] ""
         incr index
@@ -220,7 +224,7 @@ proc egal::report::balance_section {rows cells limits} {
 # greatest %NED of each cell at tt 1.2 V 27 C and ss 1.08 V 125 C, and
 # signoff's worst of its own runs
 proc egal::report::nominal_section {rows cells signoff} {
-    set lines [list "3 Nominal corners against sign-off" "=================================" "" \
+    set lines [list {*}[heading "3 Nominal corners against sign-off"] \
         "The table below gives the greatest %NED of each cell at the" \
         "specification's nominal corners (tt at 1.2 V and 27 C, ss at 1.08 V and" \
         "125 C) from run A beside the worst that sign-off reports (run B) from" \
@@ -245,7 +249,7 @@ proc egal::report::nominal_section {rows cells signoff} {
 }
 
 proc egal::report::independence_section {rows} {
-    set lines [list "4 Gate independence" "===================" "" \
+    set lines [list {*}[heading "4 Gate independence"] \
         "The table below gives, at every point of run A, the population sigma of" \
         "Eav across egal_and2, egal_or2 and egal_xor2 and its share of their" \
         "mean, beside the same figures of sg13g2_and2_1, sg13g2_or2_1 and" \
@@ -279,7 +283,7 @@ proc egal::report::independence_section {rows} {
 }
 
 proc egal::report::mismatch_section {rows points_path} {
-    set lines [list "5 Mismatch" "==========" "" \
+    set lines [list {*}[heading "5 Mismatch"] \
         "The table below gives the %NED of each egal cell with the kit's" \
         "mismatch sections and ten fixed seeds (run A). The specification's" \
         "limits are nominal, so these figures are reported and not judged." ""]
@@ -298,7 +302,7 @@ proc egal::report::mismatch_section {rows points_path} {
 }
 
 proc egal::report::area_section {cells signoff kit_areas} {
-    set lines [list "6 Area" "======" "" \
+    set lines [list {*}[heading "6 Area"] \
         "The table below gives the area of each egal cell (run B) beside its" \
         "kit cell's (run C)." ""]
     set areas {}

@@ -62,6 +62,10 @@ test table-2 {a row with a missing column fails} -body {
     egal::report::table {{Cell "%NED"}} {{egal_and2}}
 } -returnCodes error -result {table row 'egal_and2' has 1 columns, expected 2}
 
+test heading-1 {the underline is as long as the title} -body {
+    egal::report::heading "3 Nominal corners against sign-off"
+} -result {{3 Nominal corners against sign-off} ================================== {}}
+
 test energy-1 {the kit cell's figures at the same point, and a miss just past 10 %NED} -body {
     set rows [list [row egal egal_and2 10.001] [row kit sg13g2_and2_1 95.0 27 5.5] \
         [row egal egal_and2 10.0 125] [row kit sg13g2_and2_1 90.0 125 6.0]]

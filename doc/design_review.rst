@@ -138,10 +138,11 @@ Each was checked against the design as it stands.
        cell that resolves wrongly or keeps charge at the end of idle at
        -40 C passes as a normal row.
      - medium
-     - Not built yet. The corner report must give output_errors for
-       every point and print a listed miss wherever it is not zero or
-       %NED exceeds the limit.
-     - The corners target, listed as not built in the pending list.
+     - ``make corners`` gives output_errors and %NED for every egal
+       point and fails on a point above the limit that the pending list
+       does not name (datasheet, section 6.8).
+     - The corner run of ``make report`` on 2026-12-21 at revision
+       a34b56d: 336 egal points, none above 2.53 %NED, no output error.
 
 3 Change: outputs on Metal2
 ===========================
@@ -617,3 +618,35 @@ their own.
      - Not decided: a capture whose static inputs switch fast, or the
        capture outside the protected block.
      - Open. Its correlation with the captured outputs' weight is +0.04.
+
+10 Review of corners and mismatch
+=================================
+
+The review of the plan found the fault below at hot, fast corners. The
+mismatch report that it asks for has landed, and the cells are not
+changed for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The extracted central cells with the kit's mismatch sections and
+       five fixed seeds at ff, 125 C, 1 MHz: egal_and2 2.0 to 18.9 %NED,
+       egal_or2 5.5 to 10.9 %, egal_xor2 10.2 to 17.5 %, egal_buf 5.5 to
+       14.6 %, against 0.3 to 1.6 % without mismatch. The random
+       thresholds make the leakage through PC depend on the evaluated
+       state.
+     - medium
+     - None in the cells, because the specification's limits are
+       nominal. Mismatch is reported per cell with ten fixed seeds, and
+       a sizing study for mismatch follows once the family is built.
+     - The mismatch table of ``make report`` on 2026-12-21 at revision
+       a34b56d (datasheet, section 6.8): at ff, 125 C, 1 MHz the worst
+       seed gives 10.83 to 29.30 %NED and the mean 6.59 to 12.55 %, at
+       tt, 27 C, 10 MHz at most 4.44 %, with no output error in 80 runs.

@@ -630,6 +630,89 @@ design target. The devices cost energy: at tt, 100 MHz Eav rose from
 8.50 to 9.17 fJ on egal_and2 and from 8.33 to 9.25 fJ on egal_or2, whose
 layout was also reordered (section 4).
 
+6.8 Corners and the kit cells
+-----------------------------
+
+``make corners`` runs the energy bench of section 6.1 on every cell and
+on its nearest kit cell at 84 points: tt, ff, ss, sf and fs at 1.2 V, ss
+at 1.08 V and ff at 1.32 V, each at -40, 27, 125 and 150 C and at 1, 10
+and 100 MHz. Every cell also runs with the kit's mismatch sections and
+seeds 1 to 10 at ff, 125 C, 1 MHz and at tt, 27 C, 10 MHz. The seed is
+given by ``.options seed`` ahead of the models, because only then does a
+draw repeat. ``char/corners.tcl`` runs the 752 decks on every core, one
+folder a run under ``build/corners/``, and prints one line as each run
+ends. A run whose deck, netlist and model header are unchanged keeps its
+log. An egal point above the specification's 10 %NED or with an output
+error fails the target unless the pending row brief:report:corners names
+it, and the 150 C points are held to the same limit. ``make test`` runs
+the six points of the nominal corners with the same script.
+
+The kit cells are paired as below. A kit cell runs on the netlist that
+``signoff extract`` writes for it (``char/kit_cell.tcl``), supplied from
+the corner's VDD. Its true-rail inputs switch at the start of each
+period with 0.1 ns edges through the same de Bruijn sequence as the egal
+cell's, and its output carries 10 fF. The energy of a cycle is that drawn
+from VDD over its period. The input sources are not counted, as in the
+egal bench. A cycle that leaves the output unchanged can return a little
+charge to VDD, so the kit's %NED can exceed 100.
+
+=========  =============
+Cell       Kit cell
+=========  =============
+egal_buf   sg13g2_buf_1
+egal_and2  sg13g2_and2_1
+egal_or2   sg13g2_or2_1
+egal_xor2  sg13g2_xor2_1
+=========  =============
+
+``make test`` also holds the kit bench to a hand calculation on
+sg13g2_inv_1 at tt, 27 C, 10 MHz and 1.2 V (``tclsh char/kit_cell.tcl
+hand``). Over one rise and one fall of the output VDD supplies (10 fF +
+C_own) V^2. C_own is 0.47 fF of extracted wiring on Y, 0.72 fF of drain
+junctions at zero bias (cjorbot, cjorsti and cjorgat of the kit's models)
+and 0.84 fF of gate-drain overlap (0.45 fF/um over 1.86 um of gate
+width). The overlap is counted once, because the fall returns about half
+of what the rise draws. This gives 2.02 fF and 17.31 fJ, and the bench
+gave 17.91 fJ (four times Eav), a ratio of 1.035. The check fails outside
+20 %, so a doubled or a halved energy cannot pass.
+
+The full tables are in ``doc/results.rst``. Its corner run was made by
+``make report`` on 2026-12-21 at revision a34b56d, and its sign-off
+figures come from the ``make test`` run at revision b9cf936. The cells are
+the same in both revisions. All 336 egal points meet the specification's
+10 %NED with no output error, 150 C included. The greatest %NED of each
+cell is given below, with the point that gave it.
+
+=========  =====  ==========================  =====  ==========================
+Cell       %NED   Point (-40 to 125 C)        %NED   Point (150 C)
+=========  =====  ==========================  =====  ==========================
+egal_buf   2.53   ff, 1.32 V, 27 C, 1 MHz     1.91   sf, 1.2 V, 150 C, 10 MHz
+egal_and2  2.50   ss, 1.08 V, -40 C, 100 MHz  2.25   ss, 1.08 V, 150 C, 100 MHz
+egal_or2   2.02   ss, 1.08 V, -40 C, 100 MHz  1.83   fs, 1.2 V, 150 C, 1 MHz
+egal_xor2  1.73   ss, 1.08 V, -40 C, 100 MHz  1.33   ss, 1.08 V, 150 C, 100 MHz
+=========  =====  ==========================  =====  ==========================
+
+Across egal_and2, egal_or2 and egal_xor2 the population sigma of Eav is
+1.17 to 6.73 % of their mean over the 84 points. It is greatest at ff,
+1.2 V, 150 C, 1 MHz (1.14 fJ), where the leakage through PC makes up most
+of a cycle's energy. The same figure for sg13g2_and2_1, sg13g2_or2_1 and
+sg13g2_xor2_1 is 17.2 to 20.0 %. The egal cells take 3.5 to 6.4 times
+the area of their kit cells.
+
+With mismatch no run gave an output error. The figures below are the
+mean and the worst seed's %NED over ten seeds. They are above the
+specification's 10 % at ff, 125 C, 1 MHz, whose limits are nominal, so
+they are reported and not judged (design review X1).
+
+=========  ==========  ==========  ==========  ==========
+Cell       ff mean     ff worst    tt mean     tt worst
+=========  ==========  ==========  ==========  ==========
+egal_buf   12.55       29.30       1.68        4.16
+egal_and2  9.67        18.89       1.94        3.23
+egal_or2   6.59        10.83       1.34        2.41
+egal_xor2  12.42       17.43       2.56        4.44
+=========  ==========  ==========  ==========  ==========
+
 7 Montgomery processing element
 ===============================
 

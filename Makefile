@@ -172,7 +172,7 @@ sizing:
 CORNER_INPUTS := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice) \
                  char/corners.tcl char/kit_cell.tcl signoff/egal.limits.toml $(BENCH)
 
-# every cell and its kit cell over 84 points, and mismatch; about 12
+# every cell and its kit cell over 84 points, and mismatch; about 13
 # minutes on 8 cores
 corners: $(CORNER_INPUTS)
 	tclsh char/corners.tcl -set all

@@ -32,6 +32,22 @@ proc egal::bench::signoff_settings {options} {
     return $options
 }
 
+# -key value pairs over defaults
+proc egal::bench::parse_options {arguments defaults usage} {
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        set name [string range $key 1 end]
+        if {[string index $key 0] ne "-" || ![dict exists $options $name]} {
+            error "unknown option '$key'\n$usage"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
 # corner options
 proc egal::bench::check_numbers {options} {
     foreach key {vdd freq steps} {
@@ -248,4 +264,30 @@ proc egal::bench::results {cell level text {signed 0}} {
     dict set figures errors [expr {[dict get $figures idle_errors] + [dict get $figures hold_errors]}]
     dict set figures cycles $rows
     return $figures
+}
+
+#-----------------------------------------------------------------------
+# Output files
+#-----------------------------------------------------------------------
+
+# Per-cycle energies and output samples (volts), expected hold levels,
+# the outputs at the end of recovery, and the work of PC on each
+# output's own charge, the integral of v(pc) dv(y) (volts squared).
+proc egal::bench::write_energies {path rows} {
+    set handle [open $path w]
+    puts $handle [format "%-6s %-5s %-5s %-10s %-10s %-10s %-10s %-10s %-6s %-6s %-10s %-10s %-10s %s" \
+        cycle from to energy_fJ y_idle y_n_idle y_hold y_n_hold y_exp y_n_exp y_end y_n_end \
+        y_work y_n_work]
+    foreach row $rows {
+        puts $handle [format "%-6d %-5d %-5d %-10.5f %-10.5f %-10.5f %-10.5f %-10.5f %-6.3f %-6.3f %-10.5f %-10.5f %-10.6f %.6f" {*}$row]
+    }
+    close $handle
+}
+
+# figure lines as signoff reads them
+proc egal::bench::print_figures {figures} {
+    puts [format "eav_fj = %.5f" [dict get $figures eav]]
+    puts [format "ned_pct = %.5f" [dict get $figures ned]]
+    puts [format "nsd_pct = %.5f" [dict get $figures nsd]]
+    puts [format "output_errors = %d" [dict get $figures errors]]
 }

@@ -55,7 +55,7 @@ proc egal::block::structure {path} {
     return [dict create gates $gates capture $capture capture_nets $driven]
 }
 
-# every gate's output, checked against the model
+# outputs against the model
 proc egal::block::values {structure vector} {
     set values $vector
     set waiting [dict get $structure gates]

@@ -9,9 +9,9 @@ namespace eval egal::corners {
     variable processes {tt ff ss sf fs}
     variable temperatures {-40 27 125 150}
     variable frequencies {1 10 100}
-    # supply corners beside the 1.2 V grid
+    # supply corners
     variable supplies {ss 1.08 ff 1.32}
-    # the specification's nominal corners, as signoff runs them
+    # nominal corners
     variable nominal {{tt 1.2 27} {ss 1.08 125}}
     variable mismatch_points {{ff 1.2 125 1} {tt 1.2 27 10}}
     variable seeds {1 2 3 4 5 6 7 8 9 10}
@@ -23,7 +23,7 @@ namespace eval egal::corners {
 # Points
 #-----------------------------------------------------------------------
 
-# points as {process vdd temp freq}: every corner, or CI's own
+# points of a set
 proc egal::corners::points {set} {
     variable processes
     variable temperatures
@@ -62,7 +62,7 @@ proc egal::corners::points {set} {
     return $points
 }
 
-# folder name of a point, as the kit names its corners
+# folder name of a point
 proc egal::corners::name {point {seed ""}} {
     lassign $point process vdd temp freq
     set name [format "%s_%sV_%sC_%sMHz" $process [string map {. p} [format %.2f $vdd]] \
@@ -136,7 +136,7 @@ proc egal::corners::run {folder family cell point seed netlist changed} {
     return [list $family $cell $point $seed [label $cell $point $seed] $deck $text $place $changed]
 }
 
-# figures of every run, and the count of logs kept
+# run and read every deck
 proc egal::corners::run_all {runs jobs} {
     set pool [lmap run $runs {lrange $run 4 end}]
     lassign [egal::spice::run_kept $pool $jobs corners] logs kept
@@ -149,23 +149,12 @@ proc egal::corners::run_all {runs jobs} {
             egal::kitcell::write_energies [file join $place energies.txt] [dict get $figures cycles]
         } else {
             set figures [egal::bench::results $cell $vdd $log]
-            write_energies [file join $place energies.txt] [dict get $figures cycles]
+            egal::bench::write_energies [file join $place energies.txt] [dict get $figures cycles]
         }
         lappend rows [list $family $cell $process $vdd $temp $freq [expr {$seed eq "" ? "-" : $seed}] \
             {*}[lmap key {eav ned nsd errors} {dict get $figures $key}]]
     }
     return [list $rows $kept]
-}
-
-proc egal::corners::write_energies {path rows} {
-    set handle [open $path w]
-    puts $handle [format "%-6s %-5s %-5s %-10s %-10s %-10s %s" cycle from to energy_fJ y_hold y_n_hold y_exp]
-    foreach row $rows {
-        lassign $row cycle from to energy idle idle_n hold hold_n expected
-        puts $handle [format "%-6d %-5d %-5d %-10.5f %-10.5f %-10.5f %.3f" \
-            $cycle $from $to $energy $hold $hold_n $expected]
-    }
-    close $handle
 }
 
 #-----------------------------------------------------------------------
@@ -183,7 +172,7 @@ proc egal::corners::write_points {path rows run} {
     close $handle
 }
 
-# rows of a points file, with its run line
+# points file and its run line
 proc egal::corners::read_points {path} {
     set text [egal::spice::read_text $path "points file"]
     set run ""
@@ -225,7 +214,7 @@ proc egal::corners::read_points {path} {
 # Specification limits
 #-----------------------------------------------------------------------
 
-# max of the spec rows ned_CELL and errors_CELL of the limits file
+# spec limits of each cell
 proc egal::corners::limits {path cells} {
     set text [egal::spice::read_text $path "limits file"]
     set rows [dict create]
@@ -251,7 +240,7 @@ proc egal::corners::limits {path cells} {
 # Misses and the pending list
 #-----------------------------------------------------------------------
 
-# egal points above the specification's %NED or with an output error
+# egal points over the limits
 proc egal::corners::misses {rows limits} {
     set misses {}
     foreach row $rows {
@@ -307,7 +296,7 @@ proc egal::corners::check_pending {path misses {complete 1}} {
 # Gate independence and mismatch
 #-----------------------------------------------------------------------
 
-# population sigma of values, and their mean
+# population sigma and mean
 proc egal::corners::sigma {values} {
     if {[llength $values] == 0} {
         error "no values"
@@ -320,7 +309,7 @@ proc egal::corners::sigma {values} {
     return [list [expr {sqrt($squares / [llength $values])}] $mean]
 }
 
-# sigma of Eav across cells, per family and point
+# Eav spread across cells
 proc egal::corners::independence {rows cells} {
     set eav [dict create]
     set points {}
@@ -351,7 +340,7 @@ proc egal::corners::independence {rows cells} {
     return $table
 }
 
-# row of the largest share of a family
+# largest share of a family
 proc egal::corners::worst {table family} {
     set worst {}
     foreach entry $table {
@@ -365,7 +354,7 @@ proc egal::corners::worst {table family} {
     return $worst
 }
 
-# %NED over the seeds, per cell and point
+# %NED spread over the seeds
 proc egal::corners::mismatch {rows} {
     set groups [dict create]
     foreach row $rows {
@@ -412,18 +401,8 @@ proc egal::corners::usage {} {
 
 proc egal::corners::settings {argv} {
     set root $egal::spice::root
-    set options [dict create set all dir "" jobs "" \
-        pending [file join $root signoff pending] limits [file join $root signoff egal.limits.toml]]
-    if {[llength $argv] % 2} {
-        error [usage]
-    }
-    foreach {key value} $argv {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name] || [string index $key 0] ne "-"} {
-            error "unknown option '$key'\n[usage]"
-        }
-        dict set options $name $value
-    }
+    set options [egal::bench::parse_options $argv [dict create set all dir "" jobs "" \
+        pending [file join $root signoff pending] limits [file join $root signoff egal.limits.toml]] [usage]]
     points [dict get $options set]
     if {[dict get $options dir] eq ""} {
         dict set options dir [file join $root build [expr {[dict get $options set] eq "ci" ? "corners_ci" : "corners"}]]
@@ -455,7 +434,7 @@ proc egal::corners::main {argv} {
     }
     write_points [file join $folder points.txt] $rows $run
 
-    # gate independence, and mismatch
+    # gate independence and mismatch
     set table [independence $rows $independent]
     set handle [open [file join $folder independence.txt] w]
     puts $handle "# $run"

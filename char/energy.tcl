@@ -81,22 +81,8 @@ proc main {argv} {
     set log [egal::spice::run $path $folder]
     set figures [egal::bench::results $cell [dict get $options vdd] $log]
 
-    # Per-cycle energies and output samples (volts), expected hold levels,
-    # the outputs at the end of recovery, and the work of PC on each
-    # output's own charge, the integral of v(pc) dv(y) (volts squared).
-    set handle [open [file join $folder energies.txt] w]
-    puts $handle [format "%-6s %-5s %-5s %-10s %-10s %-10s %-10s %-10s %-6s %-6s %-10s %-10s %-10s %s" \
-        cycle from to energy_fJ y_idle y_n_idle y_hold y_n_hold y_exp y_n_exp y_end y_n_end \
-        y_work y_n_work]
-    foreach row [dict get $figures cycles] {
-        puts $handle [format "%-6d %-5d %-5d %-10.5f %-10.5f %-10.5f %-10.5f %-10.5f %-6.3f %-6.3f %-10.5f %-10.5f %-10.6f %.6f" {*}$row]
-    }
-    close $handle
-
-    puts [format "eav_fj = %.5f" [dict get $figures eav]]
-    puts [format "ned_pct = %.5f" [dict get $figures ned]]
-    puts [format "nsd_pct = %.5f" [dict get $figures nsd]]
-    puts [format "output_errors = %d" [dict get $figures errors]]
+    egal::bench::write_energies [file join $folder energies.txt] [dict get $figures cycles]
+    egal::bench::print_figures $figures
 }
 
 if {[catch {main $argv} message]} {

@@ -9,7 +9,7 @@ namespace eval egal::kitcell {
     variable edge 0.1e-9
     variable load 10
 
-    # nearest kit cell of each drawn egal cell
+    # nearest kit cell
     variable nearest {
         egal_buf  sg13g2_buf_1
         egal_and2 sg13g2_and2_1
@@ -26,7 +26,7 @@ namespace eval egal::kitcell {
     }
     variable overlap 0.45
 
-    # inputs in the egal cell's order, output and function
+    # inputs, output and function
     variable functions {
         sg13g2_inv_1  {{A}   Y {!$A}}
         sg13g2_buf_1  {{A}   X {$A}}
@@ -56,7 +56,7 @@ proc egal::kitcell::function {cell} {
     return [dict get $functions $cell]
 }
 
-# output value for one input state, first input most significant
+# output for one input state
 proc egal::kitcell::evaluate {cell state} {
     lassign [function $cell] inputs output expression
     set count [llength $inputs]
@@ -67,7 +67,7 @@ proc egal::kitcell::evaluate {cell state} {
     return [dict with values {expr $expression ? 1 : 0}]
 }
 
-# node of every port of the cell's subcircuit
+# bench node of each port
 proc egal::kitcell::connections {cell ports} {
     lassign [function $cell] inputs output
     set expected [list {*}$inputs $output VDD VSS]
@@ -158,6 +158,16 @@ proc egal::kitcell::results {cell level text} {
     return $figures
 }
 
+# one standalone run in its folder
+proc egal::kitcell::simulate {cell netlist folder process temp level frequency steps load} {
+    file mkdir $folder
+    set header [egal::spice::header $process $temp $level $folder]
+    set path [file join $folder kit.sp]
+    egal::spice::update $path [deck [dict create cell $cell header $header netlist [file normalize $netlist] \
+        level $level frequency $frequency steps $steps load $load]]
+    return [results $cell $level [egal::spice::run $path $folder]]
+}
+
 proc egal::kitcell::write_energies {path rows} {
     set handle [open $path w]
     puts $handle [format "%-6s %-5s %-5s %-10s %-10s %s" cycle from to energy_fJ out out_exp]
@@ -216,18 +226,13 @@ proc egal::kitcell::hand_energy {netlist cell load level} {
     return [dict create own $own energy [expr {($load + $own) * $level ** 2}]]
 }
 
-# sg13g2_inv_1 at tt, 27 C, 10 MHz against the hand calculation
+# inverter against the hand figure
 proc egal::kitcell::hand_check {netlist folder {tolerance 0.20}} {
     variable load
     set cell sg13g2_inv_1
     set level 1.2
     set hand [hand_energy $netlist $cell $load $level]
-    file mkdir $folder
-    set header [egal::spice::header tt 27 $level $folder]
-    set path [file join $folder kit.sp]
-    egal::spice::update $path [deck [dict create cell $cell header $header netlist [file normalize $netlist] \
-        level $level frequency 10 steps 800 load $load]]
-    set figures [results $cell $level [egal::spice::run $path $folder]]
+    set figures [simulate $cell $netlist $folder tt 27 $level 10 800 $load]
     # one rise and one fall of the output in the four transitions
     set bench [expr {4 * [dict get $figures eav]}]
     return [compare_hand $bench [dict get $hand energy] [dict get $hand own] $tolerance]
@@ -261,15 +266,8 @@ proc egal::kitcell::settings {argv} {
     set cell [lindex $argv 0]
     function $cell
     set root $egal::spice::root
-    set options [dict create process tt temp 27 vdd 1.2 freq 10 steps 800 load $load \
-        netlist [file join $root build extracted $cell.spice] dir ""]
-    foreach {key value} [lrange $argv 1 end] {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name] || [string index $key 0] ne "-"} {
-            error "unknown option '$key'\n[usage]"
-        }
-        dict set options $name $value
-    }
+    set options [egal::bench::parse_options [lrange $argv 1 end] [dict create process tt temp 27 vdd 1.2 \
+        freq 10 steps 800 load $load netlist [file join $root build extracted $cell.spice] dir ""] [usage]]
     egal::bench::check_numbers $options
     if {![string is double -strict [dict get $options load]] || [dict get $options load] < 0} {
         error "-load must be a number of fF, got '[dict get $options load]'"
@@ -284,22 +282,11 @@ proc egal::kitcell::settings {argv} {
 
 proc egal::kitcell::main {argv} {
     set options [settings $argv]
-    set cell [dict get $options cell]
     set folder [file normalize [dict get $options dir]]
-    file mkdir $folder
-    set header [egal::spice::header [dict get $options process] [dict get $options temp] \
-        [dict get $options vdd] $folder]
-    set path [file join $folder kit.sp]
-    egal::spice::update $path [deck [dict create cell $cell header $header \
-        netlist [file normalize [dict get $options netlist]] level [dict get $options vdd] \
-        frequency [dict get $options freq] steps [dict get $options steps] load [dict get $options load]]]
-    set figures [results $cell [dict get $options vdd] [egal::spice::run $path $folder]]
+    set figures [simulate [dict get $options cell] [dict get $options netlist] $folder \
+        {*}[lmap key {process temp vdd freq steps load} {dict get $options $key}]]
     write_energies [file join $folder energies.txt] [dict get $figures cycles]
-
-    puts [format "eav_fj = %.5f" [dict get $figures eav]]
-    puts [format "ned_pct = %.5f" [dict get $figures ned]]
-    puts [format "nsd_pct = %.5f" [dict get $figures nsd]]
-    puts [format "output_errors = %d" [dict get $figures errors]]
+    egal::bench::print_figures $figures
 }
 
 proc egal::kitcell::command {argv} {
@@ -308,15 +295,9 @@ proc egal::kitcell::command {argv} {
         return
     }
     set root $egal::spice::root
-    set options [dict create netlist [file join $root build extracted sg13g2_inv_1.spice] \
-        dir [file join $root build kit hand]]
-    foreach {key value} [lrange $argv 1 end] {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name] || [string index $key 0] ne "-"} {
-            error "unknown option '$key'\nusage: kit_cell.tcl hand ?-netlist FILE? ?-dir FOLDER?"
-        }
-        dict set options $name $value
-    }
+    set options [egal::bench::parse_options [lrange $argv 1 end] \
+        [dict create netlist [file join $root build extracted sg13g2_inv_1.spice] dir [file join $root build kit hand]] \
+        "usage: kit_cell.tcl hand ?-netlist FILE? ?-dir FOLDER?"]
     puts [hand_check [dict get $options netlist] [file normalize [dict get $options dir]]]
 }
 

@@ -14,7 +14,7 @@ namespace eval egal::report {
 # Inputs
 #-----------------------------------------------------------------------
 
-# verdict, areas and worst spec figures of a full signoff run
+# figures of a full signoff run
 proc egal::report::signoff_figures {path cells} {
     set report [json::json2dict [egal::spice::read_text $path "signoff report"]]
     if {![dict exists $report verdict] || ![dict exists $report figures]} {
@@ -36,7 +36,7 @@ proc egal::report::signoff_figures {path cells} {
     return $figures
 }
 
-# area of each kit cell in um2, from the kit's LEF
+# kit cell areas (um2)
 proc egal::report::kit_areas {path cells} {
     set text [egal::spice::read_text $path "kit LEF"]
     set areas [dict create]
@@ -53,7 +53,7 @@ proc egal::report::kit_areas {path cells} {
 # Tables
 #-----------------------------------------------------------------------
 
-# reStructuredText simple table, columns as wide as their widest entry
+# reStructuredText simple table
 proc egal::report::table {header rows} {
     set widths [lmap title [lindex $header 0] {string length $title}]
     foreach row [concat $header $rows] {
@@ -85,7 +85,7 @@ proc egal::report::Line {row widths} {
     return [string trimright [join $entries "  "]]
 }
 
-# section title, underlined to its length
+# underlined section title
 proc egal::report::heading {title {mark =}} {
     return [list $title [string repeat $mark [string length $title]] ""]
 }
@@ -103,7 +103,7 @@ proc egal::report::point {process vdd temp freq} {
     return [list $process [format %.2f $vdd] $temp $freq]
 }
 
-# egal rows beside the kit rows of the same point
+# egal beside kit, per point
 proc egal::report::energy_rows {rows cell kit limits} {
     set kits [dict create]
     foreach row $rows {
@@ -129,7 +129,7 @@ proc egal::report::energy_rows {rows cell kit limits} {
     return $table
 }
 
-# greatest %NED of a cell, from -40 to 125 C and at 150 C apart
+# worst %NED, rated and hot
 proc egal::report::worst_points {rows cell} {
     set worst [dict create]
     foreach row $rows {
@@ -221,8 +221,7 @@ proc egal::report::balance_section {rows cells limits} {
     return $lines
 }
 
-# greatest %NED of each cell at tt 1.2 V 27 C and ss 1.08 V 125 C, and
-# signoff's worst of its own runs
+# nominal corners against signoff
 proc egal::report::nominal_section {rows cells signoff} {
     set lines [list {*}[heading "3 Nominal corners against sign-off"] \
         "The table below gives the greatest %NED of each cell at the" \
@@ -236,7 +235,7 @@ proc egal::report::nominal_section {rows cells signoff} {
         foreach row $rows {
             lassign $row family name process vdd temp freq seed eav ned nsd count
             if {$family eq "egal" && $name eq $cell
-                    && ([list $process $temp] eq {tt 27} && $vdd == 1.2 || [list $process $temp] eq {ss 125} && $vdd == 1.08)} {
+                    && [lsearch -exact $egal::corners::nominal [list $process [expr {double($vdd)}] $temp]] >= 0} {
                 set greatest [expr {max($greatest, $ned)}]
                 incr errors $count
             }
@@ -326,13 +325,8 @@ proc egal::report::main {argv} {
     set options [dict create points [file join $root build corners points.txt] \
         signoff [file join $root build signoff egal report.json] \
         out [file join $root doc results.rst] plot [file join $root doc transitions.svg]]
-    foreach {key value} $argv {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name] || [string index $key 0] ne "-"} {
-            error "unknown option '$key'\nusage: report.tcl ?-points FILE? ?-signoff FILE? ?-out FILE? ?-plot FILE?"
-        }
-        dict set options $name $value
-    }
+    set options [egal::bench::parse_options $argv $options \
+        "usage: report.tcl ?-points FILE? ?-signoff FILE? ?-out FILE? ?-plot FILE?"]
     if {![info exists ::env(PDK_ROOT)]} {
         set ::env(PDK_ROOT) /opt/pdk
     }

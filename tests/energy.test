@@ -245,4 +245,20 @@ test hand-1 {cycle energy of a plain RC load} -body {
     list [llength $rows] [expr {abs($eav - 11.0592) / 11.0592 < 0.01}] [expr {$worst < 0.01}]
 } -result {4 1 1}
 
+test options-1 {given options over the defaults} -body {
+    egal::bench::parse_options {-temp -40} {process tt temp 27} usage
+} -result {process tt temp -40}
+
+test options-2 {an unknown option is named with the usage} -body {
+    egal::bench::parse_options {-corner ff} {process tt temp 27} "usage: bench"
+} -returnCodes error -result "unknown option '-corner'\nusage: bench"
+
+test options-3 {a word without its dash fails} -body {
+    egal::bench::parse_options {temp 27} {process tt temp 27} "usage: bench"
+} -returnCodes error -result "unknown option 'temp'\nusage: bench"
+
+test options-4 {an option without its value fails} -body {
+    egal::bench::parse_options {-temp} {process tt temp 27} "usage: bench"
+} -returnCodes error -result "usage: bench"
+
 cleanupTests

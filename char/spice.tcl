@@ -174,8 +174,10 @@ proc egal::spice::prepare {deck folder} {
     return [list [file tail $path] [file rootname [file tail $deck]].out]
 }
 
+# The shell stays until ngspice ends, holding the pipe that a pool reads,
+# so the pool sees the end of a run when it ends and not when it starts.
 proc egal::spice::command {folder deck log} {
-    return [list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $deck $log]
+    return [list sh -c {cd "$1" && ngspice -b "$2" > "$3" 2>&1} sh $folder $deck $log]
 }
 
 # the log of a run that ngspice ended, which must reach the deck's end

@@ -76,6 +76,37 @@ test kept-1 {a rerun prints one line with its name, a kept run none} -body {
         [regexp {v\(middle\) = 9\.0+e-01} [lindex $second 0 0]]
 } -result {0 1 0 1}
 
+# A stand-in ngspice on PATH sleeps for the seconds on its deck's first
+# line and then writes the log's last line.
+proc sleeper {} {
+    set folder [makeDirectory fake_ngspice]
+    set path [file join $folder ngspice]
+    set handle [open $path w]
+    puts $handle "#!/bin/sh\nsleep \"\$(head -n 1 \"\$2\")\"\necho bench done"
+    close $handle
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+test parallel-5 {a run is done when ngspice ends, so short runs finish first beside a long one} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) "[sleeper]:$saved"
+} -body {
+    set jobs [dict create]
+    foreach {name delay} {long 1.5 short1 0.1 short2 0.1} {
+        set folder [makeDirectory sleep_$name]
+        set handle [open [file join $folder deck.sp] w]
+        puts $handle $delay
+        close $handle
+        dict set jobs $name [egal::spice::command $folder deck.sp deck.log]
+    }
+    set ::calls {}
+    egal::spice::run_parallel $jobs 2 [list apply {{name done total} {lappend ::calls $name}}]
+    set ::calls
+} -cleanup {
+    set ::env(PATH) $saved
+} -result {short1 short2 long}
+
 test pool-4 {the core count is a positive integer} -body {
     expr {[egal::spice::cores] >= 1}
 } -result 1

@@ -15,9 +15,15 @@ namespace eval egal::balance {
         sg13_hv_pmos pmos
     }
 
-    # most devices per copy, and most count vectors, that the search tries
+    # most added devices per copy, and most count vectors over all orders
+    # and leaves, that the search tries
     variable depth  12
     variable visits 200000
+
+    # always-off device
+    variable dummy_model  sg13_lv_nmos
+    variable dummy_width  0.30e-6
+    variable dummy_length 0.13e-6
 }
 source [file join $egal::balance::here spice.tcl]
 source [file join $egal::balance::here cells.tcl]
@@ -207,11 +213,42 @@ proc egal::balance::rails {cell ports} {
 # Classification
 #-----------------------------------------------------------------------
 
+# Copy of a group that reaches neither PC nor VSS when it is a balance
+# leaf: one internal node, joined to Y and to Y_N by the two rails of
+# one input, and to nothing else but by always-off devices. The leaf of
+# D_PC has its true rail on Y and that of D_GND on Y_N. "" otherwise.
+proc egal::balance::leaf_copy {rails nodes devices} {
+    if {[llength $nodes] != 1} {
+        return ""
+    }
+    set node [lindex $nodes 0]
+    set gated {}
+    foreach device $devices {
+        dict with device {}
+        set other [expr {$drain eq $node ? $source : $drain}]
+        if {$gate ne "VSS"} {
+            lappend gated [list $gate $other]
+        }
+    }
+    if {[llength $gated] != 2} {
+        return ""
+    }
+    lassign [lsort -index 0 $gated] first second
+    lassign $first gate output
+    lassign [dict get $rails $gate] input value
+    if {$value != 1 || [lindex $second 0] ne "${input}_N" || \
+            [lsort [list $output [lindex $second 1]]] ne {Y Y_N}} {
+        return ""
+    }
+    return [expr {$output eq "Y" ? "D_PC" : "D_GND"}]
+}
+
 # Splits the devices into the latch and the two copies of the network.
 # A network device is an nMOS whose gate is an input rail or VSS; a latch
 # device has its gate on Y or Y_N. Network devices that share an internal
 # node (one that is no port) form a group, and a group belongs to the copy
-# of the one common terminal, PC or VSS, that it reaches. Returns a dict:
+# of the one common terminal, PC or VSS, that it reaches, or as a balance
+# leaf to the copy that its orientation names. Returns a dict:
 # cell inputs rails latch copies, where copies holds D_PC and D_GND, each
 # a dict of c (common terminal), devices (in file order) and nodes
 # (internal, sorted).
@@ -307,10 +344,14 @@ proc egal::balance::classify {schematic} {
         if {[llength $commons] == 2} {
             error "devices [join $members {, }] join PC to VSS"
         }
-        if {[llength $commons] == 0} {
-            error "devices [join $members {, }] reach neither PC nor VSS"
+        if {[llength $commons] == 1} {
+            set copy [expr {$commons eq "PC" ? "D_PC" : "D_GND"}]
+        } else {
+            set copy [leaf_copy $rails $nodes [lmap member $members {dict get $byname $member}]]
+            if {$copy eq ""} {
+                error "devices [join $members {, }] reach neither PC nor VSS"
+            }
         }
-        set copy [expr {$commons eq "PC" ? "D_PC" : "D_GND"}]
         foreach member $members {
             dict set owner $member $copy
         }
@@ -403,8 +444,10 @@ proc egal::balance::components {nodes on} {
 
 # One copy in one input state with PC high. Levels are 1 (PC's), 0
 # (VSS's), float (no conducting way to c or an output) or clash (ways to
-# both levels). Returns a dict: value target paths series floating clashing
-# short levels off (the condition-4 count) offdevices.
+# both levels). An off device bridges when its nodes sit at the two
+# levels, and its endpoints on c, Y or Y_N are its terminal endpoints.
+# Returns a dict: value target paths series floating clashing short
+# levels bridging (count 4a) endpoints (count 4b) bridges (their names).
 proc egal::balance::evaluate_copy {classified copy state} {
     set cell [dict get $classified cell]
     set rails [dict get $classified rails]
@@ -468,17 +511,20 @@ proc egal::balance::evaluate_copy {classified copy state} {
         set series [expr {[llength [lindex $found 0]] - 1}]
     }
 
-    set offdevices {}
+    set bridges {}
+    set endpoints 0
+    set terminals [list $c Y Y_N]
     foreach entry $off {
         lassign $entry name a b
         set pair [lsort [list [dict get $levels $a] [dict get $levels $b]]]
         if {$pair eq {0 1}} {
-            lappend offdevices $name
+            lappend bridges $name
+            incr endpoints [expr {($a in $terminals) + ($b in $terminals)}]
         }
     }
     return [dict create value $value target $target paths $found series $series \
         floating $floating clashing $clashing short $short levels $levels \
-        off [llength $offdevices] offdevices $offdevices]
+        bridging [llength $bridges] endpoints $endpoints bridges $bridges]
 }
 
 #-----------------------------------------------------------------------
@@ -548,8 +594,265 @@ proc egal::balance::mismatches {classified} {
 }
 
 #-----------------------------------------------------------------------
-# Search for always-off devices
+# Input order and balance leaves
 #-----------------------------------------------------------------------
+
+# Levels of the inputs in D_PC. A device's level is the fewest devices
+# from PC to its far end, not counting ways through an output; devices
+# that PC reaches only through an output, such as a balance leaf, and
+# always-off devices have none. Returns a dict: levels (input -> least
+# level of a device on either rail) and outer (inputs, in the cell's
+# order, with such a device on Y or Y_N).
+proc egal::balance::layers {classified} {
+    set rails [dict get $classified rails]
+    set network {}
+    set adjacent [dict create]
+    foreach device [dict get $classified copies D_PC devices] {
+        if {[dict get $device gate] eq "VSS"} {
+            continue
+        }
+        lappend network $device
+        dict lappend adjacent [dict get $device drain] [dict get $device source]
+        dict lappend adjacent [dict get $device source] [dict get $device drain]
+    }
+
+    # distances from PC, stopping at the outputs
+    set distance [dict create PC 0]
+    set queue [list PC]
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        if {$node in {Y Y_N} || ![dict exists $adjacent $node]} {
+            continue
+        }
+        foreach next [dict get $adjacent $node] {
+            if {![dict exists $distance $next]} {
+                dict set distance $next [expr {[dict get $distance $node] + 1}]
+                lappend queue $next
+            }
+        }
+    }
+
+    set levels [dict create]
+    set touching [dict create]
+    foreach device $network {
+        set ends [list [dict get $device drain] [dict get $device source]]
+        set near {}
+        foreach end $ends {
+            if {$end ni {Y Y_N} && [dict exists $distance $end]} {
+                lappend near [dict get $distance $end]
+            }
+        }
+        if {[llength $near] == 0} {
+            continue
+        }
+        set level [expr {[lindex [spread $near] 0] + 1}]
+        set input [lindex [dict get $rails [dict get $device gate]] 0]
+        if {![dict exists $levels $input] || $level < [dict get $levels $input]} {
+            dict set levels $input $level
+        }
+        if {"Y" in $ends || "Y_N" in $ends} {
+            dict set touching $input 1
+        }
+    }
+    set outer {}
+    foreach input [dict get $classified inputs] {
+        if {[dict exists $touching $input]} {
+            lappend outer $input
+        }
+    }
+    return [dict create levels $levels outer $outer]
+}
+
+# inputs from PC towards the outputs, by level and then in the cell's order
+proc egal::balance::order {classified} {
+    set levels [dict get [layers $classified] levels]
+    set ranked {}
+    foreach input [dict get $classified inputs] {
+        if {[dict exists $levels $input]} {
+            lappend ranked [list [dict get $levels $input] $input]
+        } else {
+            lappend ranked [list 1000000 $input]
+        }
+    }
+    return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
+}
+
+# every order of the items, in lexicographic order of positions
+proc egal::balance::permutations {items} {
+    if {[llength $items] <= 1} {
+        return [list $items]
+    }
+    set result {}
+    foreach item $items {
+        set rest [lsearch -all -inline -exact -not $items $item]
+        foreach tail [permutations $rest] {
+            lappend result [list $item {*}$tail]
+        }
+    }
+    return $result
+}
+
+# Exchanges of inputs that leave the cell's function unchanged, each as
+# input -> input, the identity first and the rest in lexicographic order.
+# Moving the gates of each input to its image gives a network of the
+# same function with the inputs on other levels.
+proc egal::balance::symmetries {cell} {
+    set inputs [egal::cells::inputs $cell]
+    set count [llength $inputs]
+    set result {}
+    foreach images [permutations $inputs] {
+        set mapping [dict create]
+        set positions {}
+        foreach input $inputs image $images {
+            dict set mapping $input $image
+            lappend positions [lsearch -exact $inputs $image]
+        }
+        set same 1
+        for {set state 0} {$state < (1 << $count) && $same} {incr state} {
+            set moved 0
+            foreach position $positions {
+                set moved [expr {($moved << 1) | (($state >> ($count - 1 - $position)) & 1)}]
+            }
+            if {[egal::cells::evaluate $cell $moved] != [egal::cells::evaluate $cell $state]} {
+                set same 0
+            }
+        }
+        if {$same} {
+            lappend result $mapping
+        }
+    }
+    return $result
+}
+
+# schematic with the gates of each input moved to its image
+proc egal::balance::relabel {schematic mapping} {
+    set devices {}
+    foreach device [dict get $schematic devices] {
+        set gate [dict get $device gate]
+        set base $gate
+        set suffix ""
+        if {[string match *_N $gate]} {
+            set base [string range $gate 0 end-2]
+            set suffix _N
+        }
+        if {[dict exists $mapping $base]} {
+            dict set device gate [dict get $mapping $base]$suffix
+        }
+        lappend devices $device
+    }
+    dict set schematic devices $devices
+    return $schematic
+}
+
+# device name of the given prefix not yet used in the schematic
+proc egal::balance::free_name {schematic prefix} {
+    set used [lmap device [dict get $schematic devices] {dict get $device name}]
+    set number 1
+    while {"$prefix$number" in $used} {
+        incr number
+    }
+    return $prefix$number
+}
+
+# nMOS network device as a dict, as read by device
+proc egal::balance::network_device {name drain gate source model w l} {
+    return [dict create name $name drain $drain gate $gate source $source \
+        body VSS model $model kind nmos w $w l $l]
+}
+
+# Adds a balance leaf on each input to both copies: a new node joined to
+# the copy's o by the true rail and to its o_n by the false rail. The
+# leaf devices take the size of the first D_PC device on the input.
+# Returns the schematic and the leaves as {input D_PC-node D_GND-node}.
+proc egal::balance::add_leaves {schematic classified inputs} {
+    set taken {0}
+    foreach copy {D_PC D_GND} {
+        foreach node [dict get $classified copies $copy nodes] {
+            if {[regexp {^[nm]([0-9]+)$} $node -> number]} {
+                lappend taken [scan $number %d]
+            }
+        }
+    }
+    set next [expr {[tcl::mathfunc::max {*}$taken] + 1}]
+    set leaves {}
+    foreach input $inputs {
+        set sample ""
+        foreach device [dict get $classified copies D_PC devices] {
+            if {[dict get $device gate] in [list $input ${input}_N]} {
+                set sample $device
+                break
+            }
+        }
+        if {$sample eq ""} {
+            error "no device of D_PC is gated by input $input"
+        }
+        set model [dict get $sample model]
+        set w [dict get $sample w]
+        set l [dict get $sample l]
+        set pc n$next
+        set gnd m$next
+        incr next
+        foreach {node o o_n} [list $pc Y Y_N $gnd Y_N Y] {
+            foreach {output gate} [list $o $input $o_n ${input}_N] {
+                set name [free_name $schematic XL]
+                dict lappend schematic devices [network_device $name $output $gate $node $model $w $l]
+            }
+        }
+        lappend leaves [list $input $pc $gnd]
+    }
+    return [list $schematic $leaves]
+}
+
+# adds always-off devices, each as {D_PC-pair D_GND-pair}
+proc egal::balance::add_dummies {schematic pairs} {
+    variable dummy_model
+    variable dummy_width
+    variable dummy_length
+    foreach pair $pairs {
+        foreach ends $pair {
+            lassign $ends a b
+            set name [free_name $schematic XD]
+            dict lappend schematic devices \
+                [network_device $name $b VSS $a $dummy_model $dummy_width $dummy_length]
+        }
+    }
+    return $schematic
+}
+
+# every subset of the items, each in item order
+proc egal::balance::subsets {items} {
+    set result [list {}]
+    foreach item $items {
+        foreach subset $result {
+            lappend result [list {*}$subset $item]
+        }
+    }
+    return $result
+}
+
+#-----------------------------------------------------------------------
+# Search for added devices
+#-----------------------------------------------------------------------
+
+# -1, 0 or 1 as integer list a comes before, with or after b, element by
+# element, a shorter list first when one begins the other
+proc egal::balance::compare {a b} {
+    foreach x $a y $b {
+        if {$x eq ""} {
+            return -1
+        }
+        if {$y eq ""} {
+            return 1
+        }
+        if {$x < $y} {
+            return -1
+        }
+        if {$x > $y} {
+            return 1
+        }
+    }
+    return 0
+}
 
 # each part of the vector less its own least value
 proc egal::balance::normalise {vector sizes} {
@@ -566,11 +869,37 @@ proc egal::balance::normalise {vector sizes} {
     return $result
 }
 
+# Fewest further effects that a normalised vector needs: in each part the
+# greatest value less the least must be closed, and one effect closes at
+# most its own spread over the part. -1 when no effect can close it.
+proc egal::balance::shortfall {vector sizes spreads} {
+    set needed 0
+    set start 0
+    foreach size $sizes widest $spreads {
+        set gap [lindex [spread [lrange $vector $start [expr {$start + $size - 1}]]] 1]
+        incr start $size
+        if {$gap == 0} {
+            continue
+        }
+        if {$widest == 0} {
+            return -1
+        }
+        set steps [expr {($gap + $widest - 1) / $widest}]
+        if {$steps > $needed} {
+            set needed $steps
+        }
+    }
+    return $needed
+}
+
 # Smallest multiset of effects whose sum, added to start, makes every
 # part of the vector constant; parts are given by their sizes. Breadth
-# first over normalised count vectors, the effects tried in list order,
-# so the first set found is both smallest and always the same. Returns
-# the effect indices, ascending; {} when start is balanced already.
+# first over normalised count vectors, keeping for each vector the least
+# sorted list of effect indices that reaches it, so the set found is the
+# least of the smallest ones whatever the order in which vectors are
+# met. Vectors that cannot reach balance within the depth are dropped.
+# Returns a dict: found, picks (ascending indices) and vectors (how many
+# were kept); more than visits vectors is an error.
 proc egal::balance::search {start sizes effects {depth 12} {visits 200000}} {
     set total 0
     foreach size $sizes {
@@ -584,48 +913,88 @@ proc egal::balance::search {start sizes effects {depth 12} {visits 200000}} {
             error "effect '$effect' has [llength $effect] values, expected $total"
         }
     }
+    set spreads {}
+    set first 0
+    foreach size $sizes {
+        set widest 0
+        foreach effect $effects {
+            lassign [spread [lrange $effect $first [expr {$first + $size - 1}]]] least greatest
+            if {$greatest - $least > $widest} {
+                set widest [expr {$greatest - $least}]
+            }
+        }
+        lappend spreads $widest
+        incr first $size
+    }
+
     set zero [lrepeat $total 0]
     set key [normalise $start $sizes]
     if {$key eq $zero} {
-        return {}
+        return [dict create found 1 picks {} vectors 1]
     }
     set seen [dict create $key {}]
-    set queue [list $key]
-    for {set level 1} {$level <= $depth && [llength $queue]} {incr level} {
-        set next {}
-        foreach vector $queue {
+    set frontier [list $key]
+    for {set level 1} {$level <= $depth && [llength $frontier]} {incr level} {
+        set reached [dict create]
+        foreach vector $frontier {
             set picks [dict get $seen $vector]
             set index 0
             foreach effect $effects {
                 set sum [lmap a $vector b $effect {expr {$a + $b}}]
-                set reached [normalise $sum $sizes]
-                if {![dict exists $seen $reached]} {
-                    set chosen [list {*}$picks $index]
-                    if {$reached eq $zero} {
-                        return [lsort -integer $chosen]
-                    }
-                    dict set seen $reached $chosen
-                    if {[dict size $seen] > $visits} {
-                        error "search stopped after $visits count vectors"
-                    }
-                    lappend next $reached
-                }
+                set next [normalise $sum $sizes]
+                set chosen [lsort -integer [list {*}$picks $index]]
                 incr index
+                if {[dict exists $seen $next]} {
+                    continue
+                }
+                if {[dict exists $reached $next]} {
+                    if {[compare $chosen [dict get $reached $next]] < 0} {
+                        dict set reached $next $chosen
+                    }
+                    continue
+                }
+                set needed [shortfall $next $sizes $spreads]
+                if {$needed < 0 || $level + $needed > $depth} {
+                    continue
+                }
+                dict set reached $next $chosen
+                if {[dict size $seen] + [dict size $reached] > $visits} {
+                    error "search stopped after $visits count vectors"
+                }
             }
         }
-        set queue $next
+        if {[dict exists $reached $zero]} {
+            return [dict create found 1 picks [dict get $reached $zero] \
+                vectors [expr {[dict size $seen] + [dict size $reached]}]]
+        }
+        set seen [dict merge $seen $reached]
+        set frontier [dict keys $reached]
     }
-    error "no set of at most $depth devices per copy makes the off counts equal"
+    return [dict create found 0 picks {} vectors [dict size $seen]]
+}
+
+# both counts as one vector: 4a and 4b of D_PC, then of D_GND, each over
+# the states
+proc egal::balance::counts {rows} {
+    set vector {}
+    foreach name {D_PC D_GND} {
+        foreach key {bridging endpoints} {
+            foreach row [dict get $rows $name] {
+                lappend vector [dict get $row $key]
+            }
+        }
+    }
+    return $vector
 }
 
 # Node pairs of D_PC that an always-off device may join, each with its
-# mirror in D_GND and its effect on the joint vector of off counts (D_PC
-# states, then D_GND states). Pairs of Y with Y_N are left out, since such
-# a device would reach neither PC nor VSS, and so are pairs that never
+# mirror in D_GND and its effect on the vector of counts: one bridge
+# where its nodes differ in level, with as many terminal endpoints as the
+# pair has terminals. Pairs of Y with Y_N are left out, since such a
+# device would reach neither PC nor VSS, and so are pairs that never
 # differ in level.
 proc egal::balance::candidates {classified rows} {
-    set pc [dict get $classified copies D_PC]
-    set order [list {*}[dict get $pc nodes] Y Y_N PC]
+    set order [list {*}[dict get $classified copies D_PC nodes] Y Y_N PC]
     set result {}
     for {set i 0} {$i < [llength $order]} {incr i} {
         for {set j [expr {$i + 1}]} {$j < [llength $order]} {incr j} {
@@ -634,16 +1003,19 @@ proc egal::balance::candidates {classified rows} {
             if {[lsort [list $a $b]] eq {Y Y_N}} {
                 continue
             }
-            set effect {}
-            foreach row [dict get $rows D_PC] {
-                set levels [dict get $row levels]
-                lappend effect [expr {[dict get $levels $a] ne [dict get $levels $b]}]
-            }
             set ma [mirror $a]
             set mb [mirror $b]
-            foreach row [dict get $rows D_GND] {
-                set levels [dict get $row levels]
-                lappend effect [expr {[dict get $levels $ma] ne [dict get $levels $mb]}]
+            set effect {}
+            foreach name {D_PC D_GND} ends [list [list $a $b] [list $ma $mb]] \
+                    terminals {{PC Y Y_N} {VSS Y Y_N}} {
+                lassign $ends u v
+                set weight [expr {($u in $terminals) + ($v in $terminals)}]
+                set bridged {}
+                foreach row [dict get $rows $name] {
+                    set levels [dict get $row levels]
+                    lappend bridged [expr {[dict get $levels $u] ne [dict get $levels $v]}]
+                }
+                lappend effect {*}$bridged {*}[lmap bridge $bridged {expr {$bridge * $weight}}]
             }
             if {1 ni $effect} {
                 continue
@@ -654,25 +1026,124 @@ proc egal::balance::candidates {classified rows} {
     return $result
 }
 
+# The configuration to take among those tied at the fewest devices: the
+# fewest leaves, then the schematic's own order before the others, then
+# the leaves on the inputs that come first. Each is a dict with key
+# {leaves rank leaf-positions ...}.
+proc egal::balance::best {configurations} {
+    set chosen [lindex $configurations 0]
+    foreach configuration [lrange $configurations 1 end] {
+        if {[compare [dict get $configuration key] [dict get $chosen key]] < 0} {
+            set chosen $configuration
+        }
+    }
+    return $chosen
+}
+
+# The fewest devices per copy, always-off ones and balance leaves (two
+# devices each), that make both counts equal in both copies, over every
+# order of the inputs that keeps the function and every set of leaves on
+# inputs next to the outputs. Iterative deepening on the number of added
+# devices finds every tied configuration at the least number. Returns a
+# dict: order mapping leaves dummies added vectors (count vectors kept
+# over all searches) schematic (the cell with everything added).
+proc egal::balance::propose {schematic} {
+    variable depth
+    variable visits
+    set cell [dict get $schematic cell]
+    set inputs [egal::cells::inputs $cell]
+
+    # configurations
+    set configurations {}
+    set rank 0
+    foreach mapping [symmetries $cell] {
+        set relabelled [relabel $schematic $mapping]
+        set base [classify $relabelled]
+        set sequence [order $base]
+        foreach chosen [subsets [dict get [layers $base] outer]] {
+            lassign [add_leaves $relabelled $base $chosen] extended leaves
+            set classified [classify $extended]
+            set rows [tabulate $classified]
+            foreach name {D_PC D_GND} {
+                foreach row [dict get $rows $name] {
+                    if {[llength [dict get $row floating]] || [llength [dict get $row clashing]]} {
+                        error "order [join $sequence], leaves on [join $chosen]: some internal node has no single level"
+                    }
+                }
+            }
+            set found [candidates $classified $rows]
+            set positions [lmap input $chosen {lsearch -exact $inputs $input}]
+            lappend configurations [dict create \
+                key        [list [llength $chosen] $rank {*}$positions] \
+                cost       [expr {2 * [llength $chosen]}] \
+                mapping    $mapping \
+                order      $sequence \
+                leaves     $leaves \
+                start      [counts $rows] \
+                effects    [lmap entry $found {lindex $entry 2}] \
+                pairs      [lmap entry $found {lrange $entry 0 1}] \
+                schematic  $extended]
+        }
+        incr rank
+    }
+
+    # iterative deepening over the number of added devices
+    set sizes [lrepeat 4 [expr {1 << [llength $inputs]}]]
+    set spent 0
+    for {set total 0} {$total <= $depth} {incr total} {
+        set tied {}
+        foreach configuration $configurations {
+            set room [expr {$total - [dict get $configuration cost]}]
+            if {$room < 0} {
+                continue
+            }
+            if {[catch {search [dict get $configuration start] $sizes \
+                    [dict get $configuration effects] $room [expr {$visits - $spent}]} result]} {
+                if {[string match "search stopped*" $result]} {
+                    error "search stopped after $visits count vectors"
+                }
+                error $result
+            }
+            incr spent [dict get $result vectors]
+            if {[dict get $result found]} {
+                dict set configuration picks [dict get $result picks]
+                lappend tied $configuration
+            }
+        }
+        if {[llength $tied]} {
+            set chosen [best $tied]
+            set dummies [lmap pick [dict get $chosen picks] {lindex [dict get $chosen pairs] $pick}]
+            return [dict create order [dict get $chosen order] mapping [dict get $chosen mapping] \
+                leaves [dict get $chosen leaves] dummies $dummies added $total vectors $spent \
+                schematic [add_dummies [dict get $chosen schematic] $dummies]]
+        }
+    }
+    error "no set of at most $depth added devices per copy makes both counts equal"
+}
+
+# The proposed schematic must hold every rule; a leaf or a rewired gate
+# that adds a path from c or leaves a node floating is an error.
+proc egal::balance::recheck {proposal} {
+    set result [analyse [dict get $proposal schematic] 0]
+    set messages {}
+    dict for {number rule} [dict get $result rules] {
+        lassign $rule ok found
+        foreach message $found {
+            lappend messages "rule $number: $message"
+        }
+    }
+    if {[llength $messages]} {
+        error "proposal fails [join $messages {; }]"
+    }
+}
+
 #-----------------------------------------------------------------------
 # Analysis
 #-----------------------------------------------------------------------
 
-# Every rule over every legal input state. Returns a dict: cell path
-# inputs latch labels rows (copy -> per-state dicts) rules (number ->
-# {ok messages}) series off (copy -> {least greatest} or "") proposal
-# (list of {D_PC-pair D_GND-pair}) and note (why there is no proposal).
-proc egal::balance::analyse {schematic} {
-    variable depth
-    variable visits
-    set classified [classify $schematic]
-    set inputs [dict get $classified inputs]
-    set count [llength $inputs]
-    set labels {}
-    for {set state 0} {$state < (1 << $count)} {incr state} {
-        lappend labels [label $state $count]
-    }
-
+# rows of both copies over every legal input state
+proc egal::balance::tabulate {classified} {
+    set count [llength [dict get $classified inputs]]
     set rows [dict create]
     foreach name {D_PC D_GND} {
         set copy [dict get $classified copies $name]
@@ -682,16 +1153,32 @@ proc egal::balance::analyse {schematic} {
         }
         dict set rows $name $list
     }
+    return $rows
+}
+
+# Every rule over every legal input state, and for a cell that fails
+# rule 4 only, the search. Returns a dict: cell path inputs order latch
+# labels rows (copy -> per-state dicts) rules (number -> {ok messages})
+# series bridging endpoints (copy -> {least greatest} or "") proposal
+# (from propose, or "") and note (why there is no proposal).
+proc egal::balance::analyse {schematic {searching 1}} {
+    set classified [classify $schematic]
+    set inputs [dict get $classified inputs]
+    set count [llength $inputs]
+    set labels {}
+    for {set state 0} {$state < (1 << $count)} {incr state} {
+        lappend labels [label $state $count]
+    }
+    set rows [tabulate $classified]
 
     set rule1 {}
     set rule2 {}
     set rule4 {}
     set series [dict create]
-    set off [dict create]
+    set spreads [dict create bridging {} endpoints {}]
     set defined 1
     foreach name {D_PC D_GND} {
         set counts {}
-        set offs {}
         foreach row [dict get $rows $name] label $labels {
             set found [dict get $row paths]
             set outputs [lsort -unique [lmap path $found {lindex $path 0}]]
@@ -714,7 +1201,6 @@ proc egal::balance::analyse {schematic} {
             if {[llength [dict get $row floating]] || [llength [dict get $row clashing]]} {
                 set defined 0
             }
-            lappend offs [dict get $row off]
         }
         dict set series $name ""
         if {[llength $counts] == [llength $labels]} {
@@ -724,38 +1210,29 @@ proc egal::balance::analyse {schematic} {
                 lappend rule1 "$name series count [grouped $counts $labels]"
             }
         }
-        dict set off $name [spread $offs]
-        lassign [dict get $off $name] least greatest
-        if {$least != $greatest} {
-            lappend rule4 "$name off count [grouped $offs $labels]"
+        foreach key {bridging endpoints} title {{bridging count (4a)} {terminal count (4b)}} {
+            set values [lmap row [dict get $rows $name] {dict get $row $key}]
+            dict set spreads $key $name [spread $values]
+            lassign [spread $values] least greatest
+            if {$least != $greatest} {
+                lappend rule4 "$name $title [grouped $values $labels]"
+            }
         }
     }
     set rule3 [mismatches $classified]
 
-    set proposal {}
+    set proposal ""
     set note ""
-    if {[llength $rule4]} {
+    if {$searching && [llength $rule4]} {
         if {[llength $rule3]} {
             set note "no search: the copies differ"
         } elseif {!$defined} {
             set note "no search: some internal node has no single level"
+        } elseif {[llength $rule1] || [llength $rule2]} {
+            set note "no search: rule 1 or 2 fails"
         } else {
-            set found [candidates $classified $rows]
-            set start {}
-            foreach name {D_PC D_GND} {
-                foreach row [dict get $rows $name] {
-                    lappend start [dict get $row off]
-                }
-            }
-            set sizes [list [llength $labels] [llength $labels]]
-            if {[catch {search $start $sizes [lmap entry $found {lindex $entry 2}] \
-                    $depth $visits} picks]} {
-                set note $picks
-            } else {
-                foreach pick $picks {
-                    lappend proposal [lrange [lindex $found $pick] 0 1]
-                }
-            }
+            set proposal [propose $schematic]
+            recheck $proposal
         }
     }
 
@@ -764,8 +1241,10 @@ proc egal::balance::analyse {schematic} {
         dict set rules $number [list [expr {[llength $messages] == 0}] $messages]
     }
     return [dict create cell [dict get $classified cell] path [dict get $schematic path] \
-        inputs $inputs latch [dict get $classified latch] labels $labels rows $rows \
-        rules $rules series $series off $off proposal $proposal note $note]
+        inputs $inputs order [order $classified] latch [dict get $classified latch] \
+        labels $labels rows $rows rules $rules series $series \
+        bridging [dict get $spreads bridging] endpoints [dict get $spreads endpoints] \
+        proposal $proposal note $note]
 }
 
 # 1 when every rule holds
@@ -782,14 +1261,42 @@ proc egal::balance::balanced {result} {
 # Report
 #-----------------------------------------------------------------------
 
+# proposal as report lines
+proc egal::balance::proposal_lines {proposal} {
+    set added [dict get $proposal added]
+    set head "  proposal: order [join [dict get $proposal order]], $added added\
+        [expr {$added == 1 ? "device" : "devices"}] per copy"
+    set moved {}
+    dict for {input image} [dict get $proposal mapping] {
+        if {$input ne $image} {
+            lappend moved "$input->$image"
+        }
+    }
+    if {[llength $moved]} {
+        append head ", gates rewired [join $moved {, }]"
+    }
+    set lines [list $head]
+    foreach leaf [dict get $proposal leaves] {
+        lassign $leaf input pc gnd
+        lappend lines "                leaf on $input: D_PC $pc to Y by $input and to Y_N by\
+            ${input}_N, D_GND $gnd to Y_N by $input and to Y by ${input}_N"
+    }
+    foreach pair [dict get $proposal dummies] {
+        lassign $pair pc gnd
+        lappend lines "                always-off: D_PC [join $pc { to }], D_GND [join $gnd { to }]"
+    }
+    return $lines
+}
+
 proc egal::balance::report {result} {
     set inputs [dict get $result inputs]
+    set width [expr {2 * [llength $inputs] - 1}]
     set lines [list "[dict get $result cell]  [dict get $result path]"]
-    set heading [format "  %-*s  %-2s  %-13s  %-13s  %s" [expr {2 * [llength $inputs] - 1}] \
-        [join $inputs] Y "D_PC" "D_GND" floating]
-    lappend lines $heading
-    lappend lines [string trimright [format "  %-*s  %-2s  %-6s %-6s  %-6s %-6s" \
-        [expr {2 * [llength $inputs] - 1}] "" "" series off series off]]
+    lappend lines "  order [join [dict get $result order]]"
+    lappend lines [format "  %-*s  %-2s  %-16s  %-16s  %s" $width [join $inputs] Y \
+        D_PC D_GND floating]
+    lappend lines [string trimright [format "  %-*s  %-2s  %-6s %-4s %-4s  %-6s %-4s %-4s" \
+        $width "" "" series 4a 4b series 4a 4b]]
     set pcs [dict get $result rows D_PC]
     set gnds [dict get $result rows D_GND]
     foreach label [dict get $result labels] pc $pcs gnd $gnds {
@@ -798,16 +1305,17 @@ proc egal::balance::report {result} {
         foreach row [list $pc $gnd] {
             lappend shown [expr {[dict get $row series] eq "" ? "-" : [dict get $row series]}]
         }
-        lappend lines [format "  %-*s  %-2s  %-6s %-6s  %-6s %-6s  %s" \
-            [expr {2 * [llength $inputs] - 1}] [join [split $label ""]] [dict get $pc value] \
-            [lindex $shown 0] [dict get $pc off] [lindex $shown 1] [dict get $gnd off] \
+        lappend lines [format "  %-*s  %-2s  %-6s %-4s %-4s  %-6s %-4s %-4s  %s" \
+            $width [join [split $label ""]] [dict get $pc value] \
+            [lindex $shown 0] [dict get $pc bridging] [dict get $pc endpoints] \
+            [lindex $shown 1] [dict get $gnd bridging] [dict get $gnd endpoints] \
             [expr {[llength $floating] ? [join $floating] : "-"}]]
     }
     set titles {
         1 "one path to the right output, equal series count"
         2 "no floating internal node"
         3 "D_GND mirrors D_PC (PC->VSS, n->m, Y<->Y_N)"
-        4 "equal off count between PC and VSS levels"
+        4 "equal bridging (4a) and terminal (4b) counts"
     }
     dict for {number rule} [dict get $result rules] {
         lassign $rule ok messages
@@ -817,15 +1325,8 @@ proc egal::balance::report {result} {
             lappend lines "                $message"
         }
     }
-    if {[llength [dict get $result proposal]]} {
-        set proposal [dict get $result proposal]
-        set count [llength $proposal]
-        lappend lines "  proposal: $count always-off [expr {$count == 1 ? "device" : "devices"}]\
-            per copy, gate on VSS"
-        foreach pair $proposal {
-            lassign $pair pc gnd
-            lappend lines "                D_PC [join $pc { to }], D_GND [join $gnd { to }]"
-        }
+    if {[dict get $result proposal] ne ""} {
+        lappend lines {*}[proposal_lines [dict get $result proposal]]
     } elseif {[dict get $result note] ne ""} {
         lappend lines "  proposal: [dict get $result note]"
     }

@@ -1,5 +1,5 @@
 #=======================================================================
-# balance.test    switch-level balance rules and always-off device search
+# balance.test    switch-level balance rules and added device search
 #=======================================================================
 
 package require tcltest
@@ -37,6 +37,24 @@ proc rule {result number} {
 # one field of every state's row in a copy
 proc column {result copy key} {
     lmap row [dict get $result rows $copy] {dict get $row $key}
+}
+
+# picks of a search, or "none"
+proc picks {args} {
+    set result [egal::balance::search {*}$args]
+    expr {[dict get $result found] ? [dict get $result picks] : "none"}
+}
+
+# search settings for one test, restored after it
+proc with_limits {depth visits script} {
+    set saved [list $egal::balance::depth $egal::balance::visits]
+    set egal::balance::depth $depth
+    set egal::balance::visits $visits
+    try {
+        uplevel 1 $script
+    } finally {
+        lassign $saved egal::balance::depth egal::balance::visits
+    }
 }
 
 # schematic dict built from device lines, without a file
@@ -109,30 +127,43 @@ test grouped-1 {values listed least first whichever state comes first} -body {
 # Search
 #-----------------------------------------------------------------------
 
+test compare-1 {integer lists compared element by element, either order} -body {
+    list [egal::balance::compare {0 2 5} {0 3 1}] [egal::balance::compare {0 3 1} {0 2 5}] \
+         [egal::balance::compare {1 2} {1 2}] [egal::balance::compare {1} {1 0}] \
+         [egal::balance::compare {1 0} {1}]
+} -result {-1 1 0 -1 1}
+
+test shortfall-1 {the widest effect over a part bounds the steps} -body {
+    list [egal::balance::shortfall {0 3 0 0} {2 2} {2 1}] \
+         [egal::balance::shortfall {0 4 0 1} {2 2} {2 1}] \
+         [egal::balance::shortfall {0 0 0 1} {2 2} {2 0}] \
+         [egal::balance::shortfall {0 0 0 0} {2 2} {0 0}]
+} -result {2 2 -1 0}
+
 test search-1 {a balanced vector needs no device} -body {
-    egal::balance::search {2 2 2 2 1 1 1 1} {4 4} {{1 0 1 0 1 0 1 0}}
+    picks {2 2 2 2 1 1 1 1} {4 4} {{1 0 1 0 1 0 1 0}}
 } -result {}
 
 test search-2 {the one effect that balances is picked} -body {
-    egal::balance::search {1 2 1 2} {4} {{0 1 0 1} {1 1 1 0} {1 0 1 0}}
+    picks {1 2 1 2} {4} {{0 1 0 1} {1 1 1 0} {1 0 1 0}}
 } -result 2
 
 test search-3 {of two single fixes the first in order is picked, either order} -body {
-    list [egal::balance::search {0 1 0 0} {2 2} {{1 0 1 1} {1 0 0 0}}] \
-         [egal::balance::search {0 1 0 0} {2 2} {{1 0 0 0} {1 0 1 1}}]
+    list [picks {0 1 0 0} {2 2} {{1 0 1 1} {1 0 0 0}}] \
+         [picks {0 1 0 0} {2 2} {{1 0 0 0} {1 0 1 1}}]
 } -result {0 0}
 
 test search-4 {two different devices when no single one does} -body {
-    egal::balance::search {0 1 2} {3} {{1 0 0} {0 1 0} {1 1 0}}
+    picks {0 1 2} {3} {{1 0 0} {0 1 0} {1 1 0}}
 } -result {0 2}
 
 test search-5 {one node pair may take two devices} -body {
-    egal::balance::search {0 2} {2} {{1 0}}
+    picks {0 2} {2} {{1 0}}
 } -result {0 0}
 
-test search-6 {no set within the depth fails} -body {
-    egal::balance::search {0 1} {2} {{0 1}} 3
-} -returnCodes error -result {no set of at most 3 devices per copy makes the off counts equal}
+test search-6 {no set within the depth is no find, and one more device finds it} -body {
+    list [picks {0 3} {2} {{1 0}} 2] [picks {0 3} {2} {{1 0}} 3]
+} -result {none {0 0 0}}
 
 test search-7 {the search stops at its limit of count vectors} -body {
     egal::balance::search {0 5 9} {3} {{1 0 0} {0 1 0} {0 0 1}} 12 3
@@ -142,16 +173,35 @@ test search-8 {an effect of the wrong length fails} -body {
     egal::balance::search {0 1} {2} {{1 0 0}}
 } -returnCodes error -result {effect '1 0 0' has 3 values, expected 2}
 
+test search-9 {a count vector of the wrong length fails} -body {
+    egal::balance::search {0 1 2} {2} {{1 0}}
+} -returnCodes error -result {count vector has 3 values, expected 2}
+
+test search-10 {a weight-two effect closes a gap of two in one step} -body {
+    picks {0 2 0 1} {2 2} {{1 0 1 0} {2 0 1 0}}
+} -result 1
+
+test best-1 {fewest leaves, then rank, then leaf inputs, whichever comes first} -body {
+    set a [dict create key {1 0 2} name a]
+    set b [dict create key {1 0 1} name b]
+    set c [dict create key {1 1 0} name c]
+    set d [dict create key {0 5}   name d]
+    list [dict get [egal::balance::best [list $a $b $c]] name] \
+         [dict get [egal::balance::best [list $c $b $a]] name] \
+         [dict get [egal::balance::best [list $a $d]] name] \
+         [dict get [egal::balance::best [list $d $a]] name]
+} -result {b b d d}
+
 #-----------------------------------------------------------------------
 # egal_and2 before its always-off devices
 #-----------------------------------------------------------------------
 
-test and2-1 {pre-change and2: off counts 1 with B = 0 against 2 with B = 1} -body {
+test and2-1 {pre-change and2: both counts 1 with B = 0 against 2 with B = 1} -body {
     set result [analysed [fixture and2_before]]
-    list [column $result D_PC off] [column $result D_GND off] \
-         [dict get $result off D_PC] [dict get $result off D_GND] \
+    list [column $result D_PC bridging] [column $result D_GND endpoints] \
+         [dict get $result bridging D_PC] [dict get $result endpoints D_GND] \
          [egal::balance::balanced $result] [rule $result 4]
-} -result {{1 2 1 2} {1 2 1 2} {1 2} {1 2} 0 {0 {{D_PC off count 1 (00 10) against 2 (01 11)} {D_GND off count 1 (00 10) against 2 (01 11)}}}}
+} -result {{1 2 1 2} {1 2 1 2} {1 2} {1 2} 0 {0 {{D_PC bridging count (4a) 1 (00 10) against 2 (01 11)} {D_PC terminal count (4b) 1 (00 10) against 2 (01 11)} {D_GND bridging count (4a) 1 (00 10) against 2 (01 11)} {D_GND terminal count (4b) 1 (00 10) against 2 (01 11)}}}}
 
 test and2-2 {pre-change and2: rules 1 to 3 hold, two devices in series} -body {
     set result [analysed [fixture and2_before]]
@@ -159,44 +209,188 @@ test and2-2 {pre-change and2: rules 1 to 3 hold, two devices in series} -body {
          [dict get $result series D_PC] [dict get $result series D_GND]
 } -result {{1 {}} {1 {}} {1 {}} {2 2} {2 2}}
 
-test and2-3 {pre-change and2: the off devices of each state in D_PC} -body {
-    column [analysed [fixture and2_before]] D_PC offdevices
+test and2-3 {pre-change and2: the bridging devices of each state in D_PC} -body {
+    column [analysed [fixture and2_before]] D_PC bridges
 } -result {XM3 {XM1 XM4} XM3 {XM2 XM4}}
 
 test and2-4 {pre-change and2: one device per copy, n1 to Y and m1 to Y_N} -body {
-    dict get [analysed [fixture and2_before]] proposal
-} -result {{{n1 Y} {m1 Y_N}}}
+    set proposal [dict get [analysed [fixture and2_before]] proposal]
+    list [dict get $proposal order] [dict get $proposal leaves] [dict get $proposal dummies] \
+         [dict get $proposal added]
+} -result {{A B} {} {{{n1 Y} {m1 Y_N}}} 1}
 
 test and2-5 {pre-change and2: the conducting paths of state 01} -body {
     lindex [dict get [analysed [fixture and2_before]] rows D_PC] 1
 } -match glob -result {value 0 target Y_N paths {{Y_N XM2 XM5}} series 2 floating {} *}
 
-test or2-1 {pre-change or2: off counts with the greater first} -body {
+test or2-1 {pre-change or2: counts with the greater first} -body {
     set result [analysed [fixture or2_before]]
-    list [column $result D_PC off] [dict get $result off D_PC] [rule $result 4] \
-         [dict get $result proposal]
-} -result {{2 1 2 1} {1 2} {0 {{D_PC off count 1 (01 11) against 2 (00 10)} {D_GND off count 1 (01 11) against 2 (00 10)}}} {{{n1 Y_N} {m1 Y}}}}
+    list [column $result D_PC bridging] [dict get $result bridging D_PC] [rule $result 4] \
+         [dict get [dict get $result proposal] dummies]
+} -result {{2 1 2 1} {1 2} {0 {{D_PC bridging count (4a) 1 (01 11) against 2 (00 10)} {D_PC terminal count (4b) 1 (01 11) against 2 (00 10)} {D_GND bridging count (4a) 1 (01 11) against 2 (00 10)} {D_GND terminal count (4b) 1 (01 11) against 2 (00 10)}}} {{{n1 Y_N} {m1 Y}}}}
 
 #-----------------------------------------------------------------------
 # The cells
 #-----------------------------------------------------------------------
 
-foreach {number cell offs} {
-    1 egal_and2 {2 2 2 2}
-    2 egal_or2  {2 2 2 2}
-    3 egal_xor2 {3 3 3 3}
-    4 egal_buf  {1 1}
+foreach {number cell bridging endpoints} {
+    1 egal_and2  {2 2 2 2}         {2 2 2 2}
+    2 egal_or2   {2 2 2 2}         {2 2 2 2}
+    3 egal_xor2  {3 3 3 3}         {3 3 3 3}
+    4 egal_buf   {1 1}             {2 2}
+    6 egal_nand3 {4 4 4 4 4 4 4 4} {3 3 3 3 3 3 3 3}
 } {
     test cells-$number "$cell is balanced" -body {
         set result [analysed [cell_path $cell] $cell]
-        list [egal::balance::balanced $result] [column $result D_PC off] \
-             [column $result D_GND off] [dict get $result proposal] [dict get $result note]
-    } -result [list 1 $offs $offs {} {}]
+        list [egal::balance::balanced $result] \
+             [column $result D_PC bridging] [column $result D_GND bridging] \
+             [column $result D_PC endpoints] [column $result D_GND endpoints] \
+             [dict get $result proposal] [dict get $result note]
+    } -result [list 1 $bridging $bridging $endpoints $endpoints {} {}]
 }
 
 test cells-5 {the always-off XM13 of egal_and2 counts where n1 and Y differ} -body {
-    column [analysed [cell_path egal_and2] egal_and2] D_PC offdevices
+    column [analysed [cell_path egal_and2] egal_and2] D_PC bridges
 } -result {{XM3 XM13} {XM1 XM4} {XM3 XM13} {XM2 XM4}}
+
+# State 011 of egal_nand3 in D_PC, from the schematic: A_N, B and C conduct,
+# so PC, n2, n4, Y and the leaf n5 sit at PC's level and n1, n3 and Y_N at
+# VSS's. The off devices that bridge the two are XM1 (PC to n1), XM4 (n1 to
+# n4), XM8 (n3 to Y) and XM12 (n5 to Y_N): 4a = 4, and their terminal
+# endpoints PC, Y and Y_N give 4b = 3. XM6, XM10, XM13 and XM14 are off
+# within one level.
+test cells-7 {egal_nand3 state 011 in D_PC, counted by hand} -body {
+    set row [lindex [dict get [analysed [cell_path egal_nand3] egal_nand3] rows D_PC] 3]
+    list [dict get $row bridges] [dict get $row bridging] [dict get $row endpoints]
+} -result {{XM1 XM4 XM8 XM12} 4 3}
+
+#-----------------------------------------------------------------------
+# egal_nand3 before its leaf and always-off devices
+#-----------------------------------------------------------------------
+
+test nand3-1 {bare nand3: both counts unequal in both copies} -body {
+    set result [analysed [fixture nand3_bare]]
+    list [rule $result 1] [rule $result 2] [rule $result 3] [lindex [rule $result 4] 0] \
+         [column $result D_PC bridging] [column $result D_PC endpoints] \
+         [column $result D_GND bridging] [column $result D_GND endpoints]
+} -result {{1 {}} {1 {}} {1 {}} 0 {1 2 1 3 1 2 1 3} {1 1 1 2 1 1 1 2} {1 2 1 3 1 2 1 3} {1 1 1 2 1 1 1 2}}
+
+test nand3-2 {bare nand3: a leaf on C and two always-off devices, order A B C} -body {
+    set proposal [dict get [analysed [fixture nand3_bare]] proposal]
+    list [dict get $proposal order] [dict get $proposal leaves] [dict get $proposal dummies] \
+         [dict get $proposal added]
+} -result {{A B C} {{C n5 m5}} {{{n1 Y_N} {m1 Y}} {{n2 n5} {m2 m5}}} 4}
+
+test nand3-3 {bare nand3: the proposal applied is balanced at 4a = 4 and 4b = 3} -body {
+    set proposal [dict get [analysed [fixture nand3_bare]] proposal]
+    set result [egal::balance::analyse [dict get $proposal schematic] 0]
+    list [egal::balance::balanced $result] [dict get $result bridging D_PC] \
+         [dict get $result endpoints D_PC] [dict get $result bridging D_GND] \
+         [dict get $result endpoints D_GND]
+} -result {1 {4 4} {3 3} {4 4} {3 3}}
+
+# Both {n1 Y_N, n2 n5} and {n1 Y_N, n4 n5} balance after the leaf; the
+# pairs are ranked by node name, so the device order of the file does not
+# choose between them.
+test nand3-4 {bare nand3: the tied sets give the same pick with the devices reversed} -body {
+    set schematic [egal::balance::read_schematic [fixture nand3_bare]]
+    dict set schematic devices [lreverse [dict get $schematic devices]]
+    dict get [egal::balance::analyse $schematic] proposal dummies
+} -result {{{n1 Y_N} {m1 Y}} {{n2 n5} {m2 m5}}}
+
+test nand3-5 {bare nand3: just past the device bound the search fails} -body {
+    set schematic [egal::balance::read_schematic [fixture nand3_bare]]
+    list [with_limits 4 200000 {dict get [egal::balance::propose $schematic] added}] \
+         [with_limits 3 200000 {catch {egal::balance::propose $schematic} message; set message}]
+} -result {4 {no set of at most 3 added devices per copy makes both counts equal}}
+
+test nand3-6 {bare nand3: just past the bound of count vectors the search fails} -body {
+    set schematic [egal::balance::read_schematic [fixture nand3_bare]]
+    set used [dict get [egal::balance::propose $schematic] vectors]
+    set less [expr {$used - 1}]
+    list [with_limits 12 $used {dict get [egal::balance::propose $schematic] added}] \
+         [with_limits 12 $less {catch {egal::balance::propose $schematic} message; \
+             expr {$message eq "search stopped after $less count vectors"}}]
+} -result {4 1}
+
+test nand3-7 {nand3 with count-only devices: 4a equal at 3, 4b short where C = 1} -body {
+    set result [analysed [fixture nand3_counts]]
+    list [egal::balance::balanced $result] [dict get $result bridging D_PC] \
+         [dict get $result bridging D_GND] [column $result D_PC endpoints] [rule $result 4]
+} -result {0 {3 3} {3 3} {3 2 3 2 3 2 3 2} {0 {{D_PC terminal count (4b) 2 (001 011 101 111) against 3 (000 010 100 110)} {D_GND terminal count (4b) 2 (001 011 101 111) against 3 (000 010 100 110)}}}}
+
+# States 000 and 001 in D_PC, from the schematic. In 000 everything but
+# Y_N sits at PC's level, and XM7, XM11 and XM12 bridge to Y_N with one
+# terminal endpoint each. In 001 n3 joins Y_N, so XM12 no longer bridges
+# and XM3 bridges n1 to n3 with no terminal endpoint: 4a stays 3 while
+# 4b falls from 3 to 2.
+test nand3-8 {nand3 with count-only devices: the C = 1 states bridge n1 to n3} -body {
+    set rows [dict get [analysed [fixture nand3_counts]] rows D_PC]
+    lmap row [lrange $rows 0 1] {
+        list [dict get $row bridges] [dict get $row bridging] [dict get $row endpoints]
+    }
+} -result {{{XM7 XM11 XM12} 3 3} {{XM3 XM8 XM11} 3 2}}
+
+test nand3-9 {a leaf node also joined to c adds paths and breaks rule 1} -body {
+    set result [analysed [fixture leaf_from_pc]]
+    list [egal::balance::balanced $result] [rule $result 1] [dict get $result note]
+} -result {0 {0 {{state 100: D_PC conducts to both Y and Y_N} {state 101: D_PC has 2 paths to Y} {state 110: D_PC conducts to both Y and Y_N} {state 111: D_PC conducts to both Y and Y_N} {state 100: D_GND conducts to both Y and Y_N} {state 101: D_GND has 2 paths to Y_N} {state 110: D_GND conducts to both Y and Y_N} {state 111: D_GND conducts to both Y and Y_N}}} {no search: some internal node has no single level}}
+
+test nand3-10 {a proposal whose leaf is joined to c fails its check} -body {
+    set proposal [egal::balance::propose [egal::balance::read_schematic [fixture nand3_bare]]]
+    set schematic [dict get $proposal schematic]
+    dict lappend schematic devices \
+        [egal::balance::device {XM29 n5 A PC  VSS sg13_lv_nmos w=0.50u l=0.13u}] \
+        [egal::balance::device {XM30 m5 A VSS VSS sg13_lv_nmos w=0.50u l=0.13u}]
+    dict set proposal schematic $schematic
+    egal::balance::recheck $proposal
+} -returnCodes error -match glob -result {proposal fails rule 1: state 100: D_PC conducts to both Y and Y_N; *}
+
+#-----------------------------------------------------------------------
+# Input orders and leaves
+#-----------------------------------------------------------------------
+
+test symmetries-1 {exchanges of inputs that keep the function, identity first} -body {
+    list [llength [egal::balance::symmetries egal_nand3]] \
+         [lindex [egal::balance::symmetries egal_nand3] 0] \
+         [egal::balance::symmetries egal_and2] [egal::balance::symmetries egal_buf]
+} -result {6 {A A B B C C} {{A A B B} {A B B A}} {{A A}}}
+
+test symmetries-2 {a function symmetric in two of three inputs} -setup {
+    dict set egal::cells::functions egal_test_aoi21 {{A1 A2 B1} {!(($A1 && $A2) || $B1)}}
+} -body {
+    egal::balance::symmetries egal_test_aoi21
+} -cleanup {
+    dict unset egal::cells::functions egal_test_aoi21
+} -result {{A1 A1 A2 A2 B1 B1} {A1 A2 A2 A1 B1 B1}}
+
+test layers-1 {levels of the inputs, and only C next to the outputs} -body {
+    set classified [egal::balance::classify [egal::balance::read_schematic [cell_path egal_nand3]]]
+    list [egal::balance::layers $classified] [egal::balance::order $classified]
+} -result {{levels {A 1 B 2 C 3} outer C} {A B C}}
+
+test layers-2 {gates moved from A to C and back give order C B A, leaf on A} -body {
+    set schematic [egal::balance::relabel [egal::balance::read_schematic [fixture nand3_bare]] \
+        {A C B B C A}]
+    set result [egal::balance::analyse $schematic]
+    set proposal [dict get $result proposal]
+    list [dict get $result order] [dict get $proposal order] [dict get $proposal mapping] \
+         [dict get $proposal leaves] [dict get $proposal added]
+} -result {{C B A} {C B A} {A A B B C C} {{A n5 m5}} 4}
+
+test leaf-1 {a lone leaf joins the copy whose o its true rail reaches} -body {
+    set schematic [egal::balance::read_schematic [fixture nand3_bare]]
+    set classified [egal::balance::classify $schematic]
+    lassign [egal::balance::add_leaves $schematic $classified C] extended leaves
+    set classified [egal::balance::classify $extended]
+    list $leaves [dict get $classified copies D_PC nodes] [dict get $classified copies D_GND nodes] \
+         [lmap d [lrange [dict get $classified copies D_PC devices] end-1 end] {
+             list [dict get $d drain] [dict get $d gate] [dict get $d source]}] \
+         [lmap d [lrange [dict get $classified copies D_GND devices] end-1 end] {
+             list [dict get $d drain] [dict get $d gate] [dict get $d source]}]
+} -result {{{C n5 m5}} {n1 n2 n3 n4 n5} {m1 m2 m3 m4 m5} {{Y C n5} {Y_N C_N n5}} {{Y_N C m5} {Y C_N m5}}}
+
+
 
 #-----------------------------------------------------------------------
 # Broken rules
@@ -238,7 +432,7 @@ test broken-6 {two parallel paths break rule 1} -body {
 
 test broken-7 {a device in D_GND only breaks rule 3 and stops the search} -body {
     set result [analysed [fixture copies_differ]]
-    list [rule $result 3] [column $result D_PC off] [column $result D_GND off] \
+    list [rule $result 3] [column $result D_PC bridging] [column $result D_GND bridging] \
          [dict get $result proposal] [dict get $result note]
 } -result {{0 {{D_GND XM14 (gate VSS) without a match in D_PC}}} {1 2 1 2} {2 2 2 2} {} {no search: the copies differ}}
 
@@ -369,8 +563,15 @@ test classify-4 {a network device on VDD fails} -body {
 test classify-5 {devices that reach neither PC nor VSS fail} -body {
     egal::balance::analyse [buffer \
         {XM5 Y_N A   n9 VSS sg13_lv_nmos w=0.30u l=0.13u} \
-        {XM6 n9  A_N Y  VSS sg13_lv_nmos w=0.30u l=0.13u}]
+        {XM6 n9  A   Y  VSS sg13_lv_nmos w=0.30u l=0.13u}]
 } -returnCodes error -result {devices XM5, XM6 reach neither PC nor VSS}
+
+test classify-10 {a leaf on two nodes reaches neither PC nor VSS} -body {
+    egal::balance::analyse [buffer \
+        {XM5 Y_N A   n9 VSS sg13_lv_nmos w=0.30u l=0.13u} \
+        {XM6 n9  VSS n8 VSS sg13_lv_nmos w=0.30u l=0.13u} \
+        {XM7 n8  A_N Y  VSS sg13_lv_nmos w=0.30u l=0.13u}]
+} -returnCodes error -result {devices XM5, XM6, XM7 reach neither PC nor VSS}
 
 test classify-6 {devices that join PC to VSS fail} -body {
     egal::balance::analyse [buffer \
@@ -404,13 +605,18 @@ test cli-1 {every cell with a known function is balanced} -body {
     list $status [regexp -all -line {^egal_\S+} $output] \
          [regexp -all -inline -line {^egal_\S+} $output] \
          [regexp -all {verdict: balanced} $output] $errors
-} -result {0 4 {egal_and2 egal_buf egal_or2 egal_xor2} 4 {}}
+} -result {0 5 {egal_and2 egal_buf egal_nand3 egal_or2 egal_xor2} 5 {}}
 
 test cli-2 {the pre-change and2 exits 1 with its proposal} -body {
     lassign [run [fixture and2_before]] status output errors
     list $status [string match "*rule 4  FAIL*D_PC n1 to Y, D_GND m1 to Y_N*verdict: unbalanced" $output] \
         $errors
 } -result {1 1 {}}
+
+test cli-8 {the bare nand3 exits 1 with a leaf and two always-off devices} -body {
+    lassign [run [fixture nand3_bare]] status output errors
+    list $status [lrange [split $output \n] end-4 end] $errors
+} -result {1 {{  proposal: order A B C, 4 added devices per copy} {                leaf on C: D_PC n5 to Y by C and to Y_N by C_N, D_GND m5 to Y_N by C and to Y by C_N} {                always-off: D_PC n1 to Y_N, D_GND m1 to Y} {                always-off: D_PC n2 to n5, D_GND m2 to m5} {  verdict: unbalanced}} {}}
 
 test cli-3 {an option is a usage error} -body {
     lassign [run -all] status output errors
@@ -439,15 +645,15 @@ test cli-7 {a cell named on the command line} -body {
 
 test targets-1 {the run without words takes the known cells, in name order} -body {
     set folder [makeDirectory known]
-    foreach cell {egal_xor2 egal_buf egal_or2 egal_and2} {
+    foreach cell {egal_xor2 egal_nand3 egal_buf egal_or2 egal_and2} {
         file copy -force [cell_path $cell] $folder
     }
     lmap target [egal::balance::targets {} $folder] {lindex $target 2}
-} -result {egal_and2 egal_buf egal_or2 egal_xor2}
+} -result {egal_and2 egal_buf egal_nand3 egal_or2 egal_xor2}
 
 test targets-4 {a schematic without a known function fails the run without words} -body {
     set folder [makeDirectory unknown]
-    foreach cell {egal_xor2 egal_buf egal_or2 egal_and2} {
+    foreach cell {egal_xor2 egal_nand3 egal_buf egal_or2 egal_and2} {
         file copy -force [cell_path $cell] $folder
     }
     makeFile "* other\n" [file join unknown egal_nokit_and2.spice]

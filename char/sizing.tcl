@@ -20,6 +20,7 @@ namespace eval egal::sizing {
     variable limit       0.05
     variable slices      400
     variable discharge   ss
+    variable cycles      24
 
     # static flip
     variable settle      10e-9
@@ -38,11 +39,16 @@ namespace eval egal::sizing {
     # schematic that stands for each depth, and the depth of every cell
     variable references {1 egal_buf 2 egal_and2}
     variable depths {
-        egal_buf   1
-        egal_and2  2
-        egal_or2   2
-        egal_xor2  2
+        egal_buf    1
+        egal_and2   2
+        egal_or2    2
+        egal_xor2   2
+        egal_nand3  3
     }
+
+    # cells sized on their own schematics, and widths quoted for them
+    variable own     {egal_nand3}
+    variable quoted  {0.40 0.45 0.50}
 }
 source [file join $egal::sizing::here spice.tcl]
 source [file join $egal::sizing::here stimulus.tcl]
@@ -63,9 +69,19 @@ proc egal::sizing::grid {first step k} {
 }
 
 # First width on the grid for which the command prefix test returns true.
-# count is the number of steps above first that may be tried.
-proc egal::sizing::search {test first step count} {
+# count is the number of steps above first that may be tried. The
+# command prefix ahead, where given, is called with each batch of the
+# next widths before they are tested, so that it can run them at once.
+proc egal::sizing::search {test first step count {ahead {}} {batch 1}} {
     for {set k 0} {$k <= $count} {incr k} {
+        if {[llength $ahead] && $k % $batch == 0} {
+            set last [expr {min($k + $batch - 1, $count)}]
+            set widths {}
+            for {set j $k} {$j <= $last} {incr j} {
+                lappend widths [grid $first $step $j]
+            }
+            {*}$ahead $widths
+        }
         set width [grid $first $step $k]
         if {[{*}$test $width]} {
             return $width
@@ -125,19 +141,33 @@ proc egal::sizing::device_width {line} {
     return [expr {$metres * 1e6}]
 }
 
+# An XM device with its gate on VSS is always off. It only balances the
+# leakage, so it keeps its drawn width and is not an evaluation device.
+proc egal::sizing::always_off {line} {
+    return [string equal -nocase [lindex $line 2] VSS]
+}
+
 # evaluation devices of a cell as name -> width in um
 proc egal::sizing::evaluation_widths {path cell} {
     if {[catch {egal::spice::subcircuit [egal::spice::read_netlist $path] $cell} lines]} {
         error "schematic '$path': $lines"
     }
     set widths [dict create]
+    set devices 0
     foreach line $lines {
         if {[regexp -nocase {^\s*xm\S*} $line]} {
-            dict set widths [lindex $line 0] [device_width $line]
+            set width [device_width $line]
+            incr devices
+            if {![always_off $line]} {
+                dict set widths [lindex $line 0] $width
+            }
         }
     }
-    if {[dict size $widths] == 0} {
+    if {$devices == 0} {
         error "schematic '$path' has no XM device"
+    }
+    if {[dict size $widths] == 0} {
+        error "schematic '$path' has only always-off XM devices"
     }
     return $widths
 }
@@ -148,7 +178,8 @@ proc egal::sizing::ports {lines} {
     return $rest
 }
 
-# the subcircuit renamed, with every XM device at the given width
+# The subcircuit renamed, with every evaluation device at the given
+# width. A width of "drawn" keeps the schematic's own widths.
 proc egal::sizing::resize {text cell width name} {
     set lines [egal::spice::subcircuit $text $cell]
     set count 0
@@ -158,15 +189,27 @@ proc egal::sizing::resize {text cell width name} {
             set line ".subckt $name$ports"
         } elseif {[regexp -nocase {^\s*xm\S*} $line]} {
             device_width $line
-            regsub -nocase {\mw\s*=\s*\S+} $line [format "w=%.4fu" $width] line
-            incr count
+            if {![always_off $line]} {
+                if {$width ne "drawn"} {
+                    regsub -nocase {\mw\s*=\s*\S+} $line [format "w=%.4fu" $width] line
+                }
+                incr count
+            }
         }
         lappend result $line
     }
     if {$count == 0} {
-        error "subcircuit '$cell' has no XM device"
+        error "subcircuit '$cell' has no XM evaluation device"
     }
     return [join $result \n]
+}
+
+# width as it appears in deck titles and run names
+proc egal::sizing::tag {width} {
+    if {$width eq "drawn"} {
+        return drawn
+    }
+    return [format w%.4f $width]
 }
 
 #-----------------------------------------------------------------------
@@ -204,64 +247,73 @@ proc egal::sizing::stack {depth width name} {
     return [join $lines \n]
 }
 
-# Network of one depth: the cell's schematic for depths 1 and 2 and the
-# stand-in above. States run from a warm-up state, and pairs are the
-# static changes that flip the output.
+# Network of one depth: the reference cell's schematic where there is
+# one and the stand-in above.
 proc egal::sizing::network {depth folder} {
     variable references
     if {![string is integer -strict $depth] || $depth < 1} {
         error "depth must be a positive integer, got '$depth'"
     }
     if {[dict exists $references $depth]} {
-        set cell [dict get $references $depth]
-        set inputs [egal::cells::inputs $cell]
-        set path [file join $folder $cell.spice]
-        set text [egal::spice::read_netlist $path]
-        set expected [list Y Y_N]
-        foreach input $inputs {
-            lappend expected $input ${input}_N
-        }
-        lappend expected PC VDD VSS
-        if {[catch {ports [egal::spice::subcircuit $text $cell]} found]} {
-            error "schematic '$path': $found"
-        }
-        if {$found ne $expected} {
-            error "schematic '$path' has ports '$found', expected '$expected'"
-        }
-        evaluation_widths $path $cell
-        set network [dict create depth $depth cell $cell inputs $inputs text $text \
-            states [egal::stimulus::states [llength $inputs]]]
-        set highs {}
-        set lows {}
-        for {set state 0} {$state < (1 << [llength $inputs])} {incr state} {
-            if {[output $network $state]} {
-                lappend highs $state
-            } else {
-                lappend lows $state
-            }
-        }
-        set pairs {}
-        foreach high $highs {
-            foreach low $lows {
-                lappend pairs [list $low $high] [list $high $low]
-            }
-        }
-    } else {
-        set inputs {}
-        for {set i 1} {$i <= $depth} {incr i} {
-            lappend inputs A$i
-        }
-        set full [expr {(1 << $depth) - 1}]
-        set first_off [expr {$full >> 1}]
-        set last_off [expr {$full - 1}]
+        set network [schematic [dict get $references $depth] $depth $folder]
+        dict set network label depth$depth
+        return $network
+    }
 
-        # The first-off state leaves the inner nodes of the D_GND stack on
-        # the high Y_N, so the next all-ones state discharges them as well.
-        set network [dict create depth $depth cell stack$depth inputs $inputs text "" \
-            states [list 0 $full $full 0 $first_off $full $last_off $full 0]]
-        set pairs {}
-        foreach state [list 0 $first_off $last_off] {
-            lappend pairs [list $state $full] [list $full $state]
+    set inputs {}
+    for {set i 1} {$i <= $depth} {incr i} {
+        lappend inputs A$i
+    }
+    set full [expr {(1 << $depth) - 1}]
+    set first_off [expr {$full >> 1}]
+    set last_off [expr {$full - 1}]
+
+    # The first-off state leaves the inner nodes of the D_GND stack on
+    # the high Y_N, so the next all-ones state discharges them as well.
+    set network [dict create label depth$depth depth $depth cell stack$depth inputs $inputs text "" \
+        states [list 0 $full $full 0 $first_off $full $last_off $full 0]]
+    set pairs {}
+    foreach state [list 0 $first_off $last_off] {
+        lappend pairs [list $state $full] [list $full $state]
+    }
+    dict set network pairs $pairs
+    return $network
+}
+
+# Network of a cell's own schematic. States run from a warm-up state
+# through every ordered pair, and pairs are the static changes that flip
+# the output.
+proc egal::sizing::schematic {cell depth folder} {
+    set inputs [egal::cells::inputs $cell]
+    set path [file join $folder $cell.spice]
+    set text [egal::spice::read_netlist $path]
+    set expected [list Y Y_N]
+    foreach input $inputs {
+        lappend expected $input ${input}_N
+    }
+    lappend expected PC VDD VSS
+    if {[catch {ports [egal::spice::subcircuit $text $cell]} found]} {
+        error "schematic '$path': $found"
+    }
+    if {$found ne $expected} {
+        error "schematic '$path' has ports '$found', expected '$expected'"
+    }
+    evaluation_widths $path $cell
+    set network [dict create label $cell depth $depth cell $cell inputs $inputs text $text \
+        states [egal::stimulus::states [llength $inputs]]]
+    set highs {}
+    set lows {}
+    for {set state 0} {$state < (1 << [llength $inputs])} {incr state} {
+        if {[output $network $state]} {
+            lappend highs $state
+        } else {
+            lappend lows $state
+        }
+    }
+    set pairs {}
+    foreach high $highs {
+        foreach low $lows {
+            lappend pairs [list $low $high] [list $high $low]
         }
     }
     dict set network pairs $pairs
@@ -278,6 +330,9 @@ proc egal::sizing::output {network state} {
 
 proc egal::sizing::netlist {network width name} {
     if {[dict get $network text] eq ""} {
+        if {$width eq "drawn"} {
+            error "stand-in [dict get $network cell] has no drawn widths"
+        }
         return [stack [dict get $network depth] $width $name]
     }
     return [resize [dict get $network text] [dict get $network cell] $width $name]
@@ -311,9 +366,9 @@ proc egal::sizing::residual_deck {network width} {
     set inputs [dict get $network inputs]
     set count [llength $inputs]
     set states [dict get $network states]
-    set depth [dict get $network depth]
+    set cell [dict get $network cell]
 
-    set lines [list [format "* sizing bench: depth %d discharge at W = %.4f um" $depth $width] ""]
+    set lines [list "* sizing bench: $cell discharge, [tag $width]" ""]
     lappend lines {*}[models $discharge] "" [netlist $network $width network] ""
 
     set nodes {y y_n}
@@ -337,18 +392,45 @@ proc egal::sizing::residual_deck {network width} {
     return [join $lines \n]\n
 }
 
-# largest residual of the run, in V
-proc egal::sizing::residual_value {network log} {
+# largest residual of the run in V, with the transition that left it;
+# the first of equal residuals is taken
+proc egal::sizing::residual_worst {network log} {
+    set states [dict get $network states]
     set names {}
-    for {set i 1} {$i < [llength [dict get $network states]]} {incr i} {
+    for {set i 1} {$i < [llength $states]} {incr i} {
         lappend names r$i
     }
     set values [egal::spice::measures $log $names]
-    set largest -Inf
-    foreach value [dict values $values] {
-        set largest [expr {max($largest, $value)}]
+    set worst [list -Inf {} {}]
+    for {set i 1} {$i < [llength $states]} {incr i} {
+        set value [expr {double([dict get $values r$i])}]
+        if {$value > [lindex $worst 0]} {
+            set worst [list $value [lindex $states [expr {$i - 1}]] [lindex $states $i]]
+        }
     }
-    return $largest
+    return $worst
+}
+
+proc egal::sizing::residual_value {network log} {
+    return [lindex [residual_worst $network $log] 0]
+}
+
+# The network's state sequence in parts of at most cycles transitions,
+# so that a long sequence runs side by side. Each part starts with the
+# last state of the part before as its warm-up, which is enough because
+# every internal node is tied to c or to an output in every state.
+proc egal::sizing::parts {network} {
+    variable cycles
+    set states [dict get $network states]
+    set total [expr {[llength $states] - 1}]
+    set count [expr {($total + $cycles - 1) / $cycles}]
+    set size [expr {($total + $count - 1) / $count}]
+    set parts {}
+    for {set start 0} {$start < $total} {incr start $size} {
+        lappend parts [dict replace $network states \
+            [lrange $states $start [expr {min($start + $size, $total)}]]]
+    }
+    return $parts
 }
 
 # One instance per pair with its own inputs, on a common PC held at VPC
@@ -363,10 +445,9 @@ proc egal::sizing::flip_deck {network width corner} {
     set level [lindex [dict get $corners $corner] 1]
     set inputs [dict get $network inputs]
     set count [llength $inputs]
-    set depth [dict get $network depth]
+    set cell [dict get $network cell]
 
-    set lines [list [format "* sizing bench: depth %d static flip at %s, W = %.4f um" \
-        $depth $corner $width] ""]
+    set lines [list "* sizing bench: $cell static flip at $corner, [tag $width]" ""]
     lappend lines {*}[models $corner] "" [netlist $network $width network] "" \
         "Vvdd vdd 0 $level" "Vpc pc 0 PWL(0 0 1n $level)"
 
@@ -437,49 +518,129 @@ proc egal::sizing::flip_value {network log level} {
 
 namespace eval egal::sizing {
     variable base           ""
+    variable jobs           1
     variable residual_cache [dict create]
     variable flip_cache     [dict create]
 }
 
-proc egal::sizing::simulate {deck name} {
+# Runs decks given as name -> text, each in a folder of its own under
+# the run folder, at most jobs at a time. Returns name -> log.
+proc egal::sizing::simulate {decks} {
     variable base
+    variable jobs
     if {$base eq ""} {
         error "no run folder is set"
     }
-    set folder [file join $base $name]
-    file mkdir $folder
-    set path [file join $folder $name.sp]
-    set handle [open $path w]
-    puts -nonewline $handle $deck
-    close $handle
-    return [egal::spice::run $path $folder]
+    set runs {}
+    dict for {name deck} $decks {
+        set folder [file join $base $name]
+        file mkdir $folder
+        set path [file join $folder $name.sp]
+        set handle [open $path w]
+        puts -nonewline $handle $deck
+        close $handle
+        lappend runs [list $path $folder]
+    }
+    set result [dict create]
+    foreach name [dict keys $decks] log [egal::spice::run_all $runs $jobs] {
+        dict set result $name $log
+    }
+    return $result
+}
+
+# Simulates every run not yet known, given as {network width corner},
+# where an empty corner is the discharge run, all in one batch. The
+# worst of a discharge split in parts is the first largest of its parts.
+proc egal::sizing::prefetch {runs} {
+    variable residual_cache
+    variable flip_cache
+    variable corners
+    set decks [dict create]
+    set wanted [dict create]
+    foreach run $runs {
+        lassign $run network width corner
+        set cell [dict get $network cell]
+        if {$corner eq ""} {
+            set key [list $cell [tag $width]]
+            set name [join [list $cell discharge [tag $width]] _]
+            if {[dict exists $residual_cache $key] || [dict exists $wanted $key]} {
+                continue
+            }
+            set parts [parts $network]
+            set names {}
+            set index 0
+            foreach part $parts {
+                set part_name [expr {[llength $parts] > 1 ? "${name}_[incr index]" : $name}]
+                dict set decks $part_name [residual_deck $part $width]
+                lappend names $part_name
+            }
+            dict set wanted $key [list $corner $parts $names]
+        } else {
+            set key [list $cell $corner [tag $width]]
+            set name [join [list $cell flip $corner [tag $width]] _]
+            if {[dict exists $flip_cache $key] || [dict exists $wanted $key]} {
+                continue
+            }
+            dict set decks $name [flip_deck $network $width $corner]
+            dict set wanted $key [list $corner [list $network] [list $name]]
+        }
+    }
+    if {[dict size $decks] == 0} {
+        return
+    }
+
+    set logs [simulate $decks]
+    dict for {key entry} $wanted {
+        lassign $entry corner networks names
+        set found {}
+        foreach network $networks name $names {
+            if {![dict exists $logs $name]} {
+                error "run $name left no log"
+            }
+            lappend found [list $network [dict get $logs $name]]
+        }
+        if {$corner eq ""} {
+            set worst [list -Inf {} {}]
+            foreach item $found {
+                set part [residual_worst {*}$item]
+                if {[lindex $part 0] > [lindex $worst 0]} {
+                    set worst $part
+                }
+            }
+            dict set residual_cache $key $worst
+        } else {
+            lassign [lindex $found 0] network log
+            dict set flip_cache $key [flip_value $network $log [lindex [dict get $corners $corner] 1]]
+        }
+    }
 }
 
 # residual in V at one width, each width simulated once
 proc egal::sizing::residual {network width} {
     variable residual_cache
-    set key [list [dict get $network depth] [format %.4f $width]]
-    if {![dict exists $residual_cache $key]} {
-        set name [format "d%d_discharge_w%.4f" [dict get $network depth] $width]
-        set log [simulate [residual_deck $network $width] $name]
-        dict set residual_cache $key [residual_value $network $log]
-    }
-    return [dict get $residual_cache $key]
+    prefetch [list [list $network $width ""]]
+    return [lindex [dict get $residual_cache [list [dict get $network cell] [tag $width]]] 0]
+}
+
+# states before and after the transition that left the residual
+proc egal::sizing::worst {network width} {
+    variable residual_cache
+    prefetch [list [list $network $width ""]]
+    return [lrange [dict get $residual_cache [list [dict get $network cell] [tag $width]]] 1 2]
 }
 
 proc egal::sizing::flips {network corner width} {
     variable flip_cache
-    variable corners
-    set key [list [dict get $network depth] $corner [format %.4f $width]]
-    if {![dict exists $flip_cache $key]} {
-        set name [format "d%d_flip_%s_w%.4f" [dict get $network depth] $corner $width]
-        set log [simulate [flip_deck $network $width $corner] $name]
-        dict set flip_cache $key [flip_value $network $log [lindex [dict get $corners $corner] 1]]
-    }
-    return [dict get $flip_cache $key]
+    prefetch [list [list $network $width $corner]]
+    return [dict get $flip_cache [list [dict get $network cell] $corner [tag $width]]]
 }
 
-# both bounds; the flip runs only once the discharge is met
+# residuals of the widths ahead of a search step, in one batch
+proc egal::sizing::ahead {network widths} {
+    prefetch [lmap width $widths {list $network $width ""}]
+}
+
+# both bounds; the flips run only once the discharge is met
 proc egal::sizing::meets {network width} {
     variable corners
     variable discharge
@@ -487,6 +648,7 @@ proc egal::sizing::meets {network width} {
     if {![discharged [residual $network $width] $level]} {
         return 0
     }
+    prefetch [lmap corner [dict keys $corners] {list $network $width $corner}]
     foreach corner [dict keys $corners] {
         if {![flips $network $corner $width]} {
             return 0
@@ -495,8 +657,10 @@ proc egal::sizing::meets {network width} {
     return 1
 }
 
-# width, residual and flip margins of one network
-proc egal::sizing::size {network} {
+# Width, residual and flip margins of one network. The check runs
+# neither the margins nor widths ahead of the search, because its
+# verdict needs no margin and the drawn widths pass at the first step.
+proc egal::sizing::size {network {check 0}} {
     variable first
     variable step
     variable steps
@@ -504,15 +668,41 @@ proc egal::sizing::size {network} {
     variable halvings
     variable corners
     variable discharge
-    set width [search [list egal::sizing::meets $network] $first $step $steps]
+    variable jobs
+    set batch [expr {$check ? 1 : $jobs}]
+    set width [search [list egal::sizing::meets $network] $first $step $steps \
+        [list egal::sizing::ahead $network] $batch]
     set level [lindex [dict get $corners $discharge] 1]
     set residual [residual $network $width]
-    set result [dict create depth [dict get $network depth] cell [dict get $network cell] \
-        width $width residual $residual percent [expr {100.0 * $residual / $level}]]
+    set result [dict create label [dict get $network label] depth [dict get $network depth] \
+        cell [dict get $network cell] width $width residual $residual \
+        percent [expr {100.0 * $residual / $level}] \
+        transition [transition $network [worst $network $width]] flip {}]
+    if {!$check} {
+        foreach corner [dict keys $corners] {
+            lassign [bisect [list egal::sizing::flips $network $corner] $floor $width $halvings] \
+                smallest at_floor
+            dict set result flip $corner [list $smallest [expr {$width / $smallest}] $at_floor]
+        }
+    }
+    return $result
+}
+
+# Both bounds on the schematic as drawn: the residual with its
+# transition, and the flip at each corner.
+proc egal::sizing::as_drawn {network} {
+    variable corners
+    variable discharge
+    variable limit
+    prefetch [concat [list [list $network drawn ""]] \
+        [lmap corner [dict keys $corners] {list $network drawn $corner}]]
+    set level [lindex [dict get $corners $discharge] 1]
+    set residual [residual $network drawn]
+    set result [dict create cell [dict get $network cell] residual $residual \
+        limit [expr {$limit * $level}] worst [transition $network [worst $network drawn]] \
+        flips [dict create]]
     foreach corner [dict keys $corners] {
-        lassign [bisect [list egal::sizing::flips $network $corner] $floor $width $halvings] \
-            smallest at_floor
-        dict set result flip $corner [list $smallest [expr {$width / $smallest}] $at_floor]
+        dict set result flips $corner [flips $network $corner drawn]
     }
     return $result
 }
@@ -560,16 +750,42 @@ proc egal::sizing::compare {widths required} {
     return $failures
 }
 
+# bounds missed by a schematic as drawn
+proc egal::sizing::judge {result} {
+    variable corners
+    variable discharge
+    set cell [dict get $result cell]
+    set failures {}
+    if {![discharged [dict get $result residual] [lindex [dict get $corners $discharge] 1]]} {
+        lappend failures [format "%s: residual %.1f mV after %s is not below %.1f mV" $cell \
+            [expr {1000 * [dict get $result residual]}] [dict get $result worst] \
+            [expr {1000 * [dict get $result limit]}]]
+    }
+    dict for {corner flipped} [dict get $result flips] {
+        if {!$flipped} {
+            lappend failures "$cell: no static flip at $corner"
+        }
+    }
+    return $failures
+}
+
 #-----------------------------------------------------------------------
 # Report
 #-----------------------------------------------------------------------
 
+# transition as the input bits before and after, first input leftmost
+proc egal::sizing::transition {network pair} {
+    set count [llength [dict get $network inputs]]
+    return [join [lmap state $pair {format %0*b $count $state}] " to "]
+}
+
 proc egal::sizing::print_values {result} {
-    set prefix depth[dict get $result depth]
+    set prefix [dict get $result label]
     puts "$prefix.network = [dict get $result cell]"
     puts [format "%s.width_um = %.2f" $prefix [dict get $result width]]
     puts [format "%s.residual_v = %.4f" $prefix [dict get $result residual]]
     puts [format "%s.residual_pct = %.2f" $prefix [dict get $result percent]]
+    puts "$prefix.worst_transition = [dict get $result transition]"
     dict for {corner flip} [dict get $result flip] {
         lassign $flip smallest margin at_floor
         puts [format "%s.flip_width_%s_um = %.4f" $prefix $corner $smallest]
@@ -579,23 +795,50 @@ proc egal::sizing::print_values {result} {
 }
 
 # A margin marked ">=" is a lower limit, because the network still
-# flipped at the floor of the bisection.
+# flipped at the floor of the bisection, and "-" was not run.
 proc egal::sizing::print_table {results} {
     variable corners
-    set heading [format "%-5s  %-9s  %-8s  %-11s  %-9s" depth network width_um residual_mv residual_%]
+    set heading [format "%-5s  %-10s  %-8s  %-11s  %-10s" depth network width_um residual_mv residual_%]
     foreach corner [dict keys $corners] {
         append heading [format "  %-6s" $corner]
     }
     puts $heading
     foreach result $results {
-        set row [format "%-5d  %-9s  %-8.2f  %-11.1f  %-9.2f" [dict get $result depth] \
+        set row [format "%-5d  %-10s  %-8.2f  %-11.1f  %-10.2f" [dict get $result depth] \
             [dict get $result cell] [dict get $result width] \
             [expr {1000 * [dict get $result residual]}] [dict get $result percent]]
         foreach corner [dict keys $corners] {
+            if {![dict exists $result flip $corner]} {
+                append row [format "  %-6s" -]
+                continue
+            }
             lassign [dict get $result flip $corner] smallest margin at_floor
             append row [format "  %-6s" [format "%s%.2f" [expr {$at_floor ? ">=" : ""}] $margin]]
         }
         puts $row
+    }
+}
+
+# residual of a cell at each quoted width
+proc egal::sizing::print_quoted {network} {
+    variable quoted
+    set cell [dict get $network cell]
+    ahead $network $quoted
+    foreach width $quoted {
+        puts [format "%s.residual_v_at_%.2f = %.4f" $cell $width [residual $network $width]]
+        puts [format "%s.worst_transition_at_%.2f = %s" $cell $width \
+            [transition $network [worst $network $width]]]
+    }
+}
+
+proc egal::sizing::print_drawn {result widths} {
+    set cell [dict get $result cell]
+    puts [format "check.%s.width_um = %.2f" $cell [dict get $widths $cell]]
+    puts [format "check.%s.residual_v = %.4f" $cell [dict get $result residual]]
+    puts [format "check.%s.limit_v = %.4f" $cell [dict get $result limit]]
+    puts "check.$cell.worst_transition = [dict get $result worst]"
+    dict for {corner flipped} [dict get $result flips] {
+        puts "check.$cell.flip_$corner = $flipped"
     }
 }
 
@@ -604,7 +847,7 @@ proc egal::sizing::print_table {results} {
 #-----------------------------------------------------------------------
 
 proc egal::sizing::usage {} {
-    puts stderr "usage: sizing.tcl ?-check? ?-cells FOLDER? ?-dir FOLDER?"
+    puts stderr "usage: sizing.tcl ?-check? ?-cells FOLDER? ?-dir FOLDER? ?-jobs N?"
     exit 2
 }
 
@@ -612,23 +855,32 @@ proc egal::sizing::main {argv} {
     variable root
     variable base
     variable depths
+    variable own
+    variable first
+    variable corners
+    variable jobs
     set check 0
     set folder [file join $root cells]
     set dir ""
+    set jobs [egal::spice::cores]
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -- $option {
             -check { set check 1 }
-            -cells {
+            -cells - -dir - -jobs {
                 if {![llength $argv]} { usage }
-                set argv [lassign $argv folder]
-            }
-            -dir {
-                if {![llength $argv]} { usage }
-                set argv [lassign $argv dir]
+                set argv [lassign $argv value]
+                switch -- $option {
+                    -cells { set folder $value }
+                    -dir   { set dir $value }
+                    -jobs  { set jobs $value }
+                }
             }
             default { usage }
         }
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs takes a positive count of runs, got '$jobs'"
     }
     # Clear only the default folder, so that a stale run of the same kind
     # is never mistaken for this one.
@@ -642,30 +894,79 @@ proc egal::sizing::main {argv} {
     # schematics before any simulation
     if {$check} {
         set widths [cell_widths $folder]
-        set wanted [lsort -integer -unique [lmap cell [dict keys $widths] {dict get $depths $cell}]]
+        set judged [dict filter $widths script {cell width} {expr {$cell ni $own}}]
+        set wanted [lsort -integer -unique [lmap cell [dict keys $judged] {dict get $depths $cell}]]
+        set owned [lmap cell [dict keys $widths] {expr {$cell in $own ? $cell : [continue]}}]
     } else {
         set wanted {1 2 3 4}
+        set owned $own
+    }
+    set networks [lmap depth $wanted {network $depth $folder}]
+    set schematics {}
+    foreach cell $owned {
+        if {![dict exists $depths $cell]} {
+            error "no network depth is known for cell '$cell'"
+        }
+        lappend schematics [schematic $cell [dict get $depths $cell] $folder]
     }
 
+    # The check's runs go in one batch, longest first, so that the wall
+    # time is about that of the slowest run. The depths' flips are run
+    # ahead of their discharge, which they almost always pass.
+    if {$check} {
+        set runs {}
+        foreach network $schematics {
+            lappend runs [list $network drawn ""]
+            foreach corner [dict keys $corners] {
+                lappend runs [list $network drawn $corner]
+            }
+        }
+        foreach network $networks {
+            lappend runs [list $network $first ""]
+            foreach corner [dict keys $corners] {
+                lappend runs [list $network $first $corner]
+            }
+        }
+        prefetch $runs
+    }
+
+    # widths by depth
     set results {}
     set required [dict create]
-    foreach depth $wanted {
-        set result [size [network $depth $folder]]
+    foreach network $networks {
+        set result [size $network $check]
         print_values $result
         lappend results $result
-        dict set required $depth [dict get $result width]
+        dict set required [dict get $network depth] [dict get $result width]
     }
-    puts ""
-    print_table $results
+
+    # cells on their own schematics
+    set failures {}
+    foreach network $schematics {
+        if {$check} {
+            set result [as_drawn $network]
+            print_drawn $result $widths
+            lappend failures {*}[judge $result]
+        } else {
+            set result [size $network]
+            print_values $result
+            print_quoted $network
+            lappend results $result
+        }
+    }
+    if {[llength $results]} {
+        puts ""
+        print_table $results
+    }
 
     if {$check} {
         puts ""
-        dict for {cell width} $widths {
+        dict for {cell width} $judged {
             puts [format "check.%s.width_um = %.2f" $cell $width]
             puts [format "check.%s.required_um = %.2f" $cell \
                 [dict get $required [dict get $depths $cell]]]
         }
-        set failures [compare $widths $required]
+        lappend failures {*}[compare $judged $required]
         foreach failure $failures {
             puts stderr "sizing.tcl: $failure"
         }

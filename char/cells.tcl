@@ -9,6 +9,7 @@ namespace eval egal::cells {
         egal_and2 {{A B} {$A && $B}}
         egal_or2  {{A B} {$A || $B}}
         egal_xor2 {{A B} {$A ^ $B}}
+        egal_nand3 {{A B C} {!($A && $B && $C)}}
     }
 }
 

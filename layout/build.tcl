@@ -8,6 +8,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here template.tcl]
 source [file join $here devices.tcl]
+source [file join $here crossbar.tcl]
+source [file join $here routes.tcl]
 source [file join $here finish.tcl]
 
 # Magic's quit always returns 0, so failures leave through exit

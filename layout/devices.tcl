@@ -10,6 +10,13 @@ namespace eval egal {
     variable cont_size    0.16
     variable min_width    0.30
     variable tie_contact_y 0.38
+    variable runner_bottom 0.25
+
+    # evaluation device width, and how gates on VSS reach it: rail (a
+    # contact under the neighbouring output contact) or runner (a poly
+    # runner under the whole device row)
+    variable network_width 0.30
+    variable off_gates     rail
 
     # collected while a cell is drawn
     variable gates_by_net
@@ -21,6 +28,7 @@ namespace eval egal {
     variable bridged ""
     variable pc_pads {}
     variable bus_limits {}
+    variable runner_gates {}
     array set gates_by_net {}
     array set line_vias {}
     array set line_nets {}
@@ -68,8 +76,17 @@ proc egal::reset {} {
     variable bridged
     variable pc_pads
     variable bus_limits
+    variable network_width
+    variable min_width
+    variable off_gates
+    variable runner_gates
+    variable segments
     set riser_x ""
     set bridged ""
+    set segments {}
+    set network_width $min_width
+    set off_gates rail
+    set runner_gates {}
     set drawn {}
     set width 0
     set region left
@@ -126,12 +143,21 @@ proc egal::via1 {x y {pad 0.35}} {
 #-----------------------------------------------------------------------
 
 # spec alternates node and gate names, starting and ending with a node;
-# node k sits on slot first+k and every node is contacted
-proc egal::strip {row first spec} {
+# node k sits on slot first+k and every node is contacted. Contacts keep
+# to the row's bottom whatever the width. A gate given as NAME:W is W um
+# wide: the diffusion steps down to W over 0.27 um around it, which keeps
+# the poly 0.07 um from the diffusion beside the step.
+proc egal::strip {row first spec {width ""}} {
     variable min_width
     variable gate_length
     variable gate_endcap
 
+    if {$width eq ""} {
+        set width $min_width
+    }
+    if {$width < $min_width - 1e-9} {
+        error "device width $width um is below the kit's $min_width um"
+    }
     set count [llength $spec]
     if {$count < 3 || $count % 2 == 0} {
         error "strip needs node gate node ... node, got '$spec'"
@@ -140,12 +166,37 @@ proc egal::strip {row first spec} {
     set fet  [expr {$row eq "n" ? "nmos" : "pmos"}]
     set cont [expr {$row eq "n" ? "ndc" : "pdc"}]
     set y0 [row_bottom $row]
-    set y1 [expr {$y0 + $min_width}]
+    set y1 [expr {$y0 + $width}]
     set yc [contact_y $row]
     set nodes [expr {($count + 1) / 2}]
     set last [expr {$first + $nodes - 1}]
 
-    rect $diff [expr {[slot_x $first] - 0.15}] $y0 [expr {[slot_x $last] + 0.15}] $y1
+    # gate widths
+    set widths {}
+    for {set k 1} {$k < $count} {incr k 2} {
+        set name [lindex $spec $k]
+        set gate_width $width
+        if {[regexp {^(.+):([0-9.]+)$} $name -> bare given]} {
+            if {$given < $min_width - 1e-9 || $given > $width + 1e-9} {
+                error "gate '$bare' width $given um lies outside $min_width to $width um"
+            }
+            set gate_width $given
+        }
+        lappend widths $gate_width
+    }
+
+    # diffusion, stepped down around each narrower gate
+    set x [expr {[slot_x $first] - 0.15}]
+    foreach gate_width $widths k [lsearch -all $widths *] {
+        if {$gate_width >= $width - 1e-9} {
+            continue
+        }
+        set centre [gate_x [expr {$first + $k}]]
+        rect $diff $x $y0 [expr {$centre - 0.135}] $y1
+        rect $diff [expr {$centre - 0.135}] $y0 [expr {$centre + 0.135}] [expr {$y0 + $gate_width}]
+        set x [expr {$centre + 0.135}]
+    }
+    rect $diff $x $y0 [expr {[slot_x $last] + 0.15}] $y1
 
     set half [expr {$gate_length / 2.0}]
     set result {}
@@ -159,8 +210,10 @@ proc egal::strip {row first spec} {
             lappend result node $name $slot $x
         } else {
             set x [gate_x $slot]
+            set top [expr {$y0 + [lindex $widths [expr {$k / 2}]]}]
             poly_column $x [expr {$y0 - $gate_endcap}] [expr {$y1 + $gate_endcap}]
-            rect $fet [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+            rect $fet [expr {$x - $half}] $y0 [expr {$x + $half}] $top
+            regexp {^(.+):[0-9.]+$} $name -> name
             lappend result gate $name $slot $x
         }
     }
@@ -209,6 +262,31 @@ proc egal::gate_to_rail {x contact_x} {
     rect poly $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
     rect pc [expr {$contact_x - 0.08}] [expr {$y - 0.08}] [expr {$contact_x + 0.08}] [expr {$y + 0.08}]
     rect metal1 [expr {$contact_x - 0.13}] 0 [expr {$contact_x + 0.13}] [expr {$y + 0.08}]
+}
+
+# Poly runner under the device row, below every gate's end cap, that
+# holds the gates of the always-off devices on VSS. contacts: x of its
+# contacts to the VSS rail, each where no Metal1 runs beneath the row.
+proc egal::runner {contacts} {
+    variable runner_gates
+    variable runner_bottom
+    variable gate_length
+    variable width
+    variable side_poly
+    if {[llength $runner_gates] == 0} {
+        error "no always-off gate uses the runner"
+    }
+    if {[llength $contacts] == 0} {
+        error "the runner needs a contact to VSS"
+    }
+    set half [expr {$gate_length / 2.0}]
+    set y [expr {$runner_bottom + $half}]
+    hbar poly $y $half $side_poly [expr {$width - $side_poly}]
+    foreach x $contacts {
+        set centre [expr {$runner_bottom + 0.12}]
+        polycont $x $centre v
+        vbar metal1 $x 0.08 0 [expr {$centre + 0.13}]
+    }
 }
 
 # Lower-row via and the Metal2 stub to the upper or lower output line.
@@ -261,6 +339,11 @@ proc egal::track_y {name} {
 proc egal::network {first spec wiring} {
     variable gates_by_net
     variable slot_pitch
+    variable network_width
+    variable off_gates
+    variable runner_gates
+    variable runner_bottom
+    variable gate_endcap
 
     set strips {}
     set current {}
@@ -282,9 +365,12 @@ proc egal::network {first spec wiring} {
         array unset node_at
         array set node_at {}
         set gates {}
-        foreach {kind name where x} [strip n $slot $part] {
+        foreach {kind name where x} [strip n $slot $part $network_width] {
             if {$kind eq "gate"} {
-                if {$name eq "VSS"} {
+                if {$name eq "VSS" && $off_gates eq "runner"} {
+                    lappend runner_gates $x
+                    poly_column $x $runner_bottom [expr {[row_bottom n] - $gate_endcap}]
+                } elseif {$name eq "VSS"} {
                     lappend gates $where $x
                 } else {
                     lappend gates_by_net($name) $x
@@ -364,6 +450,10 @@ proc egal::network {first spec wiring} {
 #         the bridge, and the riser stands between the two slots.
 # split:  D_GND starts with the other net, so the bridge ends on a via of
 #         its own in the second slot, and the riser stands in the first.
+# clear:  D_PC ends and D_GND starts on their common contacts, whose
+#         stubs to the bar and the rail stand beside the twist. The twist
+#         takes three slots, the riser stands in the middle one, and the
+#         upper line's net is bridged between two vias of its own.
 proc egal::twist {slot {mode shared}} {
     variable region
     variable twist_x
@@ -377,6 +467,23 @@ proc egal::twist {slot {mode shared}} {
 
     if {$region ne "left"} {
         error "a cell has one twist"
+    }
+    if {$mode eq "clear"} {
+        if {![info exists line_nets(left,upper)]} {
+            error "no output contact reaches the upper line before the twist"
+        }
+        set net $line_nets(left,upper)
+        set bridged [list $net upper]
+        set riser_x [slot_x [expr {$slot + 1}]]
+        set twist_x $riser_x
+        set left [expr {$riser_x - 0.565}]
+        set right [expr {$riser_x + 0.565}]
+        to_line $net upper $left 0.29
+        set region right
+        to_line $net lower $right 0.29
+        hbar metal1 $via_row_n 0.13 $left $right
+        vbar metal2 $riser_x 0.10 [expr {$line_lower - 0.10}] [expr {$line_upper + 0.10}]
+        return
     }
     set before [slot_x [expr {$slot - 1}]]
     set twist_x [expr {([slot_x $slot] + [slot_x [expr {$slot + 1}]]) / 2.0}]
@@ -407,7 +514,7 @@ proc egal::twist {slot {mode shared}} {
             set region right
             to_line $net $other $landing 0.29
         }
-        default {error "twist mode '$mode', expected shared or split"}
+        default {error "twist mode '$mode', expected shared, split or clear"}
     }
     vbar metal2 $riser_x 0.10 [expr {$line_lower - 0.10}] [expr {$line_upper + 0.10}]
 }
@@ -555,139 +662,4 @@ proc egal::pc_bar_top {} {
     variable pc_track_y
     variable pc_bar_width
     return [expr {$pc_track_y + $pc_bar_width / 2.0}]
-}
-
-#-----------------------------------------------------------------------
-# Input crossbar above the PC bar
-#-----------------------------------------------------------------------
-
-# buses: net track ... for the left region. Each pair swaps tracks at the
-# twist, so X and X_N run equal lengths on each track. The rail on the
-# lower track steps up in Metal1; its partner steps down in poly under it.
-# Stretch a segment outwards, on the given side, to the length of another,
-# stopping short of the inverter there.
-proc egal::stretch {segment other side} {
-    variable bus_limits
-    lassign $segment x0 x1
-    set short [expr {([lindex $other 1] - [lindex $other 0]) - ($x1 - $x0)}]
-    if {$short <= 0} {
-        return $segment
-    }
-    if {$side eq "right"} {
-        set x1 [expr {$x1 + $short}]
-        if {[dict exists $bus_limits right]} {
-            set x1 [expr {max([lindex $segment 1], min($x1, [dict get $bus_limits right]))}]
-        }
-    } else {
-        set x0 [expr {$x0 - $short}]
-        if {[dict exists $bus_limits left]} {
-            set x0 [expr {min([lindex $segment 0], max($x0, [dict get $bus_limits left]))}]
-        }
-    }
-    return [list $x0 $x1]
-}
-
-proc egal::crossbar {buses} {
-    variable gates_by_net
-    variable min_width
-    variable gate_endcap
-    variable twist_x
-
-    if {$twist_x eq ""} {
-        error "the input buses have no twist"
-    }
-    foreach net [array names gates_by_net] {
-        set found [lsearch -exact $buses $net]
-        if {$found < 0 || $found % 2} {
-            error "gate net '$net' has no bus"
-        }
-    }
-
-    # tracks on each side of the twist
-    array set left {}
-    array set right {}
-    foreach {net track} $buses {
-        set left($net) $track
-    }
-    set pairs {}
-    foreach {net track} $buses {
-        if {[string match *_N $net]} {
-            continue
-        }
-        if {![info exists left(${net}_N)]} {
-            error "input '$net' has no complement rail on a bus"
-        }
-        set right($net) $left(${net}_N)
-        set right(${net}_N) $left($net)
-        lappend pairs $net ${net}_N
-    }
-
-    # gate columns up to their track
-    set ptop [expr {[row_bottom n] + $min_width + $gate_endcap}]
-    array set ends {}
-    foreach {net track} $buses {
-        if {![info exists gates_by_net($net)]} {
-            error "input '$net' drives no gate"
-        }
-        foreach x $gates_by_net($net) {
-            set y [track_y [expr {$x < $twist_x ? $left($net) : $right($net)}]]
-            poly_column $x $ptop $y
-            polycont $x $y h
-            lappend ends($net,[expr {$x < $twist_x ? "left" : "right"}]) $x
-        }
-    }
-
-    # buses and the swap of each pair
-    set result {}
-    foreach {net partner} $pairs {
-        set low $net
-        set high $partner
-        if {[track_y $left($net)] > [track_y $left($partner)]} {
-            set low $partner
-            set high $net
-        }
-        set ylow [track_y $left($low)]
-        set yhigh [track_y $left($high)]
-        if {$yhigh - $ylow > 0.40} {
-            error "inputs '$net' and '$partner' must sit on neighbouring tracks"
-        }
-        set before [expr {$twist_x - 0.39}]
-        set after [expr {$twist_x + 0.39}]
-        foreach side {left right} {
-            foreach member [list $low $high] {
-                if {![info exists ends($member,$side)]} {
-                    error "input '$member' has no gate on the $side of the twist"
-                }
-            }
-        }
-
-        # low rail: up in Metal1 at the twist
-        set low_left [list [expr {[tcl::mathfunc::min {*}$ends($low,left)] - 0.13}] [expr {$twist_x + 0.08}]]
-        set low_right [list [expr {$twist_x - 0.08}] [expr {[tcl::mathfunc::max {*}$ends($low,right)] + 0.13}]]
-
-        # high rail: down in poly under the step
-        set high_left [list [expr {[tcl::mathfunc::min {*}$ends($high,left)] - 0.13}] [expr {$before + 0.13}]]
-        set high_right [list [expr {$after - 0.13}] [expr {[tcl::mathfunc::max {*}$ends($high,right)] + 0.13}]]
-
-        # Both rails of a pair run the same length on each track, the
-        # high rail's segments being stretched outwards where shorter.
-        set high_right [stretch $high_right $low_left right]
-        set high_left [stretch $high_left $low_right left]
-
-        hbar metal1 $ylow 0.08 {*}$low_left
-        vbar metal1 $twist_x 0.08 [expr {$ylow - 0.08}] [expr {$yhigh + 0.08}]
-        hbar metal1 $yhigh 0.08 {*}$low_right
-        lappend result $low [lindex $low_left 0] [expr {$ylow - 0.08}] [lindex $low_left 1] [expr {$ylow + 0.08}]
-
-        hbar metal1 $yhigh 0.08 {*}$high_left
-        polycont $before $yhigh h
-        set middle [expr {($ylow + $yhigh) / 2.0}]
-        poly_column $before $middle $yhigh
-        hbar poly $middle 0.065 [expr {$before - 0.065}] [expr {$after + 0.065}]
-        poly_column $after $ylow $middle
-        polycont $after $ylow h
-        hbar metal1 $ylow 0.08 {*}$high_right
-        lappend result $high [lindex $high_left 0] [expr {$yhigh - 0.08}] [lindex $high_left 1] [expr {$yhigh + 0.08}]
-    }
-    return $result
 }

@@ -2,7 +2,7 @@
 # finish.tcl    ports, pins and LEF properties of an egal cell
 #=======================================================================
 
-# inputs: net x0 y0 x1 y1 ... from egal::crossbar
+# inputs: net layer x0 y0 x1 y1 ... from egal::crossbar or egal::pin
 # outputs: net x0 y0 x1 y1 ... from egal::lines
 proc egal::finish {outputs inputs} {
     variable width
@@ -22,13 +22,13 @@ proc egal::finish {outputs inputs} {
 
     # inputs in pin order: true rail before its complement
     set names {}
-    foreach {net x0 y0 x1 y1} $inputs {
+    foreach {net layer x0 y0 x1 y1} $inputs {
         lappend names $net
     }
     foreach net [pin_order $names] {
-        set found [lsearch -exact $inputs $net]
-        lassign [lrange $inputs [expr {$found + 1}] [expr {$found + 4}]] x0 y0 x1 y1
-        label_port $net metal1 $x0 $y0 $x1 $y1 $index input signal
+        set found [lsearch -exact $names $net]
+        lassign [lrange $inputs [expr {6 * $found + 1}] [expr {6 * $found + 5}]] layer x0 y0 x1 y1
+        label_port $net $layer $x0 $y0 $x1 $y1 $index input signal
         incr index
     }
     template_ports $index

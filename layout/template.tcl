@@ -151,7 +151,7 @@ proc egal::side_clearance {layer} {
     variable side_poly
     switch -- $layer {
         metal1 {return $side_metal1}
-        metal2 - via1 {return $side_metal2}
+        metal2 - via1 - metal3 - via2 {return $side_metal2}
         ndiff - pdiff - nmos - pmos - ndc - pdc {return $side_activ}
         poly - pc {return $side_poly}
         default {error "no side clearance for layer '$layer'"}

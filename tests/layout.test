@@ -16,6 +16,8 @@ foreach command {box paint label port property snap drc} {
 }
 source [file join $root layout template.tcl]
 source [file join $root layout devices.tcl]
+source [file join $root layout crossbar.tcl]
+source [file join $root layout routes.tcl]
 source [file join $root layout finish.tcl]
 
 proc draw {script} {
@@ -242,6 +244,112 @@ test cells-5 {an unknown device row is refused} -body {
     egal::template 8
     egal::strip x 0 {Y A Y_N}
 } -returnCodes error -result {unknown device row 'x', expected n or p}
+
+#-----------------------------------------------------------------------
+# Wider networks and the two-deck input access
+#-----------------------------------------------------------------------
+
+# Metal1 length of each net on each level, from the recorded segments
+proc track_lengths {} {
+    set lengths [dict create]
+    foreach segment $egal::segments {
+        lassign $segment net y x0 x1
+        set key "$net [format %.3f $y]"
+        set sum [expr {[dict exists $lengths $key] ? [dict get $lengths $key] : 0.0}]
+        dict set lengths $key [expr {$sum + $x1 - $x0}]
+    }
+    return $lengths
+}
+
+test wide-1 {a device narrower than the kit allows is refused} -body {
+    egal::reset
+    egal::template 8
+    egal::strip n 0 {Y A Y_N} 0.29
+} -returnCodes error -result {device width 0.29 um is below the kit's 0.30 um}
+
+test wide-2 {a wide strip keeps its contacts on the row's bottom} -body {
+    egal::reset
+    egal::template 8
+    egal::strip n 0 {Y A Y_N} 0.70
+    list [rounded [lindex [shapes ndiff cell] 0]] [rounded [lindex [shapes ndc cell] 0]]
+} -result {{0.120 0.740 0.930 1.440} {0.190 0.810 0.350 0.970}}
+
+test wide-3 {always-off gates reach the runner, which runs the cell's width} -body {
+    draw [file join $root tests cases layout clear_twist.tcl]
+    set runner [lsearch -all -inline -exact -real -index 0 [shapes poly cell] 0.100]
+    list [llength $egal::runner_gates] [rounded [lindex $runner 0]]
+} -result {2 {0.100 0.250 9.500 0.380}}
+
+test wide-4 {a runner with no gate, and one with no contact, are refused} -body {
+    egal::reset
+    egal::template 8
+    set result [list [catch {egal::runner {1.0}} message] $message]
+    lappend egal::runner_gates 1.0
+    lappend result [catch {egal::runner {}} message] $message
+} -result {1 {no always-off gate uses the runner} 1 {the runner needs a contact to VSS}}
+
+test wide-5 {a clear twist bridges the upper line between vias of its own} -body {
+    draw [file join $root tests cases layout clear_twist.tcl]
+    list [format %.3f $egal::riser_x] $egal::bridged \
+        [rounded $egal::line_vias(left,upper)] [rounded $egal::line_vias(right,lower)]
+} -result {5.370 {Y upper} {1.290 2.310 4.805} {5.935 7.410 10.470}}
+
+test wide-6 {a clear twist without an upper line before it is refused} -body {
+    egal::reset
+    egal::template 12
+    egal::twist 3 clear
+} -returnCodes error -result {no output contact reaches the upper line before the twist}
+
+test routes-1 {a swap stretches the shorter segment so both rails match on each track} -body {
+    egal::reset
+    egal::template 40
+    egal::swap 21 s1 s2 B_N 7.5 37.5 B 4.5 36.5
+    set lengths [track_lengths]
+    list [format %.3f [dict get $lengths "B 2.085"]] [format %.3f [dict get $lengths "B_N 2.085"]] \
+        [format %.3f [dict get $lengths "B 2.475"]] [format %.3f [dict get $lengths "B_N 2.475"]]
+} -result {7.790 7.790 8.640 8.640}
+
+test routes-2 {a swap over tracks that are not neighbours is refused} -body {
+    egal::reset
+    egal::template 40
+    egal::swap 21 s1 s3 B_N 7.5 37.5 B 4.5 36.5
+} -returnCodes error -result {a swap needs neighbouring tracks, got s1 and s3}
+
+test routes-3 {an unknown level is refused} -body {
+    egal::reset
+    egal::template 40
+    egal::track A s5 3.0 4.0
+} -returnCodes error -result {unknown input level 's5', expected one of s1 s2 s3 s4 low high top}
+
+test routes-4 {a gate with no track of its net above it is refused} -body {
+    draw [file join $root tests cases layout orphan_gate.tcl]
+} -returnCodes error -result {gate of 'A_N' at 2.055 um has no track of its net above it}
+
+test routes-5 {a gate under two tracks of its net is refused} -body {
+    egal::reset
+    egal::template 15
+    egal::network 3 {Y_N A_N PC A Y} {Y_N lower Y upper PC bar}
+    egal::track A s1 4.0 5.0
+    egal::track A s3 4.0 5.0
+    egal::track A_N s2 3.0 4.0
+    egal::land
+} -returnCodes error -result {gate of 'A' at 2.565 um lies on two of its tracks}
+
+test routes-6 {egal_nand3 runs each rail of a pair the same Metal1 length on each track} -body {
+    draw [file join $root layout egal_nand3.tcl]
+    set lengths [track_lengths]
+    set report {}
+    foreach level {2.085 2.475 2.865 3.255} {
+        foreach input {A B C} {
+            set true [expr {[dict exists $lengths "$input $level"] ? [dict get $lengths "$input $level"] : 0}]
+            set false [expr {[dict exists $lengths "${input}_N $level"] ? [dict get $lengths "${input}_N $level"] : 0}]
+            if {abs($true - $false) > 1e-6} {
+                lappend report [format "%s %s %.3f %.3f" $input $level $true $false]
+            }
+        }
+    }
+    set report
+} -result {}
 
 #-----------------------------------------------------------------------
 # Batch run in Magic

@@ -1,0 +1,218 @@
+#=======================================================================
+# routes.tcl    two-deck input access of the wider cells
+#=======================================================================
+
+namespace eval egal {
+    # Metal1 tracks, Metal2 buses between them, each 0.41 um from the
+    # next and from any via pad on a track that it passes, and a Metal3
+    # level on the block's Metal3 grid (0.42 um pitch from the PC line)
+    variable deck_levels {
+        s1    2.085
+        s2    2.475
+        s3    2.865
+        s4    3.255
+        low   2.435
+        high  2.845
+        top   3.36
+    }
+
+    # Metal1 segments of every rail as {net level x0 x1}
+    variable segments {}
+}
+
+#-----------------------------------------------------------------------
+# Positions
+#-----------------------------------------------------------------------
+
+proc egal::level {name} {
+    variable deck_levels
+    if {![dict exists $deck_levels $name]} {
+        error "unknown input level '$name', expected one of [dict keys $deck_levels]"
+    }
+    return [dict get $deck_levels $name]
+}
+
+#-----------------------------------------------------------------------
+# Pieces of a rail
+#-----------------------------------------------------------------------
+
+# Metal1 track from slot position x0 to x1, its ends covering a landing
+# or a via pad there
+proc egal::track {net name x0 x1} {
+    variable segments
+    set y [level $name]
+    set left [expr {[slot_x $x0] - 0.145}]
+    set right [expr {[slot_x $x1] + 0.145}]
+    hbar metal1 $y 0.08 $left $right
+    lappend segments [list $net $y $left $right]
+    return [list $left [expr {$y - 0.08}] $right [expr {$y + 0.08}]]
+}
+
+# bus from x0 to x1 on a level, on Metal2 unless given
+proc egal::bus {name x0 x1 {layer metal2}} {
+    set y [level $name]
+    set left [expr {[slot_x $x0] - 0.145}]
+    set right [expr {[slot_x $x1] + 0.145}]
+    hbar $layer $y 0.10 $left $right
+    return [list $left [expr {$y - 0.10}] $right [expr {$y + 0.10}]]
+}
+
+# Via1 between a track and the Metal2 above it. The Metal1 pad keeps to
+# 0.21 um, so that it clears the PC bar and the VDD rail on the outer
+# tracks.
+proc egal::upvia {position name} {
+    set x [slot_x $position]
+    set y [level $name]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+}
+
+# Via1 and via2 stacked on a track, up to a Metal3 level. The lone
+# Metal2 pad between them is widened to the Metal2 area rule.
+proc egal::stack {position name to} {
+    upvia $position $name
+    set x [slot_x $position]
+    set y [level $name]
+    via2 $x $y 0.74
+    set y3 [level $to]
+    vbar metal3 $x 0.10 [expr {min($y, $y3) - 0.10}] [expr {max($y, $y3) + 0.10}]
+}
+
+# Metal2 from one level to another at one position
+proc egal::jog {position from to} {
+    set y0 [level $from]
+    set y1 [level $to]
+    vbar metal2 [slot_x $position] 0.10 [expr {min($y0, $y1) - 0.10}] [expr {max($y0, $y1) + 0.10}]
+}
+
+# Via2 with its Metal2 and Metal3 pads. A Metal2 pad that joins no bus
+# is widened to the Metal2 area rule.
+proc egal::via2 {x y {pad 0.29}} {
+    set half [expr {$pad / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {$y - 0.10}] [expr {$x + $half}] [expr {$y + 0.10}]
+    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    rect metal3 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+}
+
+# Metal3 jumper over the Metal2 buses: from (x0, level0) along level0 to
+# x1 and then to level1. pads: Metal2 pad widths at the two ends.
+proc egal::jumper {x0 from x1 to {pads {0.29 0.29}}} {
+    set left [slot_x $x0]
+    set right [slot_x $x1]
+    set y0 [level $from]
+    set y1 [level $to]
+    via2 $left $y0 [lindex $pads 0]
+    via2 $right $y1 [lindex $pads 1]
+    if {$left != $right} {
+        hbar metal3 $y0 0.10 [expr {min($left, $right) - 0.10}] [expr {max($left, $right) + 0.10}]
+    }
+    vbar metal3 $right 0.10 [expr {min($y0, $y1) - 0.10}] [expr {max($y0, $y1) + 0.10}]
+}
+
+#-----------------------------------------------------------------------
+# Pair swap on two neighbouring tracks
+#-----------------------------------------------------------------------
+
+# poly contacts of the rail that crosses under, either side of the step
+proc egal::swap_ends {x} {
+    return [list [expr {$x - 0.39}] [expr {$x + 0.39}]]
+}
+
+# The rail on the lower track steps up in Metal1 at x; its partner
+# crosses under it in poly between two contacts 0.39 um to each side.
+proc egal::swap_step {x ylow yhigh} {
+    lassign [swap_ends $x] before after
+    vbar metal1 $x 0.08 [expr {$ylow - 0.08}] [expr {$yhigh + 0.08}]
+    polycont $before $yhigh h
+    set middle [expr {($ylow + $yhigh) / 2.0}]
+    poly_column $before $middle $yhigh
+    hbar poly $middle 0.065 [expr {$before - 0.065}] [expr {$after + 0.065}]
+    poly_column $after $ylow $middle
+    polycont $after $ylow h
+}
+
+# Swap of a pair on neighbouring tracks at a slot position. low runs on
+# the lower track left of the step and on the upper one right of it,
+# from its outermost gates at x0 and x1; high does the opposite from y0
+# and y1. Both rails then run the same length on each track, the shorter
+# segment being stretched outwards. Returns net rectangle for each of
+# the four segments, left ones first.
+proc egal::swap {position below above low x0 x1 high y0 y1} {
+    variable segments
+    set x [slot_x $position]
+    set ylow [level $below]
+    set yhigh [level $above]
+    if {$yhigh - $ylow > 0.40 || $yhigh <= $ylow} {
+        error "a swap needs neighbouring tracks, got $below and $above"
+    }
+    lassign [swap_ends $x] before after
+
+    # outer ends where the gates need them
+    set low_left [list [expr {[slot_x $x0] - 0.145}] [expr {$x + 0.08}]]
+    set low_right [list [expr {$x - 0.08}] [expr {[slot_x $x1] + 0.145}]]
+    set high_left [list [expr {[slot_x $y0] - 0.145}] [expr {$before + 0.13}]]
+    set high_right [list [expr {$after - 0.13}] [expr {[slot_x $y1] + 0.145}]]
+    foreach {one other} {low_left high_right low_right high_left} {
+        lassign [set $one] a0 a1
+        lassign [set $other] b0 b1
+        if {$a1 <= $a0 || $b1 <= $b0} {
+            error "a rail of $low and $high has no length on one side of the swap"
+        }
+        set short [expr {($a1 - $a0) - ($b1 - $b0)}]
+        if {$short > 0} {
+            set $other [expr {[string match *left $other] ? [list [expr {$b0 - $short}] $b1] : [list $b0 [expr {$b1 + $short}]]}]
+        } elseif {$short < 0} {
+            set $one [expr {[string match *left $one] ? [list [expr {$a0 + $short}] $a1] : [list $a0 [expr {$a1 - $short}]]}]
+        }
+    }
+
+    set result {}
+    foreach net [list $low $low $high $high] y [list $ylow $yhigh $yhigh $ylow] \
+            piece [list $low_left $low_right $high_left $high_right] {
+        lassign $piece left right
+        hbar metal1 $y 0.08 $left $right
+        lappend segments [list $net $y $left $right]
+        lappend result $net [list $left [expr {$y - 0.08}] $right [expr {$y + 0.08}]]
+    }
+    swap_step $x $ylow $yhigh
+    return $result
+}
+
+#-----------------------------------------------------------------------
+# Gate columns
+#-----------------------------------------------------------------------
+
+# Every gate column of an input rail rises to the Metal1 segment of its
+# net that covers it.
+proc egal::land {} {
+    variable gates_by_net
+    variable segments
+    variable network_width
+    variable gate_endcap
+    set ptop [expr {[row_bottom n] + $network_width + $gate_endcap}]
+    foreach net [lsort [array names gates_by_net]] {
+        foreach x $gates_by_net($net) {
+            set found ""
+            foreach segment $segments {
+                lassign $segment owner y left right
+                if {$owner eq $net && $left <= $x - 0.13 + 1e-6 && $right >= $x + 0.13 - 1e-6} {
+                    if {$found ne ""} {
+                        error "gate of '$net' at [format %.3f $x] um lies on two of its tracks"
+                    }
+                    set found $y
+                }
+            }
+            if {$found eq ""} {
+                error "gate of '$net' at [format %.3f $x] um has no track of its net above it"
+            }
+            poly_column $x $ptop $found
+            polycont $x $found h
+        }
+    }
+}
+
+# pin rectangle for egal::finish
+proc egal::pin {net layer rectangle} {
+    return [list $net $layer {*}$rectangle]
+}

@@ -136,10 +136,28 @@ proc egal::corners::run {folder family cell point seed netlist changed} {
     return [list $family $cell $point $seed [label $cell $point $seed] $deck $text $place $changed]
 }
 
-# run and read every deck
+# Egal runs are launched ahead of kit runs and, in each family, cells
+# with more inputs first, so that the long three-input runs do not end
+# the pool on their own. lsort is stable, so the runs of one cell keep
+# their order.
+proc egal::corners::order {runs} {
+    set keys [lmap run $runs {
+        lassign $run family cell
+        set inputs [expr {$family eq "kit" ? [lindex [egal::kitcell::function $cell] 0] : [egal::cells::inputs $cell]}]
+        expr {($family eq "kit" ? 0 : 100) + [llength $inputs]}
+    }]
+    return [lsort -indices -integer -decreasing $keys]
+}
+
+# run and read every deck, rows in the order of the runs
 proc egal::corners::run_all {runs jobs} {
-    set pool [lmap run $runs {lrange $run 4 end}]
-    lassign [egal::spice::run_kept $pool $jobs corners] logs kept
+    set order [order $runs]
+    set pool [lmap index $order {lrange [lindex $runs $index] 4 end}]
+    lassign [egal::spice::run_kept $pool $jobs corners] launched kept
+    set logs [lrepeat [llength $runs] ""]
+    foreach index $order log $launched {
+        lset logs $index $log
+    }
     set rows {}
     foreach run $runs log $logs {
         lassign $run family cell point seed name deck text place

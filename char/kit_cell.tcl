@@ -11,10 +11,11 @@ namespace eval egal::kitcell {
 
     # nearest kit cell
     variable nearest {
-        egal_buf  sg13g2_buf_1
-        egal_and2 sg13g2_and2_1
-        egal_or2  sg13g2_or2_1
-        egal_xor2 sg13g2_xor2_1
+        egal_buf   sg13g2_buf_1
+        egal_and2  sg13g2_and2_1
+        egal_or2   sg13g2_or2_1
+        egal_xor2  sg13g2_xor2_1
+        egal_nand3 sg13g2_nand3_1
     }
 
     # Zero-bias junction capacitance of the kit's low-voltage devices
@@ -28,11 +29,12 @@ namespace eval egal::kitcell {
 
     # inputs, output and function
     variable functions {
-        sg13g2_inv_1  {{A}   Y {!$A}}
-        sg13g2_buf_1  {{A}   X {$A}}
-        sg13g2_and2_1 {{A B} X {$A && $B}}
-        sg13g2_or2_1  {{A B} X {$A || $B}}
-        sg13g2_xor2_1 {{A B} X {$A ^ $B}}
+        sg13g2_inv_1   {{A}     Y {!$A}}
+        sg13g2_buf_1   {{A}     X {$A}}
+        sg13g2_and2_1  {{A B}   X {$A && $B}}
+        sg13g2_or2_1   {{A B}   X {$A || $B}}
+        sg13g2_xor2_1  {{A B}   X {$A ^ $B}}
+        sg13g2_nand3_1 {{A B C} Y {!($A && $B && $C)}}
     }
 }
 

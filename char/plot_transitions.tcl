@@ -10,6 +10,7 @@ namespace eval egal::transitions {
     variable point        "tt, 1.2 V, 27 C, 10 MHz"
     variable columns      2
     variable panel_width  520
+    variable pitch        14
     variable panel_height 220
     variable left_margin  80
     variable top_margin   100
@@ -150,12 +151,43 @@ proc egal::transitions::escape {text} {
 }
 
 #-----------------------------------------------------------------------
+# Page layout
+#-----------------------------------------------------------------------
+
+# A panel whose transitions would stand closer than the pitch in one
+# column spans the whole row, so that a three-input cell's 64 labels
+# stay apart.
+proc egal::transitions::span {panel} {
+    variable columns
+    variable panel_width
+    variable pitch
+    return [expr {[llength [dict get $panel rows]] * $pitch > $panel_width ? $columns : 1}]
+}
+
+# row, column and span of every panel, in order
+proc egal::transitions::place {panels} {
+    variable columns
+    set places {}
+    set row 0
+    set column 0
+    foreach panel $panels {
+        set span [span $panel]
+        if {$column + $span > $columns} {
+            incr row
+            set column 0
+        }
+        lappend places [list $row $column $span]
+        incr column $span
+    }
+    return $places
+}
+
+#-----------------------------------------------------------------------
 # Drawing
 #-----------------------------------------------------------------------
 
 # one panel of paired bars
-proc egal::transitions::panel {left top panel range} {
-    variable panel_width
+proc egal::transitions::panel {left top width panel range} {
     variable panel_height
     set low [dict get $range low]
     set high [dict get $range high]
@@ -163,7 +195,7 @@ proc egal::transitions::panel {left top panel range} {
     set rows [dict get $panel rows]
     set bits [width $rows]
     set bottom [expr {$top + $panel_height}]
-    set right [expr {$left + $panel_width}]
+    set right [expr {$left + $width}]
     set y [list apply {{top height low high value} {
         expr {$top + $height * ($high - $value) / ($high - $low)}
     }} $top $panel_height $low $high]
@@ -183,14 +215,14 @@ proc egal::transitions::panel {left top panel range} {
             [expr {$left - 6}] [expr {$level + 4}] $decimals $value]
     }
     lappend parts [format {<rect x="%.1f" y="%.1f" width="%d" height="%d" class="frame"/>} \
-        $left $top $panel_width $panel_height]
+        $left $top $width $panel_height]
     if {$low < 0} {
         lappend parts [format {<line x1="%.1f" y1="%.1f" x2="%.1f" y2="%.1f" class="zero"/>} \
             $left $zero $right $zero]
     }
 
     # bars and transition labels
-    set group [expr {double($panel_width) / [llength $rows]}]
+    set group [expr {double($width) / [llength $rows]}]
     set bar [expr {min(0.38 * $group, 24.0)}]
     set index 0
     foreach row $rows {
@@ -210,7 +242,7 @@ proc egal::transitions::panel {left top panel range} {
 
     # axis titles
     lappend parts [format {<text x="%.1f" y="%.1f" class="label" text-anchor="middle">input transition</text>} \
-        [expr {$left + $panel_width / 2.0}] [expr {$bottom + 62}]]
+        [expr {$left + $width / 2.0}] [expr {$bottom + 62}]]
     set middle [expr {$top + $panel_height / 2.0}]
     lappend parts [format {<text x="%.1f" y="%.1f" class="label" text-anchor="middle" transform="rotate(-90 %.1f %.1f)">energy (fJ)</text>} \
         [expr {$left - 48}] $middle [expr {$left - 48}] $middle]
@@ -240,8 +272,9 @@ proc egal::transitions::svg {run specs} {
     set range [scale $panels]
 
     # page
-    set across [expr {min($columns, [llength $panels])}]
-    set down [expr {([llength $panels] + $columns - 1) / $columns}]
+    set places [place $panels]
+    set across [tcl::mathfunc::max {*}[lmap place $places {expr {[lindex $place 1] + [lindex $place 2]}}]]
+    set down [expr {[tcl::mathfunc::max {*}[lmap place $places {lindex $place 0}]] + 1}]
     set width [expr {$left_margin + $across * ($panel_width + $column_gap)}]
     set height [expr {$top_margin + $down * ($panel_height + $row_gap)}]
     set lines [list {<?xml version="1.0" encoding="UTF-8"?>} \
@@ -266,12 +299,12 @@ proc egal::transitions::svg {run specs} {
     }
 
     # panels, row by row
-    set index 0
-    foreach panel $panels {
-        set left [expr {$left_margin + ($index % $columns) * ($panel_width + $column_gap)}]
-        set top [expr {$top_margin + ($index / $columns) * ($panel_height + $row_gap)}]
-        lappend lines [panel $left $top $panel $range]
-        incr index
+    foreach panel $panels place $places {
+        lassign $place row column span
+        set left [expr {$left_margin + $column * ($panel_width + $column_gap)}]
+        set top [expr {$top_margin + $row * ($panel_height + $row_gap)}]
+        set extent [expr {$span * $panel_width + ($span - 1) * $column_gap}]
+        lappend lines [panel $left $top $extent $panel $range]
     }
     lappend lines "</svg>"
     return [join $lines \n]\n

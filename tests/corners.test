@@ -47,6 +47,38 @@ test header-2 {a garbled seed fails} -body {
 } -returnCodes error -result {mismatch seed must be a positive integer, got 'seven'}
 
 #-----------------------------------------------------------------------
+# Runs
+#-----------------------------------------------------------------------
+
+test run-1 {egal_nand3 and its kit cell: 64 transitions each, the kit cell on its own pins} -setup {
+    set folder [file join [temporaryDirectory] corner_runs]
+} -body {
+    set egal [egal::corners::run $folder egal egal_nand3 {ss 1.08 125 10} "" [file join $cases egal_nand3.spice] 0]
+    set kit [egal::corners::run $folder kit sg13g2_nand3_1 {ss 1.08 125 10} "" [file join $cases sg13g2_nand3_1.spice] 0]
+    list [lindex $egal 4] [regexp -all -line {^meas tran e[0-9]+ } [lindex $egal 6]] \
+        [regexp -all -line {^V[abc](_n)? } [lindex $egal 6]] \
+        [lindex $kit 4] [regexp -all -line {^meas tran e[0-9]+ } [lindex $kit 6]] \
+        [regexp -line {^Xcell out a b c vdd 0 sg13g2_nand3_1$} [lindex $kit 6]] [file tail [lindex $kit 7]]
+} -cleanup {
+    file delete -force $folder
+} -result {{egal_nand3 ss 1.08 V 125 C 10 MHz} 64 6 {sg13g2_nand3_1 ss 1.08 V 125 C 10 MHz} 64 1 ss_1p08V_125C_10MHz}
+
+set launch {{egal egal_buf} {kit sg13g2_buf_1} {egal egal_and2} {kit sg13g2_and2_1} {egal egal_and2}
+    {egal egal_nand3} {kit sg13g2_nand3_1} {mismatch egal_nand3}}
+
+test order-1 {egal before kit, more inputs first, one cell's runs in their order} -body {
+    egal::corners::order $launch
+} -result {5 7 2 4 0 6 3 1}
+
+test order-2 {the same order from the runs given in reverse} -body {
+    egal::corners::order [lreverse $launch]
+} -result {0 2 3 5 7 1 4 6}
+
+test order-3 {a kit cell with no function fails} -body {
+    egal::corners::order {{egal egal_and2} {kit sg13g2_nokit_1}}
+} -returnCodes error -match glob -result {no function is known for kit cell 'sg13g2_nokit_1'*}
+
+#-----------------------------------------------------------------------
 # Limits and misses
 #-----------------------------------------------------------------------
 

@@ -29,6 +29,7 @@ set and2_loaded [spec egal_and2 and2_egal.txt sg13g2_and2_1 and2_kit_loaded.txt]
 set or2         [spec egal_or2 or2_egal.txt sg13g2_or2_1 or2_kit.txt]
 set xor2        [spec egal_xor2 xor2_egal.txt sg13g2_xor2_1 xor2_kit.txt]
 set buf         [spec egal_buf buf_egal.txt sg13g2_buf_1 buf_kit.txt]
+set nand3       [spec egal_nand3 nand3_egal.txt sg13g2_nand3_1 nand3_kit.txt]
 set run         "make corners of 2026-12-21, revision abc1234"
 
 # shared scale of panel specs as {low high step}
@@ -69,6 +70,11 @@ test read-2 {kit bench file keeps zero and negative energies} -body {
 test read-3 {one-input file in bench order} -body {
     dict keys [egal::transitions::read_energies [case buf_egal.txt]]
 } -result {{0 0} {0 1} {1 1} {1 0}}
+
+test read-4 {three-input kit file: 64 transitions, 7->0 at 24.3792 fJ on the last line} -body {
+    set rows [egal::transitions::read_energies [case nand3_kit.txt]]
+    list [dict size $rows] [dict get $rows {7 0}]
+} -result {64 {24.3792 65}}
 
 test pair-1 {transitions sorted by from, then to, with both energies} -body {
     set rows [egal::transitions::pair [case and2_egal.txt] [case and2_kit.txt]]
@@ -187,6 +193,28 @@ test scale-6 {a largest energy on a tick is the top, not one step below it} -bod
 } -result {0.400 0.100}
 
 #-----------------------------------------------------------------------
+# Page layout
+#-----------------------------------------------------------------------
+
+# panel of count transitions
+proc transitions {count} {
+    dict create rows [lrepeat $count {0 0 1.0 1.0}]
+}
+
+test span-1 {37 transitions at 14 px fit one 520 px column, 38 span the row} -body {
+    list [egal::transitions::span [transitions 37]] [egal::transitions::span [transitions 38]]
+} -result {1 2}
+
+test place-1 {two-input panels two a row, the three-input panel on a row of its own} -body {
+    egal::transitions::place [list [transitions 16] [transitions 16] [transitions 16] [transitions 4] \
+        [transitions 64]]
+} -result {{0 0 1} {0 1 1} {1 0 1} {1 1 1} {2 0 2}}
+
+test place-2 {a spanning panel after one column starts a new row, and so does the panel after it} -body {
+    egal::transitions::place [list [transitions 4] [transitions 64] [transitions 16]]
+} -result {{0 0 1} {1 0 2} {2 0 1}}
+
+#-----------------------------------------------------------------------
 # SVG
 #-----------------------------------------------------------------------
 
@@ -223,6 +251,14 @@ test svg-6 {bar height is the energy on the shared scale} -body {
     set text [egal::transitions::svg $run [list [spec egal_and2 and2_egal.txt egal_and2 and2_egal.txt]]]
     regexp -inline {height="[0-9.]+" class="egal"><title>00->11 egal 5.460 fJ</title>} $text
 } -result {{height="200.2" class="egal"><title>00->11 egal 5.460 fJ</title>}}
+
+test svg-8 {the three-input panel: 64 bar pairs with three-bit labels across the row below the others} -body {
+    set text [egal::transitions::svg $run [list $and2 $or2 $xor2 $buf $nand3]]
+    list [regexp -all {>[01]{3}->[01]{3}</text>} $text] [regexp -all {class="egal"><title>[01]{3}->} $text] \
+        [regexp -all {class="kit"><title>[01]{3}->} $text] \
+        [regexp -all -inline {<rect x="80.0" y="[0-9.]+" width="[0-9]+" height="220" class="frame"/>} $text] \
+        [regexp -inline {<svg [^>]*>} $text]
+} -result {64 64 64 {{<rect x="80.0" y="100.0" width="520" height="220" class="frame"/>} {<rect x="80.0" y="450.0" width="520" height="220" class="frame"/>} {<rect x="80.0" y="800.0" width="1130" height="220" class="frame"/>}} {{<svg xmlns="http://www.w3.org/2000/svg" width="1300" height="1150" viewBox="0 0 1300 1150">}}}
 
 test svg-7 {the script writes the SVG and exits 0} -setup {
     set output [file join [temporaryDirectory] transitions.svg]

@@ -128,20 +128,25 @@ test write-1 {every section, a table a cell and the missed point} -body {
     set out [file join [temporaryDirectory] results.rst]
     egal::report::write $out $points $signoff $areas
     set text [egal::spice::read_text $out results]
-    list [regexp -all -line {^[1-7] [A-Z]} $text] [regexp -all -line {^2\.[1-4] egal_\S+ beside sg13g2_} $text] \
-        [regexp -all -line {  missed  } $text] [regexp {egal_or2   1\.50  tt 1\.20 27 10 +10\.50} $text] \
-        [regexp -line {^egal_and2  ff +1\.20  125 +1 +2 +10\.00 +2\.00 +8\.00 +12\.00 +2 +0$} $text]
+    set tables [lmap cell [egal::cells::names] {
+        regexp -line "^2\\.\[0-9\]+ $cell beside [egal::kitcell::nearest $cell]\$" $text
+    }]
+    list [regexp -all -line {^[1-7] [A-Z]} $text] [expr {[lsort -unique $tables] eq 1}] \
+        [regexp -all -line {  missed  } $text] [regexp {egal_or2 +1\.50  tt 1\.20 27 10 +10\.50} $text] \
+        [regexp -line {^egal_and2 +ff +1\.20  125 +1 +2 +10\.00 +2\.00 +8\.00 +12\.00 +2 +0$} $text]
 } -cleanup {
     file delete $points $out
-} -result {7 4 1 1 1}
+} -result {7 1 1 1 1}
 
 test write-2 {a points file without mismatch runs fails} -body {
     set path [file join [temporaryDirectory] no_mismatch.txt]
     egal::corners::write_points $path [lsearch -all -inline -not -index 0 \
         [lindex [egal::corners::read_points [small_points $path]] 1] mismatch] "corners.tcl of a test"
-    egal::report::write [file join [temporaryDirectory] results.rst] $path \
-        [dict create verdict OPEN time now egal_buf {area 1 ned 1 errors 0} egal_and2 {area 1 ned 1 errors 0} \
-            egal_or2 {area 1 ned 1 errors 0} egal_xor2 {area 1 ned 1 errors 0}] {}
+    set signoff [dict create verdict OPEN time now]
+    foreach cell [egal::cells::names] {
+        dict set signoff $cell {area 1 ned 1 errors 0}
+    }
+    egal::report::write [file join [temporaryDirectory] results.rst] $path $signoff {}
 } -cleanup {
     file delete $path [file join [temporaryDirectory] results.rst]
 } -returnCodes error -match glob -result {*no_mismatch.txt: no mismatch points}

@@ -17,6 +17,12 @@ namespace eval egal::liberty {
     variable slews  {0.1 0.5 1.5 5 15 50 150}
     # output load (pF)
     variable loads  {0.0005 0.002 0.005 0.01 0.02}
+    # Point at which every state runs before the full tables of the
+    # slowest. A deck in the middle of both indexes costs a twelfth of one
+    # at 0.1 ns, and in the full tables of the central cells the state
+    # slowest there was the slowest at every point, to within 0.001 ps.
+    variable point_slew 5
+    variable point_load 0.005
     # PC transitions of the setup and hold tables (ns), and the load there
     variable constraint_slews {1.5 15 150}
     variable constraint_load  0.01
@@ -25,6 +31,11 @@ namespace eval egal::liberty {
     # time steps per PC ramp, in the arc decks and the constraint decks
     variable steps  400
     variable constraint_steps 100
+    # Least step of the arc decks (s). At a 0.1 ns transition, ramp/400 is
+    # 0.42 ps over the whole 11 ns run, about half of a cell's time. A 2 ps
+    # step moved no table entry of the five cells at tt or ss by more than
+    # 0.09 % or 0.1 ps.
+    variable least_step 2e-12
 }
 source [file join $egal::liberty::here bench.tcl]
 
@@ -141,6 +152,7 @@ proc egal::liberty::finish {lines} {
 proc egal::liberty::arc_deck {cell ports header netlist state slew vdd} {
     variable loads
     variable steps
+    variable least_step
     lassign $state number values value
     set times [timing $slew]
     dict with times {}
@@ -163,7 +175,7 @@ proc egal::liberty::arc_deck {cell ports header netlist state slew vdd} {
         incr k
     }
 
-    set step [expr {$ramp / $steps}]
+    set step [expr {max($ramp / $steps, $least_step)}]
     lappend lines "" ".control" [format "tran %.6g %.6g 0 %.6g" $step $end $step]
     for {set k 0} {$k < [llength $loads]} {incr k} {
         set half [expr {$vdd / 2.0}]
@@ -323,6 +335,88 @@ proc egal::liberty::correct {text value vdd} {
 }
 
 #-----------------------------------------------------------------------
+# Slowest state
+#-----------------------------------------------------------------------
+
+proc egal::liberty::output {value} {
+    return [expr {$value ? "Y" : "Y_N"}]
+}
+
+# numbers of the states that raise an output
+proc egal::liberty::raising {cell output} {
+    set result {}
+    foreach state [states $cell] {
+        lassign $state number values value
+        if {[output $value] eq $output} {
+            lappend result $number
+        }
+    }
+    return $result
+}
+
+# State with the largest figure under key at the point's load, from the
+# figures of every state at the point (state -> one dict a load). A tie
+# goes to the lowest state number.
+proc egal::liberty::slowest {point expected key} {
+    variable loads
+    variable point_load
+    if {[llength $expected] == 0} {
+        error "no state to pick from"
+    }
+    set column [lsearch -real $loads $point_load]
+    foreach state [dict keys $point] {
+        if {$state ni $expected} {
+            error "state $state at the point does not raise this output"
+        }
+    }
+    set best {}
+    foreach state [lsort -integer $expected] {
+        if {![dict exists $point $state]} {
+            error "state $state is missing at the point"
+        }
+        set figures [dict get $point $state]
+        if {[llength $figures] != [llength $loads] || ![dict exists [lindex $figures $column] $key]} {
+            error "state $state has no $key at the point"
+        }
+        set value [dict get [lindex $figures $column] $key]
+        if {![egal::spice::is_number $value]} {
+            error "state $state has $key '$value' at the point"
+        }
+        if {$best eq "" || $value > $largest} {
+            set best $state
+            set largest $value
+        }
+    }
+    return $best
+}
+
+# The recorded slowest states must follow from the figures at the point,
+# and the other PC transitions must hold those states alone.
+proc egal::liberty::check_slowest {figures output} {
+    variable slews
+    set cell [dict get $figures cell]
+    set point [dict get $figures point slew]
+    set arcs [dict get $figures arcs $output]
+    set recorded [dict get $figures slowest $output]
+    foreach edge {rise fall} {
+        set found [slowest [dict get $arcs $point] [raising $cell $output] ${edge}_delay]
+        if {$found != [dict get $recorded $edge]} {
+            error "$cell $output: the slowest $edge at the point is state $found, the figures name [dict get $recorded $edge]"
+        }
+    }
+    set picked [lsort -unique -integer [dict values $recorded]]
+    foreach slew $slews {
+        if {$slew == $point} {
+            continue
+        }
+        set held [lsort -integer [dict keys [dict get $arcs $slew]]]
+        if {$held ne $picked} {
+            error "$cell $output at $slew ns holds states {$held}, not the slowest {$picked}"
+        }
+    }
+}
+
+#-----------------------------------------------------------------------
 # Measuring one cell
 #-----------------------------------------------------------------------
 
@@ -331,6 +425,11 @@ proc egal::liberty::measure {cell corner netlist folder} {
     variable slews
     variable loads
     variable constraint_slews
+    variable point_slew
+    variable point_load
+    if {$point_slew ni $slews || $point_load ni $loads} {
+        error "point $point_slew ns, $point_load pF is not in the indexes"
+    }
     set settings [corner $corner]
     set vdd [dict get $settings vdd]
     file mkdir $folder
@@ -340,14 +439,36 @@ proc egal::liberty::measure {cell corner netlist folder} {
     set states [states $cell]
     set result [dict create cell $cell corner $corner vdd $vdd]
 
-    # arcs: the slowest state of each output, at every PC transition and load
-    foreach slew $slews {
-        foreach state $states {
-            lassign $state number values value
-            set deck [arc_deck $cell $ports $header $netlist $state $slew $vdd]
-            set text [run $folder arc_${number}_$slew $deck]
-            set output [expr {$value ? "Y" : "Y_N"}]
-            dict set result arcs $output $slew $number [arc_figures $text $vdd]
+    # arcs: every state at the point
+    foreach state $states {
+        lassign $state number values value
+        set deck [arc_deck $cell $ports $header $netlist $state $point_slew $vdd]
+        set text [run $folder arc_${number}_$point_slew $deck]
+        dict set result arcs [output $value] $point_slew $number [arc_figures $text $vdd]
+    }
+    dict set result point [dict create slew $point_slew load $point_load]
+
+    # Full tables of the state with the slowest rise and of the one with
+    # the slowest fall. The fall is picked apart because in egal_or2 the
+    # slowest rise and the slowest fall come from different states.
+    foreach output {Y Y_N} {
+        set raised [raising $cell $output]
+        if {[llength $raised] == 0} {
+            error "no state of $cell raises $output"
+        }
+        set point [dict get $result arcs $output $point_slew]
+        set rise [slowest $point $raised rise_delay]
+        set fall [slowest $point $raised fall_delay]
+        dict set result slowest $output [dict create rise $rise fall $fall]
+        foreach number [lsort -unique -integer [list $rise $fall]] {
+            foreach slew $slews {
+                if {$slew == $point_slew} {
+                    continue
+                }
+                set deck [arc_deck $cell $ports $header $netlist [lindex $states $number] $slew $vdd]
+                set text [run $folder arc_${number}_$slew $deck]
+                dict set result arcs $output $slew $number [arc_figures $text $vdd]
+            }
         }
     }
 
@@ -436,26 +557,51 @@ proc egal::liberty::numbers {values {format %.5g}} {
     return [join [lmap value $values {format $format $value}] ", "]
 }
 
-# slowest figure over the states of one output, per PC transition and load
+# one figure of the states run at one PC transition and load
+proc egal::liberty::column {arcs slew states index key} {
+    return [lmap state $states {dict get [lindex [dict get $arcs $slew $state] $index] $key}]
+}
+
+proc egal::liberty::mean {values} {
+    return [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
+}
+
+# Table of one output per PC transition and load: the largest figure of
+# the states run there, or for energy their mean. Away from the point
+# only the slowest states are run, so their mean energy is scaled by the
+# mean over every state against theirs at the point.
 proc egal::liberty::table {figures output key {pick max}} {
     variable slews
     variable loads
+    if {$pick ni {max mean}} {
+        error "unknown pick '$pick'"
+    }
+    set arcs [dict get $figures arcs $output]
+    set point [dict get $figures point slew]
     set rows {}
     foreach slew $slews {
+        set states [dict keys [dict get $arcs $slew]]
+        if {[llength $states] == 0} {
+            error "no state of [dict get $figures cell] raises $output"
+        }
+        foreach state $states {
+            if {![dict exists $arcs $point $state]} {
+                error "state $state of [dict get $figures cell] at $slew ns is not at the point"
+            }
+        }
         set row {}
         for {set k 0} {$k < [llength $loads]} {incr k} {
-            set values {}
-            dict for {state list} [dict get $figures arcs $output $slew] {
-                lappend values [dict get [lindex $list $k] $key]
+            set values [column $arcs $slew $states $k $key]
+            if {$pick eq "max"} {
+                lappend row [tcl::mathfunc::max {*}$values]
+                continue
             }
-            if {[llength $values] == 0} {
-                error "no state of [dict get $figures cell] raises $output"
+            set every [mean [column $arcs $point [dict keys [dict get $arcs $point]] $k $key]]
+            set run [mean [column $arcs $point $states $k $key]]
+            if {$run == 0} {
+                error "$key of [dict get $figures cell] $output is zero at the point"
             }
-            switch -- $pick {
-                max  {lappend row [tcl::mathfunc::max {*}$values]}
-                mean {lappend row [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]}
-                default {error "unknown pick '$pick'"}
-            }
+            lappend row [expr {[mean $values] * $every / $run}]
         }
         lappend rows $row
     }
@@ -589,6 +735,7 @@ proc egal::liberty::cell_text {figures} {
 
     # outputs: arcs from PC, energy drawn from PC and VDD over each edge
     foreach output {Y Y_N} state {IQ IQN} {
+        check_slowest $figures $output
         lappend lines "    pin ($output) \{" "      direction : output;" \
             "      function : \"PC&$state\";" "      timing () \{" \
             "        related_pin : \"PC\";" "        timing_sense : positive_unate;" \
@@ -650,8 +797,13 @@ proc egal::liberty::load {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {[catch {dict size $text}] || ![dict exists $text cell] || ![dict exists $text arcs]} {
+    if {[catch {dict size $text}]} {
         error "figures file '$path' is garbled"
+    }
+    foreach key {cell corner arcs point slowest} {
+        if {![dict exists $text $key]} {
+            error "figures file '$path' is garbled"
+        }
     }
     return $text
 }

@@ -132,6 +132,18 @@ foreach {number generation} {1 2012 2 2005} {
     } -result {PASS {buf 20 and2 20 or2 20 xor2 20} {}}
 }
 
+foreach {number generation} {1 2012 2 2005} {
+    test verilog-2.3.$number "truth table of egal_nand3 under -g$generation" -setup {
+        set dir [scratch]
+    } -body {
+        set sources [list [file join $cells egal_nand3.v] [file join $cases nand3_truth_tb.v]]
+        set report [parse_report [simulate $dir $generation nand3_truth_tb $sources]]
+        dict with report {list $verdict [tally $report] $bad}
+    } -cleanup {
+        file delete -force $dir
+    } -result {PASS {nand3 40} {}}
+}
+
 #-----------------------------------------------------------------------
 # Miswired rail
 #-----------------------------------------------------------------------

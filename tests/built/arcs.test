@@ -69,8 +69,9 @@ proc fine_delay {cell output slew load} {
 #-----------------------------------------------------------------------
 
 foreach {number cell output load} {
-    1 egal_and2 Y   0.005
-    2 egal_or2  Y_N 0.01
+    1 egal_and2  Y   0.005
+    2 egal_or2   Y_N 0.01
+    3 egal_nand3 Y_N 0.01
 } {
     test arcs-1.$number "$cell $output rise at 50 ns and [expr {$load * 1000}] fF within 1 % of a 0.01 ns step" -body {
         set library [file join $root lib egal_tt_1p20V_27C.lib]

@@ -9,7 +9,7 @@ set die_y  [expr {$top + 2 * $bottom}]
 
 read_lef [file join $kit sg13g2_tech.lef]
 read_lef [file join $kit sg13g2_stdcell.lef]
-foreach cell {egal_buf egal_and2 egal_or2 egal_xor2} {
+foreach cell {egal_buf egal_and2 egal_or2 egal_xor2 egal_nand3} {
     read_lef [file join $root lef $cell.lef]
 }
 read_verilog [file join $root block pe.v]

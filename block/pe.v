@@ -6,6 +6,11 @@
 // Every cell takes its inputs from the phase before its own, so the block
 // inputs belong to phase 3 of the period before and all outputs come out on
 // PC3, ready for the PC0 stage of the next element.
+//
+// The full-adder carry is c_f = u | k, with u = hs & (g ^ c_in) and the
+// generate term k = g & c_in = q m c_in. k is formed in PC0 by an egal_nand3
+// of q, m and c_in, whose Y_N is the product and Y its complement, and is
+// then only carried to PC3.
 
 module egal_pe (
     a0,     a0_n,     a1,     a1_n,
@@ -35,6 +40,7 @@ module egal_pe (
     wire g0,      g0_n,      g1,      g1_n;
     wire s_in0_d, s_in0_d_n, s_in1_d, s_in1_d_n;
     wire c_in0_d, c_in0_d_n, c_in1_d, c_in1_d_n;
+    wire k0_e,    k0_e_n,    k1_e,    k1_e_n;
     wire hs0,     hs0_n,     hs1,     hs1_n;
     wire t0,      t0_n,      t1,      t1_n;
     wire k0,      k0_n,      k1,      k1_n;
@@ -45,7 +51,7 @@ module egal_pe (
     wire c_h0_d,  c_h0_d_n,  c_h1_d,  c_h1_d_n;
 
     //------------------------------------------------------------------
-    // PC0: products, inputs carried
+    // PC0: products, carry-in generate, inputs carried
     //------------------------------------------------------------------
 
     egal_and2 x_p0 (.Y(p0), .Y_N(p0_n), .A(a0), .A_N(a0_n), .B(b), .B_N(b_n), .PC(PC0));
@@ -58,8 +64,14 @@ module egal_pe (
     egal_buf x_c_in0_d (.Y(c_in0_d), .Y_N(c_in0_d_n), .A(c_in0), .A_N(c_in0_n), .PC(PC0));
     egal_buf x_c_in1_d (.Y(c_in1_d), .Y_N(c_in1_d_n), .A(c_in1), .A_N(c_in1_n), .PC(PC0));
 
+    // carry-in generate, on Y_N
+    egal_nand3 x_k0_e (.Y(k0_e_n), .Y_N(k0_e), .A(q), .A_N(q_n), .B(m0), .B_N(m0_n),
+                       .C(c_in0), .C_N(c_in0_n), .PC(PC0));
+    egal_nand3 x_k1_e (.Y(k1_e_n), .Y_N(k1_e), .A(q), .A_N(q_n), .B(m1), .B_N(m1_n),
+                       .C(c_in1), .C_N(c_in1_n), .PC(PC0));
+
     //------------------------------------------------------------------
-    // PC1: half adder, generate and propagate of the carry-in
+    // PC1: half adder, propagate of the carry-in, generate carried
     //------------------------------------------------------------------
 
     egal_xor2 x_hs0    (.Y(hs0),    .Y_N(hs0_n),    .A(p0), .A_N(p0_n), .B(s_in0_d), .B_N(s_in0_d_n), .PC(PC1));
@@ -69,8 +81,9 @@ module egal_pe (
 
     egal_xor2 x_t0 (.Y(t0), .Y_N(t0_n), .A(g0), .A_N(g0_n), .B(c_in0_d), .B_N(c_in0_d_n), .PC(PC1));
     egal_xor2 x_t1 (.Y(t1), .Y_N(t1_n), .A(g1), .A_N(g1_n), .B(c_in1_d), .B_N(c_in1_d_n), .PC(PC1));
-    egal_and2 x_k0 (.Y(k0), .Y_N(k0_n), .A(g0), .A_N(g0_n), .B(c_in0_d), .B_N(c_in0_d_n), .PC(PC1));
-    egal_and2 x_k1 (.Y(k1), .Y_N(k1_n), .A(g1), .A_N(g1_n), .B(c_in1_d), .B_N(c_in1_d_n), .PC(PC1));
+
+    egal_buf x_k0 (.Y(k0), .Y_N(k0_n), .A(k0_e), .A_N(k0_e_n), .PC(PC1));
+    egal_buf x_k1 (.Y(k1), .Y_N(k1_n), .A(k1_e), .A_N(k1_e_n), .PC(PC1));
 
     //------------------------------------------------------------------
     // PC2: sum, carry term of the half-adder sum

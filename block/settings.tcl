@@ -15,7 +15,7 @@ set bottom   3.78
 set site     0.48
 set height   3.78
 set sites    136
-set rowcount 8
+set rowcount 9
 set column   3.84
 set slice    64
 
@@ -25,16 +25,20 @@ set slice    64
 
 # Cells of one bit-slice, row by row from the bottom, each with its
 # offset in sites from the left of the slice's column. Slice j replaces
-# % by j, and slice 1 stands one column to the right of slice 0. Rows
-# 2k and 2k+1 carry phase k. A name with the suffix :mirror is placed
-# as the mirror image of its row's orientation, so the two capture
-# inverters of a pair face each other.
+# % by j, and slice 1 stands one column to the right of slice 0. Rows 0
+# to 2 carry phase 0 and rows 2k+1 and 2k+2 phase k, except the top row,
+# which holds the capture. A name with the suffix :mirror is placed as
+# the mirror image of its row's orientation, so the two capture
+# inverters of a pair face each other. The nand3 is mirrored so that
+# its outputs, drawn in the left half of the cell, stand under the
+# buffers of k.
 set placement {
+    {x_k%_e:mirror 18}
     {x_p%      0  x_g%      32}
     {x_s_in%_d 0  x_c_in%_d 32}
     {x_hs%     2  x_t%      34}
-    {x_c_h%_e  0  x_k%      32}
-    {x_c_h%_d  0  x_s%_e    18  x_k%_d  49}
+    {x_c_h%_e  0  x_k%      42}
+    {x_c_h%_d  0  x_s%_e    18  x_k%_d  46}
     {x_u%     16}
     {x_c_h%    0  x_s%      17  x_c_f%  32}
     {x_c_h%_set  0  x_c_h%_reset:mirror  3  x_c_h%_q  6  x_c_h%_q_n 10

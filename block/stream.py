@@ -14,7 +14,7 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "egal_pe"
-CELLS = ("egal_buf", "egal_and2", "egal_or2", "egal_xor2")
+CELLS = ("egal_buf", "egal_and2", "egal_or2", "egal_xor2", "egal_nand3")
 # GDS property of an instance's DEF name; Magic reads 61 as the use name
 INSTANCE_NAME = 61
 

@@ -58,6 +58,9 @@ proc egal::block::structure {path} {
 # outputs against the model
 proc egal::block::values {structure vector} {
     set values $vector
+    dict for {name value} $vector {
+        dict set values ${name}_n [expr {!$value}]
+    }
     set waiting [dict get $structure gates]
     while {[llength $waiting] > 0} {
         set later {}
@@ -73,8 +76,11 @@ proc egal::block::values {structure vector} {
                 set state [expr {2 * $state + [dict get $values $net]}]
             }
             if {$ready} {
-                dict set values [dict get $gate output] \
-                    [egal::cells::evaluate [dict get $gate cell] $state]
+                set value [egal::cells::evaluate [dict get $gate cell] $state]
+                dict set values [dict get $gate output] $value
+                if {[dict exists $gate pins Y_N]} {
+                    dict set values [dict get $gate pins Y_N] [expr {!$value}]
+                }
             } else {
                 lappend later $gate
             }

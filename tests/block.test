@@ -41,7 +41,7 @@ proc slice_outputs {slice args} {
 # block, cell models and the kit's models of the capture cells
 proc block_sources {netlist} {
     set sources [list $netlist]
-    foreach cell {egal_buf egal_and2 egal_or2 egal_xor2} {
+    foreach cell {egal_buf egal_and2 egal_or2 egal_xor2 egal_nand3} {
         lappend sources [file join $::cells $cell.v]
     }
     foreach name {sg13g2_stdcell.v sg13g2_udp.v} {
@@ -102,6 +102,23 @@ proc patched_netlist {dir patch} {
     set netlist [file join $dir pe.v]
     file copy [file join $::block pe.v] $netlist
     exec patch --batch --silent $netlist [file join $::faults $patch] 2>@1
+    return $netlist
+}
+
+# copy of the netlist with one piece of text replaced, which must occur once
+proc edited_netlist {dir from to} {
+    set handle [open [file join $::block pe.v]]
+    set text [read $handle]
+    close $handle
+    set first [string first $from $text]
+    if {$first < 0 || [string first $from $text [expr {$first + 1}]] >= 0} {
+        error "'$from' does not occur exactly once in block/pe.v"
+    }
+    set text [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
+    set netlist [file join $dir pe.v]
+    set handle [open $netlist w]
+    puts -nonewline $handle $text
+    close $handle
     return $netlist
 }
 
@@ -327,6 +344,29 @@ test pe-3.10 {report parser rejects a failure without a reason} -body {
 test pe-3.11 {report parser rejects empty output} -body {
     parse_block_report ""
 } -returnCodes error -match glob -result {cannot parse*}
+
+# With Y and Y_N of the nand3 of slice 1 exchanged, k1 is inverted, so
+# c_f1 = u1 | k1 is wrong whenever u1 is 0, three quarters of the vectors,
+# each in rails and capture.
+test pe-3.12 {nand3 outputs exchanged fail on 1536 checks} -setup {
+    set dir [scratch]
+} -body {
+    set vectors [file join $dir vectors.txt]
+    egal::pe::write $vectors
+    set netlist [edited_netlist $dir {x_k1_e (.Y(k1_e_n), .Y_N(k1_e)} {x_k1_e (.Y(k1_e), .Y_N(k1_e_n)}]
+    set report [run_block $dir $netlist [list +vectors=$vectors]]
+    dict with report {list $verdict $mismatches}
+} -cleanup {
+    file delete -force $dir
+} -result {FAIL 1536}
+
+test pe-3.13 {an edit of the netlist that matches nothing fails} -setup {
+    set dir [scratch]
+} -body {
+    edited_netlist $dir {x_k2_e (} {x_k3_e (}
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -result {'x_k2_e (' does not occur exactly once in block/pe.v}
 
 #-----------------------------------------------------------------------
 # Stage count

@@ -35,7 +35,7 @@ test structure-1 {the block's gates by phase, and its capture row} -body {
     }
     list [llength [dict get $pe gates]] $phases [llength [dict get $pe capture]] \
         [lsort [lsearch -all -inline [dict get $pe capture_nets] s0*]]
-} -result {30 {8 8 8 6} 24 {s0_q s0_q_n s0_reset_n s0_set_n}}
+} -result {32 {10 8 8 6} 24 {s0_q s0_q_n s0_reset_n s0_set_n}}
 
 test structure-2 {a missing netlist fails} -body {
     egal::block::structure [file join $cases none.v]
@@ -47,16 +47,16 @@ test structure-3 {a gate without its power-clock fails} -body {
 endmodule" nopc.v]
 } -returnCodes error -match glob -result {*x_one (egal_buf) has no pin PC}
 
-# all ones: p g s_in_d c_in_d high; hs t low, c_h_e k high; s_e u low,
-# k_d c_h_d high; c_f c_h high, s low
+# all ones: p g s_in_d c_in_d high, the nand3s' Y low; hs t low, c_h_e k
+# high; s_e u low, k_d c_h_d high; c_f c_h high, s low
 test values-1 {weights of every phase for all inputs high, hand-computed} -body {
     set vector [egal::pe::vector 1023]
     egal::block::weights $pe [egal::block::values $pe $vector]
 } -result {8 4 4 4}
 
-test values-2 {all inputs low evaluate nothing high} -body {
+test values-2 {all inputs low evaluate only the nand3s' Y high} -body {
     egal::block::weights $pe [egal::block::values $pe [egal::pe::vector 0]]
-} -result {0 0 0 0}
+} -result {2 0 0 0}
 
 test values-3 {a gate swapped for another function disagrees with the model} -body {
     set gates [dict get $pe gates]
@@ -168,7 +168,9 @@ test periods-5 {a captured output off its rail is counted} -body {
 } -result {1 0}
 
 # chunk0.out and chunk1.out: both chunks of the two-vector run; PC0 over
-# the four periods 21.7431 21.8834 22.6485 21.4410 fJ has a mean of 21.9290
+# the four periods 21.7431 21.8834 22.6485 21.4410 fJ has a mean of 21.9290,
+# and with the weights 5 4 5 5 of the present netlist a correlation of
+# 0.0456 / sqrt(0.75 * 0.79246)
 test collect-1 {figures of both chunks of a short run} -body {
     set chunks [egal::block::chunks [egal::pe::order 1] 4 2]
     lassign [egal::block::collect $chunks [list [read_case chunk0.out] [read_case chunk1.out]] \
@@ -178,7 +180,7 @@ test collect-1 {figures of both chunks of a short run} -body {
         [format %.4f [dict get $figures pc0 eav]] [format %.3f [dict get $figures pc0 ned]] \
         [format %+.4f [dict get $figures pc0 correlation]] [format %+.4f [dict get $figures pc2 correlation]] \
         [egal::block::strongest $figures]
-} -result {4 3 21.9290 5.331 +0.7652 -0.9339 pc2}
+} -result {4 3 21.9290 5.331 +0.0591 -0.9339 pc2}
 
 test collect-2 {a chunk whose log is missing fails} -body {
     set chunks [egal::block::chunks [egal::pe::order 1] 4 2]
@@ -460,11 +462,11 @@ proc block_periods {name lines} {
     makeFile $text $name
 }
 
-# vector 1023 puts 8 true rails high on PC0, vector 0 none
+# vector 1023 puts 8 true rails high on PC0, vector 0 the two nand3 Y rails
 test plot-1 {points of a phase: its weight and its energy} -body {
     egal::plot::block_points [block_periods p.txt {
         "1023 21.5 28.0 18.0 25.0 0.01 1480.0 0" "0 22.5 28.1 18.1 25.1 -0.02 1479.0 0"}] 0
-} -result {{8 21.5} {0 22.5}}
+} -result {{8 21.5} {2 22.5}}
 
 test plot-2 {a garbled period fails} -body {
     egal::plot::block_points [block_periods g.txt {

@@ -12,11 +12,11 @@ set cases [file join $root tests cases route]
 source [file join $root block route.tcl]
 source [file join $root block pc_wiring.tcl]
 
-# figures of a clean block, with some replaced
+# figures of the present routed block, with some replaced
 proc figures {args} {
-    return [dict merge [dict create nets 104 unrouted 0 wirelength_um 2157.45 \
-                            reported_um 2192.36 reported_nets 104 vias 530 \
-                            def_vias 530 violations 0] $args]
+    return [dict merge [dict create nets 108 unrouted 0 wirelength_um 1158.87 \
+                            reported_um 1207.27 reported_nets 108 vias 491 \
+                            def_vias 491 violations 0] $args]
 }
 
 #-----------------------------------------------------------------------
@@ -126,25 +126,25 @@ test route-4.2 {one violation fails} -body {
 
 test route-4.3 {one unrouted net fails} -body {
     egal::route::problems [figures unrouted 1]
-} -result {{1 of 104 nets unrouted}}
+} -result {{1 of 108 nets unrouted}}
 
 test route-4.4 {reported length 5 % above the decoded one passes, just over fails} -body {
-    list [llength [egal::route::problems [figures reported_um 2265.3]]] \
-         [llength [egal::route::problems [figures reported_um 2265.4]]]
+    list [llength [egal::route::problems [figures reported_um 1216.81]]] \
+         [llength [egal::route::problems [figures reported_um 1216.82]]]
 } -result {0 1}
 
 test route-4.5 {reported length just under 5 % below fails} -body {
-    list [llength [egal::route::problems [figures reported_um 2049.6]]] \
-         [llength [egal::route::problems [figures reported_um 2049.5]]]
+    list [llength [egal::route::problems [figures reported_um 1100.93]]] \
+         [llength [egal::route::problems [figures reported_um 1100.92]]]
 } -result {0 1}
 
 test route-4.6 {via counts that differ fail, in both orders} -body {
-    list [llength [egal::route::problems [figures def_vias 531]]] \
-         [llength [egal::route::problems [figures vias 531]]]
+    list [llength [egal::route::problems [figures def_vias 492]]] \
+         [llength [egal::route::problems [figures vias 492]]]
 } -result {1 1}
 
 test route-4.7 {a net missing from the router's report fails} -body {
-    llength [egal::route::problems [figures reported_nets 103]]
+    llength [egal::route::problems [figures reported_nets 107]]
 } -result 1
 
 test route-4.8 {no wire at all fails} -body {

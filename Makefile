@@ -12,9 +12,10 @@ PYTHON_EXE ?= python3
 STAGE    := scripts/stage
 CONFIG   := signoff/egal.toml
 
-CELLS    := egal_buf egal_and2 egal_or2 egal_xor2
-KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1 sg13g2_or2_1 sg13g2_xor2_1
-GENERATOR := layout/build.tcl layout/template.tcl layout/devices.tcl layout/finish.tcl
+CELLS    := egal_buf egal_and2 egal_or2 egal_xor2 egal_nand3
+KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1 sg13g2_or2_1 sg13g2_xor2_1 sg13g2_nand3_1
+GENERATOR := layout/build.tcl layout/template.tcl layout/devices.tcl layout/crossbar.tcl layout/routes.tcl \
+             layout/finish.tcl
 
 export PDK_ROOT FLOW_HOME
 
@@ -35,8 +36,10 @@ build/gds/%.gds build/lef/%.lef: layout/%.tcl $(GENERATOR)
 	@mkdir -p build/log
 	$(MAGIC) layout/build.tcl $* build < /dev/null > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
 
-# copy rebuilt abstracts, Liberty and models over the committed ones
-views: cells characterise
+# Copy rebuilt abstracts, Liberty and models over the committed ones. The
+# models are made after the Liberty is copied, because they are written
+# from the committed typical library, which a new cell is not yet in.
+views: cells $(LIBERTY:%=build/lib/%.lib)
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	mkdir -p lib
 	cp $(LIBERTY:%=build/lib/%.lib) lib/
@@ -272,7 +275,7 @@ test:
 	 { $(CROSSCHECK); status=$$?; \
 	   [ $$status -ne 3 ] || echo "crosscheck: listed miss, the extractions disagree (datasheet, section 7.6)"; \
 	   [ $$status -eq 0 ] || [ $$status -eq 3 ]; }'
-	@$(STAGE) characterise $(MAKE) --no-print-directory -j2 characterise
+	@$(STAGE) characterise $(MAKE) --no-print-directory -j$$(nproc) characterise
 	@$(STAGE) protocol $(MAKE) --no-print-directory protocol
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG); status=$$?; \
 	 echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -396,10 +396,13 @@ The fixes were made after the energy bench had landed.
      - Rule 4 is met by the smallest set of always-off devices that
        equalises the counts. ``char/balance.tcl`` searches node pairs
        for it and proposes the set for any unbalanced schematic.
-     - Open for the added family, whose cells are not drawn yet. The
-       search is tested on the earlier egal_and2 and egal_or2, where it
-       proposes exactly the devices that were added
-       (``tests/balance.test``).
+     - ``char/balance.tcl`` on every schematic in ``make test``. For
+       egal_nand3 it proposes, for the network without its added
+       devices, a balance leaf on C and two always-off devices a copy,
+       which the schematic holds (datasheet, section 2.1). The search is
+       also tested on the earlier egal_and2 and egal_or2, where it
+       proposes exactly the devices that were added, and on a copy of
+       egal_nand3 without its added devices (``tests/balance.test``).
    * - L3
      - Equal counts in the legal states do not cover hold, where the
        inputs fall to null and the leakage depends on which output is
@@ -411,8 +414,39 @@ The fixes were made after the energy bench had landed.
        ff 125 C and 150 C, 1 MHz. For egal_and2 and egal_or2 the
        smallest width, 0.30 um, was best (datasheet, section 2.1).
      - The trim runs and the corner table (datasheet, sections 2.1 and
-       6.7). Open for the added family, which must meet it with its own
-       runs.
+       6.7). For egal_nand3 the trim of its always-off devices from
+       0.50 to 0.90 um at ff, 125 C and 150 C, 1 MHz, on the schematic,
+       and the extracted cell at the same points (datasheet, sections 2.1
+       and 6.9): at the chosen 0.65 um 1.52 and 3.39 %NED on the
+       schematic, within the 2 and 4 % targets, and 1.67 and 2.36 %
+       extracted.
+   * - L4
+     - A schematic nand3 with two always-off devices that equalise the
+       count of off devices bridging PC's and VSS's levels still gave
+       7.3 %NED at ff, 125 C, 1 MHz. The C = 1 states bridge n1 to n3,
+       two internal nodes, and lose one end on a terminal, whose device
+       leaks far more.
+     - high
+     - Rule 4 is two counts, the bridging devices (4a) and their ends on
+       c, Y or Y_N (4b). A balance leaf supplies a pattern that no node
+       pair has. Three-deep networks are sized on their own schematics.
+     - ``char/balance.tcl`` with both counts on every schematic in
+       ``make test``, with the count-only nand3 of this finding as a
+       case that must be reported unbalanced in 4b
+       (``tests/cases/balance/nand3_counts.spice``). egal_nand3 meets
+       4a = 4 and 4b = 3 in every state. Its sizing run gives 0.70 um
+       (datasheet, section 6.4), and the extracted cell gives 1.67 %NED
+       at ff, 125 C, 1 MHz.
+   * - L5
+     - Read literally, the plan's leaf joined the idle output's group in
+       the states selected by X, which counts n2 to the leaf as a bridge
+       in state 111 of nand3 and gives 4a = 5 for the correct set.
+     - low
+     - The leaf joins the idle output's group where X differs from the
+       function. The checker computes the groups in every state and was
+       not affected.
+     - ``tests/balance.test`` (the leaf cases, and the proposal for
+       egal_nand3 without its added devices).
 
 7 Review of the routed rails
 ============================
@@ -650,3 +684,98 @@ changed for it.
        a34b56d (datasheet, section 6.8): at ff, 125 C, 1 MHz the worst
        seed gives 10.83 to 29.30 %NED and the mean 6.59 to 12.55 %, at
        tt, 27 C, 10 MHz at most 4.44 %, with no output error in 80 runs.
+
+11 Review of the input access of the wider cells
+================================================
+
+The central cells' crossbar has four Metal1 tracks above the PC bar,
+enough for two input pairs, and the cells of the added family need six
+and eight rails. The new access (datasheet, section 3.2) was worked
+through for egal_nand3 on its first layouts with the cases below, on the
+kit's DRC and LVS, Magic's extraction and the energy bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - A gate column lands only on a Metal1 track, and between the PC
+       bar and the VDD rail four Via1 pads fit at most. At the twist of
+       egal_nand3 six rails pass, and the two gates of A and A_N next
+       to it leave no free track for a third pair.
+     - high
+     - Four tracks for landings. A rail runs on a track only over the
+       stretch of its gates and passes other stretches on Metal2, or on
+       Metal3 over a whole copy. Crossing Metal2 buses use a Metal3
+       jumper.
+     - signoff's drc and lvs of egal_nand3, and ``tests/layout.test``
+       (every gate lands on one track of its net, a gate with none or
+       with two is refused, every pair runs equal Metal1 lengths on each
+       track).
+   * - I2
+     - Crossings of the output lines. Magic couples facing edges on one
+       layer out to 8 um, and a rail whose coupling to Y differs from
+       its coupling to Y_N draws a different energy when it falls in
+       hold. A first layout carried A over D_PC on a Metal2 bus at
+       y = 2.025 um, which coupled 0.70 fF to Y and 0.02 fF to Y_N. The
+       extracted cell gave 10.33 %NED at tt, 1 MHz and 9.89 % at ss,
+       1 MHz, with the states 100, 101 and 110 about 1 fJ above the
+       others. With A on Metal3 the pair C, crossed once at the twist,
+       coupled 0.03 fF to Y and 0.18 fF to Y_N on one rail and the
+       reverse on the other, and the states with C = 0 stood 0.2 fJ
+       high (4.47 %NED at tt, 1 MHz).
+     - high
+     - Buses over a whole copy on Metal3. The pair on Metal2 over the
+       twist crosses three times, so that each rail lies nearer the
+       output lines for the same length beside Y and beside Y_N. A and
+       B now couple at most 0.045 fF to an output, C 0.082 and 0.124 fF
+       to Y and Y_N, and C_N 0.131 and 0.108 fF.
+     - ``make capacitance`` and signoff's spec rows of egal_nand3. The
+       extracted cell gives 3.27 %NED at tt, 1 MHz and 1.67 % at ff,
+       125 C, 1 MHz (datasheet, section 6.9).
+   * - I3
+     - Router access of every rail in a block. A Metal1 pin under a
+       Metal2 bus cannot be reached, and B's rail on s1 lies under
+       nothing only in the last three slots before the twist.
+     - medium
+     - Each pin is the part of its rail that the router reaches: B and
+       B_N on s2, C and C_N on s3, with no Metal2 above them, and A and
+       A_N on Metal3. The pins of a pair are shifted copies.
+     - signoff's lef check of egal_nand3, and the routed processing
+       element, in which egal_nand3 drives a real part of the logic
+       (datasheet, section 7).
+   * - I4
+     - Abutment with kit cells. The new Metal2 and Metal3 shapes and the
+       poly runner reach towards the cell's sides.
+     - low
+     - Metal3 and Via2 keep the 0.12 um side clearance of Metal2, the
+       runner the 0.10 um of poly, and the generator refuses a cell that
+       breaks one.
+     - signoff's abutment check, with kit cells in every flip.
+   * - I5
+     - The X and X_N pin capacitances within 0.05 fF of each other. In
+       the extracted egal_nand3 they differ by 0.216 fF for A, 0.124 fF
+       for B and 0.052 fF for C. The rail that crosses under its partner
+       in poly at a Metal1 swap gets about 0.11 fF more to VDD through
+       the NWell: with B and B_N exchanged in the swap, B_N took the
+       larger share (0.092 fF). The central cells show the same
+       (egal_and2: 0.105 fF for A and 0.329 fF for B, to VDD).
+     - medium
+     - None yet. The pin match of every cell is the work of the shielded
+       pairs (plan, section 8.1, item 5), which sets 0.05 fF grounded and
+       0.005 fF to each PC net for each pair.
+     - Open. The capacitance report of every build (``make
+       capacitance``) prints the differences.
+   * - I6
+     - Two always-off gates of egal_nand3 sit between internal nodes,
+       with no output contact beside them for the poly contact to VSS
+       that the central cells use.
+     - low
+     - A poly runner below every gate's end cap ties all always-off
+       gates of the cell to one VSS contact in the twist.
+     - signoff's drc and lvs of egal_nand3.

@@ -18,7 +18,8 @@ input state, so the energy drawn from PC does not depend on the data.
 The latch holds P1 and P2 (sg13_lv_pmos, sources on PC) and N1 and N2
 (sg13_lv_nmos, sources on VSS). Every device of the central cells has
 W = 0.30 um and L = 0.13 um, which the sizing bench finds sufficient for
-networks of one and two devices in series (section 6.4).
+networks of one and two devices in series. The three-deep networks of
+egal_nand3 need W = 0.70 um, and its latch keeps 0.30 um (section 6.4).
 
 A cell works in a four-phase scheme. The power-clock of phase k lags that
 of phase k-1 by a quarter period, and each period has four equal parts.
@@ -35,17 +36,19 @@ Recover    VPC to 0  0                             charge returns to PC
 2 Cells
 =======
 
-The central cells are listed below. Y_N is always the complement of Y, so
+The cells drawn so far are listed below, the four central cells and the
+first cell of the added family. Y_N is always the complement of Y, so
 each cell also gives the inverted function.
 
-============  =========  ========  =======  ===========
-Cell          Y          Inputs    Devices  Width (um)
-============  =========  ========  =======  ===========
-egal_buf      A          A         8        7.20
-egal_and2     A & B      A, B      18       15.36
-egal_or2      A | B      A, B      18       15.36
-egal_xor2     A ^ B      A, B      16       13.44
-============  =========  ========  =======  ===========
+============  ==============  ========  =======  ===========
+Cell          Y               Inputs    Devices  Width (um)
+============  ==============  ========  =======  ===========
+egal_buf      A               A         8        7.20
+egal_and2     A & B           A, B      18       15.36
+egal_or2      A | B           A, B      18       15.36
+egal_xor2     A ^ B           A, B      16       13.44
+egal_nand3    !(A & B & C)    A, B, C   32       22.08
+============  ==============  ========  =======  ===========
 
 Every logical input X is a pair of pins, X and X_N. The pins are listed
 in this order in the SPICE subcircuit, the LEF and the Verilog module,
@@ -55,8 +58,10 @@ which has no supply pins.
 Pin        Direction  Use
 =========  =========  ======================================================
 Y, Y_N     output     dual-rail result, Metal2
-A, A_N     input      first operand, true rail first, Metal1
-B, B_N     input      second operand (two-input cells), Metal1
+A, A_N     input      first operand, true rail first, Metal1 (Metal3 in
+                      egal_nand3)
+B, B_N     input      second operand, Metal1
+C, C_N     input      third operand (egal_nand3), Metal1
 PC         input      power-clock of the phase, Metal1 bar and two Metal2 pads
 VDD        supply     n-well bias, 1.2 V DC, Metal1 rail
 VSS        supply     ground and substrate, Metal1 rail
@@ -79,9 +84,11 @@ egal_buf      27.22        sg13g2_buf_1    7.26         3.75
 egal_and2     58.06        sg13g2_and2_1   9.07         6.40
 egal_or2      58.06        sg13g2_or2_1    9.07         6.40
 egal_xor2     50.80        sg13g2_xor2_1   14.52        3.50
+egal_nand3    83.46        sg13g2_nand3_1  9.07         9.20
 ============  ===========  ==============  ===========  =====
 
-The kit cells are static single-rail gates with 4, 6, 6 and 10 devices.
+The kit cells are static single-rail gates with 4, 6, 6, 10 and 6
+devices.
 
 2.1 Balance
 -----------
@@ -94,48 +101,148 @@ four rules in every legal input state, with PC high:
    path has the same number of devices in series.
 2. Every internal node is connected to c or to an output, so no node
    keeps charge from an earlier cycle.
-3. D_GND is the same network as D_PC, with VSS for PC, m1 and m2 for n1
-   and n2, and the outputs exchanged.
-4. The number of off devices with PC's level on one side and VSS's level
-   on the other is the same in every state, in each copy.
+3. D_GND is the same network as D_PC, with VSS for PC, m<k> for n<k>
+   and the outputs exchanged.
+4. Two counts are the same in every state, in each copy. Count 4a is the
+   number of bridging off devices, whose one end is joined to c (and so
+   to the rising output) and whose other end is joined to the idle
+   output. Count 4b is the number of their ends that are c, Y or Y_N.
 
 Under rules 1 to 3 each internal node is charged exactly once a cycle,
 either with the rising output in D_PC or as the partner of a node hung on
 the rising output in D_GND. Rule 4 keeps the leakage drawn from PC over
 evaluate and hold equal in every state, which matters at low frequency on
-hot, fast silicon. In the two-level network of egal_and2 it fails without
-help: D_PC has one such device (XM3, n1 to Y) in the states with B = 0 and
+hot, fast silicon. A pass device leaves a high internal node about a
+threshold below its source, so an off device with an end on a terminal
+leaks far more than one between two internal nodes, and equal bridging
+counts alone still left 7.3 %NED on a schematic nand3 (design review,
+L4). In the two-level network of egal_and2 rule 4 fails without help:
+D_PC has one bridging device (XM3, n1 to Y) in the states with B = 0 and
 two with B = 1. One always-off sg13_lv_nmos with its gate on VSS, from n1
 to Y in D_PC (XM13) and from m1 to Y_N in D_GND (XM14), adds one in
-exactly the states with B = 0. egal_or2 is the dual, with XM13 from n1 to
-Y_N and XM14 from m1 to Y. egal_buf and egal_xor2 are balanced by
-symmetry and have no such device.
+exactly the states with B = 0, with an end on an output like XM3.
+egal_or2 is the dual, with XM13 from n1 to Y_N and XM14 from m1 to Y.
+egal_buf and egal_xor2 are balanced by symmetry and have no such device.
 
 ``char/balance.tcl`` reads each schematic in ``cells/`` with its function,
-evaluates every legal input state at switch level, checks the four rules
-and, for an unbalanced cell, proposes the smallest set of always-off
-devices that equalises the counts. ``make test`` runs it on every cell of
-the library and fails on a broken rule. The table below is its report on
-this revision, as the series count and the off count of each copy. For
-the earlier egal_and2 it reports off counts of 1 (states 00 and 10)
-against 2 (01 and 11) and proposes exactly XM13 and XM14. Both counts of
-egal_and2 in state 00 were also worked out by hand from the schematic.
+evaluates every legal input state at switch level and checks the four
+rules. For an unbalanced cell it searches the smallest set of additions
+that makes both counts equal, over always-off devices between node pairs
+and balance leaves (a new node joined to o by an input X and to o_n by
+X_N, on an input next to the outputs), in every input order that keeps
+the function, and checks the result against all four rules again.
+``make test`` runs it on every cell of the library and fails on a broken
+rule. The table below is its report on this revision for the central
+cells, as the series count and the counts 4a and 4b, which are the same
+in D_PC and D_GND. For the earlier egal_and2 it reports 4a of 1 (states
+00 and 10) against 2 (01 and 11) and proposes exactly XM13 and XM14.
+Both counts of egal_and2 in state 00 were also worked out by hand from
+the schematic.
 
 ============  ======  ======  ======  ======  ======  ======  ======  ======
 State (A B)   buf     buf     and2    and2    or2     or2     xor2    xor2
-              series  off     series  off     series  off     series  off
+              series  4a, 4b  series  4a, 4b  series  4a, 4b  series  4a, 4b
 ============  ======  ======  ======  ======  ======  ======  ======  ======
-0 (0 0)       1       1       2       2       2       2       2       3
-1 (0 1)       1       1       2       2       2       2       2       3
-2 (1 0)       \-      \-      2       2       2       2       2       3
-3 (1 1)       \-      \-      2       2       2       2       2       3
+0 (0 0)       1       1, 2    2       2, 2    2       2, 2    2       3, 3
+1 (0 1)       1       1, 2    2       2, 2    2       2, 2    2       3, 3
+2 (1 0)       \-      \-      2       2, 2    2       2, 2    2       3, 3
+3 (1 1)       \-      \-      2       2, 2    2       2, 2    2       3, 3
 ============  ======  ======  ======  ======  ======  ======  ======  ======
 
-The counts are the same in D_PC and D_GND. For egal_buf the states are
-A = 0 and A = 1.
+For egal_buf the states are A = 0 and A = 1.
 
-The always-off devices have W = 0.30 um, the kit's smallest width with
-contacts. Schematic runs of the energy bench with wider devices made
+egal_nand3 uses the reduced three-level network of the plan's study, in
+the order A B C with A next to c. Each copy holds the fourteen devices
+below, named as in D_PC.
+
+======  ====  ====  ======  ===============================================
+Device  From  To    Gate    Role
+======  ====  ====  ======  ===============================================
+XM1     c     n1    A       first level
+XM2     c     n2    A_N     first level
+XM3     n1    n3    B       second level
+XM4     n1    n4    B_N     second level, to the node of the decided 1
+XM5     n2    n4    B       second level
+XM6     n2    n4    B_N     second level
+XM7     n3    o_n   C       the one path to o_n, with XM1 and XM3
+XM8     n3    o     C_N     third level
+XM9     n4    o     C       third level
+XM10    n4    o     C_N     third level
+XM11    n5    o     C       balance leaf
+XM12    n5    o_n   C_N     balance leaf
+XM13    n1    o_n   VSS     always-off
+XM14    n2    n5    VSS     always-off
+======  ====  ====  ======  ===============================================
+
+Without XM11 to XM14, count 4a takes 1 to 3 and count 4b 1 or 2. No node
+pair of the ten-device network has the pattern that makes both equal, so
+n5 is added as a balance leaf. It conducts to an output in every state,
+so it adds no path from c, and it joins the idle output's group in
+exactly the states where C differs from the function. With the leaf and
+the always-off devices XM13 and XM14 both counts are 4 and 3 in every
+state, as the checker reports below. For the schematic without XM11 to
+XM14 the search proposes exactly this set, four devices a copy, in every
+input order, since the function is symmetric in its inputs. A set with
+XM14 from n4 to n5 balances as well. The counts of state 011 in D_PC
+were also worked out by hand: XM1, XM4, XM8 and XM12 bridge, with ends
+on c, o and o_n.
+
+==============  ======  ======  ======  ======  ======  ======
+State (A B C)   Y       D_PC    D_PC    D_PC    D_GND   D_GND
+                        series  4a      4b      series  4a, 4b
+==============  ======  ======  ======  ======  ======  ======
+0 (0 0 0)       1       3       4       3       3       4, 3
+1 (0 0 1)       1       3       4       3       3       4, 3
+2 (0 1 0)       1       3       4       3       3       4, 3
+3 (0 1 1)       1       3       4       3       3       4, 3
+4 (1 0 0)       1       3       4       3       3       4, 3
+5 (1 0 1)       1       3       4       3       3       4, 3
+6 (1 1 0)       1       3       4       3       3       4, 3
+7 (1 1 1)       0       3       4       3       3       4, 3
+==============  ======  ======  ======  ======  ======  ======
+
+The network devices and the leaf have W = 0.70 um, the width of the
+sizing bench (section 6.4). The counts stand for equal devices, so the
+always-off devices start at the same width. With the network at 0.50 um
+and the always-off devices at 0.30 um the schematic gave 4.96 %NED at
+ff, 125 C, 1 MHz and 7.47 % at ff, 150 C, 1.32 V, and with them at
+0.50 um 1.62 and 4.29 %, the study's figures. On the network of 0.70 um
+the always-off devices were then trimmed at both points, with the
+results below. The design targets are 2 % at ff, 125 C and 4 % at
+ff, 150 C, and 0.65 um meets both, where 0.70 um missed the second by
+0.57 points.
+
+=========  ====================  =====================
+W (um)     ff, 125 C, 1.2 V      ff, 150 C, 1.32 V
+           %NED                  %NED
+=========  ====================  =====================
+0.50       4.29                  6.59
+0.60       1.88                  3.93
+0.62       1.70                  3.68
+0.65       1.52                  3.39
+0.70       1.81                  4.57
+0.80       3.65                  6.87
+0.90       \-                    10.18
+=========  ====================  =====================
+
+The final schematic, with the always-off devices at 0.65 um, gave the
+figures below before layout. All runs in this section are
+``char/energy.tcl`` at 1 MHz unless stated, on copies of
+``cells/egal_nand3.spice`` on 2026-12-21, and the run at 0.90 um and
+125 C did not finish before this revision. The residual at 150 C is
+dynamic, in the floating internal nodes of hold (plan, section 3.3).
+
+=========================  ========  =======  =======
+Point                      Eav (fJ)  %NED     %NSD
+=========================  ========  =======  =======
+ff, 125 C, 1.2 V, 1 MHz    22.48     1.52     0.47
+ff, 150 C, 1.32 V, 1 MHz   44.48     3.39     1.06
+tt, 27 C, 1.2 V, 100 MHz   14.01     1.41     0.64
+ss, 125 C, 1.08 V, 100 MHz 13.25     1.97     0.73
+=========================  ========  =======  =======
+
+The always-off devices of egal_and2 and egal_or2 have W = 0.30 um, the
+kit's smallest width with contacts. Schematic runs of the energy bench with wider devices made
 %NED worse on both cells, as listed below (ff, 1 MHz, egal_and2; egal_or2
 agreed within 0.01 %), so the leakage that balances the counts is
 already reached at the smallest width.
@@ -210,6 +317,75 @@ Elsewhere the bar cannot take a via, because the upper output line (top
 edge 1.42 um) lies closer than 0.21 um to any Metal2 landing pad on the
 bar.
 
+3.2 Inputs of the wider cells
+-----------------------------
+
+The central cells carry their two input pairs on four Metal1 tracks above
+the PC bar (section 4), and a fifth track would overlap the VDD rail.
+Every gate column can land on one of four tracks at most, because the
+Metal1 between the PC bar and the VDD rail has room for four pads of a
+Via1 and no more. The three- and four-input cells therefore keep the four
+tracks for the gates and put each rail on a track only over the stretch
+where its gates are. A rail that must pass a stretch without gates of its
+own, while four other rails land there, runs above the tracks on Metal2
+or Metal3. The levels are listed below.
+
+=======  ======  ===========  ================================================
+Level    Layer   y (um)       Use
+=======  ======  ===========  ================================================
+s1       Metal1  2.085        gate landings, pair swaps in Metal1 and poly
+s2       Metal1  2.475        as s1
+s3       Metal1  2.865        as s1
+s4       Metal1  3.255        as s1
+low      Metal2  2.435        bus over a stretch of other gates
+high     Metal2  2.845        bus over a stretch of other gates
+top      Metal3  3.36         bus over a whole copy, on the block's Metal3 grid
+=======  ======  ===========  ================================================
+
+A Metal2 bus lies 0.41 um from the next and from the pad of any Via1 that
+it passes on a track, so every Via1 on a track has a Metal1 pad 0.21 um
+high, which clears the PC bar on s1 and the VDD rail on s4. A Via1 and a
+Via2 stacked on a track have a Metal2 pad 0.74 um wide, for the Metal2
+area rule. Where two Metal2 buses cross, one rail passes over the other
+on a Metal3 jumper.
+
+The rails of a pair run equal lengths on every level. On Metal1 each pair
+swaps tracks in a twist, one rail stepping in Metal1 and the other
+crossing under it in poly, and the shorter segment on each track is
+stretched outwards to the length of its partner's. Magic couples facing
+edges on one layer out to 8 um, so a Metal2 bus couples to the output
+lines below the PC bar. A rail whose coupling to Y differs from its
+coupling to Y_N draws a different energy in hold, when it falls to null
+while one output is held high. A Metal2 bus over a whole copy was tried
+for A of egal_nand3. It coupled 0.70 fF to Y and 0.02 fF to Y_N, and the
+extracted cell gave 10.3 %NED at tt, 1 MHz, with the three states in
+which A falls while Y is held high 1 fJ above the rest. Such a bus is
+therefore on Metal3, which Magic does not couple to Metal2 edges. On a
+short stretch the two rails of a pair take both Metal2 levels in turn, so
+that each lies below its partner, nearer the output lines, for the same
+length beside Y and beside Y_N.
+
+egal_nand3 uses the levels as below (section 4 gives the strips). D_PC
+lands A at its left end and A_N at its right end, B and C between them,
+and D_GND repeats this 20 slots to the right.
+
+=========  =====================  ===========================  ===================
+Pair       Over D_PC              Over the twist               Over D_GND
+=========  =====================  ===========================  ===================
+B, B_N     s1 and s2              swap on Metal1 and poly      s2 and s1
+C, C_N     s3 and s4              Metal2 low and high, three   s4 and s3
+                                  crossings on Metal3 jumpers
+A          Metal3 top             s4, swap, s3 to its gate     \-
+A_N        \-                     s3 from its gate, swap, s4   Metal3 top
+=========  =====================  ===========================  ===================
+
+Each pin of a pair is a shifted copy of its partner: A and A_N are the two
+Metal3 buses, B and B_N the two halves of the pair on s2, and C and C_N
+the two segments on s3. The router reaches the Metal1 pins from Metal2
+or through a Via2 and Via1 stack, because no Metal2 lies over them, and
+the Metal3 pins directly. The access was reviewed with its failing cases
+before the cell was signed off (design review, section 11).
+
 4 Layout
 ========
 
@@ -220,8 +396,10 @@ Cells are generated by Magic 8.3 in batch with the kit's tech file:
    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/build.tcl CELL
 
 ``layout/template.tcl`` draws the row template, ``layout/devices.tcl``
-places device strips and their wiring on a 0.51 um contact pitch, and
-``layout/CELL.tcl`` lists one cell's networks and input buses. The run
+places device strips and their wiring on a 0.51 um contact pitch,
+``layout/crossbar.tcl`` draws the input buses of the central cells and
+``layout/routes.tcl`` the input levels of the wider cells (section 3.2),
+and ``layout/CELL.tcl`` lists one cell's networks and input wiring. The run
 writes ``build/mag``, ``build/gds`` and ``build/lef``. The committed LEF
 files in ``lef/`` are renewed by ``make views`` and compared with the
 rebuilt ones by sign-off.
@@ -280,6 +458,27 @@ n1 strips at the near end of each network. Its n1 then coupled 0.058 fF
 more to o_n than to o, and the extracted cell reached 7.1 %NED at tt, 1
 MHz. Drawn in the order above it gives 0.6 %.
 
+egal_nand3 has three strips a copy, and each copy starts and ends on its
+common contact, because n4, the node that the A = 1, B = 0 path shares
+with every A = 0 path, must reach devices on both sides of c (for
+D_PC):
+
+::
+
+   c  A  n1  B  n3  |  o_n  VSS  n1  B_N  n4  C  o  C_N  n3  C  o_n  C_N  n5  C  o  C_N  n4  |  n5  VSS  n2  B  n4  B_N  n2  A_N  c
+
+Its evaluation devices are 0.70 um wide (Activ from 0.74 to 1.44 um, the
+last height that keeps the 0.31 um space to the NWell), with every contact
+at the row's bottom. Five internal nodes need two tracks: n1 and n4 run on
+the lower Metal1 track and n2, n3 and n5 on a track at 1.22 to 1.38 um,
+under the upper output line. The gates of the always-off devices reach
+down to a poly runner across the whole cell at y = 0.25 to 0.38 um, below
+every gate's end cap, which a poly contact in the middle of the twist
+joins to the VSS rail, so no contact is needed beside their strips. The
+twist takes three slots, because the stubs of the PC and VSS contacts
+stand on either side of it, and the upper line's net is bridged in Metal1
+between two vias 0.565 um each side of the riser.
+
 With Metal1 alone, one output contact of each network would be enclosed
 between the tracks of the internal nodes, so Y and Y_N run on Metal2
 inside the cell, although a row cell normally keeps to Metal1 and leaves
@@ -304,15 +503,15 @@ the lower half of an egal cell.
 ==============
 
 The sign-off of a build is ``signoff run signoff/egal.toml``. On the build
-of this revision its drawn checks pass for all four cells.
+of this revision its drawn checks pass for all five cells.
 
 ==========  ==================================================
 Check       Result
 ==========  ==================================================
 drc         no violation of the kit's KLayout deck
 abutment    clean beside each other and the kit cells, in every flip
-lvs         18 devices for egal_and2 and egal_or2, 16 for egal_xor2 and
-            8 for egal_buf, and all ports match
+lvs         32 devices for egal_nand3, 18 for egal_and2 and egal_or2,
+            16 for egal_xor2 and 8 for egal_buf, and all ports match
 pex         extracted netlist written for the other checks
 lef         size, site, pins and obstructions true to the layout
 original    differs from every kit cell
@@ -333,7 +532,8 @@ block's gates at their routed loads (section 7.9) and two arcs items at a
 50 ns PC transition (section 8.5) are open and stand in
 ``signoff/pending``.
 
-``make test`` also runs the tcltest suites: the generator's geometry, the
+``make test`` also runs the tcltest suites: the generator's geometry (the
+input levels of the wider cells among it), the
 single-thread ngspice start-up and the parallel runs, the Icarus tests of
 the Verilog models (truth tables, a three-stage buffer chain over phases
 0 to 2, and a miswired rail), the processing element's model and
@@ -493,39 +693,47 @@ larger one wins. The latch devices stay at 0.30 um.
 ``char/sizing.tcl`` steps the width of every evaluation device from
 0.30 um in 10 nm steps and takes the first that meets both bounds. Depth
 (the series devices from c to an output) 1 is run on egal_buf and depth 2
-on egal_and2, through the energy bench's input sequence. Depths 3 and 4
-have no cell yet, so a stand-in is used: a series stack of d devices to o
-and the d parallel complement devices to o_n, in D_PC and again in D_GND,
-with the cells' latch. The flip margin is the chosen width over the
-smallest width that still flips at that corner, found by six bisection
-steps down to 0.10 um. Where 0.10 um still flips, the margin is a lower
-limit (>=).
+on egal_and2, through the energy bench's input sequence. egal_nand3 is
+sized on its own schematic, leaf included, because its added devices
+load the internal nodes. Its always-off devices keep their drawn width,
+set by the leakage trim (section 2.1), and the bench runs all 64 ordered
+pairs of its states in three parallel runs. For a depth with no cell of
+its own, a stand-in is used: a series stack of d devices to o and the d
+parallel complement devices to o_n, in D_PC and again in D_GND, with the
+cells' latch. The flip margin is the chosen width over the smallest width
+that still flips at that corner, found by six bisection steps down to
+0.10 um. Where 0.10 um still flips, the margin is a lower limit (>=).
 
-The results below were printed by ``make sizing`` on 2026-12-20 (81 s on
-one core). The last five columns are the flip margins at each corner.
+The results below were printed by ``make sizing`` on 2026-12-21 (9 min
+with four parallel runs on a shared machine). The last five columns are
+the flip margins at each corner.
 
-=====  =========  ======  ========  ======  ======  ======  ======  ======
-Depth  Network    W (um)  Residual  tt      ss      ff      sf      fs
-                          (mV)
-=====  =========  ======  ========  ======  ======  ======  ======  ======
-1      egal_buf   0.30    0.5       >=3.00  >=3.00  >=3.00  >=3.00  >=3.00
-2      egal_and2  0.30    18.3      >=3.00  >=3.00  >=3.00  >=3.00  >=3.00
-3      stand-in   0.31    50.5      1.47    1.34    1.25    1.02    >=3.10
-4      stand-in   0.48    51.5      1.50    1.47    1.35    1.19    1.84
-=====  =========  ======  ========  ======  ======  ======  ======  ======
+=====  ==========  ======  ========  ======  ======  ======  ======  ======
+Depth  Network     W (um)  Residual  tt      ss      ff      sf      fs
+                           (mV)
+=====  ==========  ======  ========  ======  ======  ======  ======  ======
+1      egal_buf    0.30    0.5       >=3.00  >=3.00  >=3.00  >=3.00  >=3.00
+2      egal_and2   0.30    22.0      >=3.00  >=3.00  >=3.00  >=3.00  >=3.00
+3      egal_nand3  0.70    53.0      3.29    3.03    2.80    2.29    >=7.00
+3      stand-in    0.31    50.5      1.47    1.34    1.25    1.02    >=3.10
+4      stand-in    0.48    51.5      1.50    1.47    1.35    1.19    1.84
+=====  ==========  ======  ========  ======  ======  ======  ======  ======
 
-The central cells meet both bounds at the layout's 0.30 um floor. The
-three-deep stand-in left 54.5 mV at 0.30 um, and its flip at sf, 125 C
-needs 0.303 um. The four-deep stand-in is set by the discharge (54.2 mV
-at 0.47 um). These stand-in figures are below the design review's
-(finding R3: 0.12 to 0.20 V at 0.40 to 0.50 um for a four-deep network),
-so the two stand-ins differ, and the three- and four-input cells must be
-sized on their own schematics once they are drawn.
+The central cells meet both bounds at the layout's 0.30 um floor.
+egal_nand3 is set by the discharge. Its worst transitions end in a state
+with B = 1 and C = 0, or run between 011 and 111, where three internal
+nodes hang on the previously high output and must discharge through the
+three-deep path while the inputs still ramp. It left 123.1, 105.2 and
+90.3 mV at 0.40, 0.45 and 0.50 um, and 53.0 mV at 0.70 um, against the
+limit of 54.0 mV. The three-deep stand-in needs only 0.31 um, so a
+stand-in without the added devices says little about a real network.
 
-``make test`` runs ``char/sizing.tcl -check`` (about 10 s), which runs
-depths 1 and 2 and fails if the smallest XM width of any schematic in
-``cells/`` is below the width of its depth, or if a schematic, a
-simulation or a measure is missing.
+``make test`` runs ``char/sizing.tcl -check``, which runs depths 1 and 2
+and egal_nand3 as drawn (every ordered pair at ss and the static flips
+at every corner) and fails if the smallest network width of any
+schematic in ``cells/`` is below the width of its depth, if egal_nand3
+misses a bound, or if a schematic, a simulation or a measure is missing.
+It took 20 s with four parallel runs on 2026-12-21.
 
 6.5 Rail capacitance
 --------------------
@@ -713,11 +921,45 @@ egal_or2   6.59        10.83       1.34        2.41
 egal_xor2  12.42       17.43       2.56        4.44
 =========  ==========  ==========  ==========  ==========
 
+6.9 egal_nand3 after extraction
+-------------------------------
+
+The extracted egal_nand3 (``signoff extract`` of this revision's layout)
+gave the figures below in ``char/energy.tcl`` on 2026-12-21, with 10 fF
+on each output. Every point lies under the specification's 10 %NED with
+no output error, the hot, fast points included.
+
+==================  ====  ========  =======  =======  ======
+Corner              MHz   Eav (fJ)  %NED     %NSD     Errors
+==================  ====  ========  =======  =======  ======
+tt, 27 C, 1.2 V     1     12.00     3.27     1.18     0
+tt, 27 C, 1.2 V     10    12.71     3.09     1.11     0
+tt, 27 C, 1.2 V     100   17.77     3.28     1.12     0
+ss, 125 C, 1.08 V   1     10.27     3.16     1.13     0
+ss, 125 C, 1.08 V   10    10.99     3.14     1.11     0
+ss, 125 C, 1.08 V   100   16.62     3.83     1.04     0
+ff, 125 C, 1.2 V    1     24.84     1.67     0.56     0
+ff, 150 C, 1.32 V   1     47.12     2.36     0.67     0
+==================  ====  ========  =======  =======  ======
+
+The cycle energy depends on the final state only. At tt, 10 MHz the
+states with B = 1 and C = 0 (010 and 110) stand highest (12.91 and
+12.93 fJ on average) and the states with C = 1 and Y = 1 lowest (12.53
+to 12.61 fJ), from the remaining differences of the input rails'
+coupling to Y and Y_N (design review, I2) and of the internal nodes'
+coupling to the output lines. The rail capacitances of
+``make capacitance`` differ by 0.257 fF in total between Y and Y_N,
+0.171 fF of it to PC, because the stubs of D_PC's PC contacts cross the
+upper line, which is Y over D_PC, and those of D_GND's VSS contacts the
+lower line, which is Y over D_GND. Each part lies within the 0.3 fF design
+target.
+
 7 Montgomery processing element
 ===============================
 
 ``block/pe.v`` (module egal_pe) is a two-bit processing element of a
-Montgomery multiplier, built from the central cells. Bit-slices j = 0 and
+Montgomery multiplier, built from the central cells and egal_nand3.
+Bit-slices j = 0 and
 1 share b and q, and each forms
 
     s_j + 2 (c_h,j + c_f,j) = a_j b + q m_j + s_in,j + c_in,j
@@ -752,9 +994,11 @@ u = hs & t. A signal that skips a phase passes through an egal_buf.
 =====  ======================================  ===============================
 Stage  Cells of one slice                      Signals formed
 =====  ======================================  ===============================
-PC0    2 egal_and2, 2 egal_buf                 p, g; s_in and c_in carried
-PC1    2 egal_xor2, 2 egal_and2                hs = p ^ s_in, c_h = p & s_in,
-                                               t, k
+PC0    2 egal_and2, 2 egal_buf, 1 egal_nand3   p, g, k = q m c_in (the Y_N
+                                               of the nand3); s_in and c_in
+                                               carried
+PC1    2 egal_xor2, 1 egal_and2, 1 egal_buf    hs = p ^ s_in, c_h = p & s_in,
+                                               t; k carried
 PC2    1 egal_xor2, 1 egal_and2, 2 egal_buf    s = hs ^ t, u; k and c_h
                                                carried
 PC3    1 egal_or2, 2 egal_buf                  c_f = u | k; s and c_h carried
@@ -768,18 +1012,20 @@ Test pe-4.1 in ``tests/block.test`` forms every function that one, two
 and three stages of two-input cells (either rail, and, or, xor or a
 buffer) can make from the six inputs of a slice. It finds s in three
 stages but not c_f, so with the central cells alone the carry needs the
-fourth stage. A cell of the added family with three or four inputs can
-shorten this and will join the netlist when it is drawn.
+fourth stage. egal_nand3 forms k from the three inputs in the first
+stage, where it needed two stages of egal_and2 before, and the carry
+still takes four stages, because u needs hs and t.
 
 The cells of the whole block are counted below.
 
 ================  =====  =========================================
 Cell              Count  Use
 ================  =====  =========================================
-egal_and2         10     products, carries c_h, k and u
+egal_and2         8      products, carries c_h and u
+egal_nand3        2      k, on its Y_N
 egal_xor2         6      hs, t and s
 egal_or2          2      c_f
-egal_buf          12     signals that skip a phase
+egal_buf          14     signals that skip a phase
 sg13g2_inv_1      12     capture, one on each output rail
 sg13g2_nand2_1    12     capture, set-reset latches
 ================  =====  =========================================
@@ -868,35 +1114,41 @@ checks.tcl           DEF and database, figures and the flow's own checks
                      (procedures in ``route.tcl``)
 ===================  ==========================================================
 
-The core holds eight rows of 136 CoreSite sites, alternately N and FS,
-and each phase takes a pair of rows. A column of fill cells 3.84 um wide
+The core holds nine rows of 136 CoreSite sites, alternately N and FS.
+PC0 takes three rows, because its stage holds the 46-site egal_nand3
+beside the products and the carried inputs, and each other phase a pair
+of rows. A column of fill cells 3.84 um wide
 at the left of every row carries the supply straps. Right of it each
 bit-slice has a column of 64 sites (30.72 um), slice 0 on the left, in
 which every cell stands above the cells that drive it, so that most
 nets run up across the rows on Metal4. In the PC0 and PC1 rows the
 column is split in two halves of 32 sites, with the cells that form or
 carry p, s_in, hs and c_h on the left and those of g, c_in, t and k on
-the right. The placement of slice 0 is listed below, with each
+the right. egal_nand3 stands mirrored in the bottom row, below the cells
+that it drives. Of five placements tried, this one gave the lowest worst
+gate at the routed loads (8.15 %NED at tt against 10.4 to 19.8 %). The
+placement of slice 0 is listed below, with each
 cell's offset in sites from the left of its column. Slice 1 is the same
 64 sites further right, and kit fill cells close the gaps.
 
 ===  ======  =====  ===========================================================
 Row  Orient  Phase  Cells (offset in sites)
 ===  ======  =====  ===========================================================
-0    N       PC0    x_p0 (0), x_g0 (32)
-1    FS      PC0    x_s_in0_d (0), x_c_in0_d (32)
-2    N       PC1    x_hs0 (2), x_t0 (34)
-3    FS      PC1    x_c_h0_e (0), x_k0 (32)
-4    N       PC2    x_c_h0_d (0), x_s0_e (18), x_k0_d (49)
-5    FS      PC2    x_u0 (16)
-6    N       PC3    x_c_h0 (0), x_s0 (17), x_c_f0 (32)
-7    FS      \-     capture of c_h0 (0), s0 (17) and c_f0 (40), each an
+0    N       PC0    x_k0_e (18, mirrored)
+1    FS      PC0    x_p0 (0), x_g0 (32)
+2    N       PC0    x_s_in0_d (0), x_c_in0_d (32)
+3    FS      PC1    x_hs0 (2), x_t0 (34)
+4    N       PC1    x_c_h0_e (0), x_k0 (42)
+5    FS      PC2    x_c_h0_d (0), x_s0_e (18), x_k0_d (46)
+6    N       PC2    x_u0 (16)
+7    FS      PC3    x_c_h0 (0), x_s0 (17), x_c_f0 (32)
+8    N       \-     capture of c_h0 (0), s0 (17) and c_f0 (40), each an
                     sg13g2_inv_1 on Y, a mirrored sg13g2_inv_1 on Y_N beside
                     it and two sg13g2_nand2_1
 ===  ======  =====  ===========================================================
 
 The two inverters of a pair are mirror images and abut, so Y and Y_N
-reach pins at equal distances from their shared edge. Row 7 holds only
+reach pins at equal distances from their shared edge. Row 8 holds only
 kit cells and has no PC stripe.
 
 ``block/pc_wiring.tcl`` draws the four PC nets as special wires through
@@ -938,53 +1190,54 @@ database disagree with the router's own per-net lengths (by more than
 layer outside Metal2 to Metal4 (Metal1 only at the pins), and when a PC
 shape lies on a signal layer other than as a landing of at most 2 um
 (tests route-6.1 to route-7.9 in ``tests/route.test``). The figures of
-the present layout come from ``make block`` on 2026-12-20 on the
-revision that moved the power-clocks to Metal5 (``build/block/route.txt``
-and the flow's log). Those of the first routed layout, whose stripes ran
-on Metal3 and whose cells were spread evenly over their rows, come from
-the ``make test`` run of 2026-12-20 on the revision that added the
-always-off devices. Both are listed below.
+the present layout come from ``make block`` on 2026-12-21 on the revision
+that added egal_nand3 (``build/block/route.txt`` and the flow's log).
+Those of the layout before it, which moved the power-clocks to Metal5,
+come from ``make block`` on 2026-12-20, and those of the first routed
+layout, whose stripes ran on Metal3 and whose cells were spread evenly
+over their rows, from the ``make test`` run of 2026-12-20 on the
+revision that added the always-off devices. All three are listed below.
 
-==========================  ========================  ==========================
-Figure                      First layout              Present layout
-==========================  ========================  ==========================
-Die                         72.00 by 37.80 um         75.84 by 37.80 um
-                            (2721.6 um2)              (2866.8 um2)
-Core                        65.28 by 30.24 um         65.28 by 30.24 um
-Cells (without fill)        1480.6 um2, 75.0 %        1480.6 um2, 75.0 %
-PC stripes                  8 on Metal3               7 on Metal5
-PC vias                     60 Via2, 8 Via3           60 stacks of Via2 to Via4,
-                                                      7 TopVia1
-PC landings                 none                      110 (50 on Metal3,
-                                                      60 on Metal4)
-PC straps                   4 on Metal4, 0.20 um      4 on TopMetal1, 1.64 um,
-                            in the fill column        in the side margins
-Signal layers               Metal2 to Metal5          Metal2 to Metal4
-Signal nets                 104, all routed           104, all routed
-Wirelength                  2254.03 um                1051.34 um
-Metal3 (horizontal)         1410.2 um                 344.3 um
-Router's own wirelength     2288.65 um                1097.23 um
-Vias                        539                       446
-Violations                  0                         0
-==========================  ========================  ==========================
+==========================  ===================  ===================  ===================
+Figure                      First layout         Power-clocks on      With egal_nand3
+                                                 Metal5
+==========================  ===================  ===================  ===================
+Die                         72.00 by 37.80 um    75.84 by 37.80 um    75.84 by 41.58 um
+                            (2721.6 um2)         (2866.8 um2)         (3153.4 um2)
+Core                        65.28 by 30.24 um    65.28 by 30.24 um    65.28 by 34.02 um
+Cells (without fill)        1480.6 um2, 75.0 %   1480.6 um2, 75.0 %   1585.8 um2, 71.4 %
+PC stripes                  8 on Metal3          7 on Metal5          8 on Metal5
+PC vias                     60 Via2, 8 Via3      60 stacks of Via2    64 stacks of Via2
+                                                 to Via4, 7 TopVia1   to Via4, 8 TopVia1
+PC landings                 none                 110                  120
+PC straps                   4 on Metal4, 0.20    4 on TopMetal1,      4 on TopMetal1,
+                            um, in the fill      1.64 um, in the      1.64 um, in the
+                            column               side margins         side margins
+Signal layers               Metal2 to Metal5     Metal2 to Metal4     Metal2 to Metal4
+Signal nets                 104, all routed      104, all routed      108, all routed
+Wirelength                  2254.03 um           1051.34 um           1158.87 um
+Metal3 (horizontal)         1410.2 um            344.3 um             not summed
+Router's own wirelength     2288.65 um           1097.23 um           1207.27 um
+Vias                        539                  446                  491
+Violations                  0                    0                    0
+==========================  ===================  ===================  ===================
 
-The die is 3.84 um wider than before, because both side margins grew
-from 3.36 to 5.28 um to hold two straps each. The core is unchanged,
-because the column placement fits the rows. The Metal3 lengths are
-summed from the DEF files of the two layouts, and the present layout
-has no signal wire on Metal5.
+The die grew by one row for egal_nand3. The Metal3 lengths of the first
+two layouts are summed from their DEF files, which was not redone for
+the present layout. No layout has a signal wire on Metal5. The router
+reached the Metal3 pins of egal_nand3 without a pin-access message.
 
 signoff's routed check (``signoff run signoff/egal.toml --only routed``
-on 2026-12-20) found all four egal cells used as now drawn, 480 devices
-matched in LVS with the four PC nets (408 in the 30 egal cells, 72 in the
-24 kit cells) and no violation of the kit's KLayout DRC deck. That check
+on 2026-12-21) found all five egal cells used as now drawn, 524 devices
+matched in LVS with the four PC nets (452 in the 32 egal cells, 72 in the
+24 kit cells) and no violation of the kit's KLayout DRC deck. The run of
+2026-12-20 on the layout before it matched 480 devices. That check
 leaves out density and antennas. A separate run of the kit's
 ``run_drc.py`` on the block's GDS on 2026-12-20, outside ``make test``,
 with the script's default rules and ``--mp=2``, found only the nine
 minimum global density rules violated (M1.j to M5.j, TM1.c, TM2.c, AFil.g
-and GFil.g, one marker each), because the block has no fill. The Icarus
-test of the element (section 7.3) runs on ``block/pe.v``, which this
-layout did not change. The extraction of the routed block and the
+and GFil.g, one marker each), because the block has no fill. That run
+was not repeated on the present layout. The extraction of the routed block and the
 balance of its rails follow in sections 7.5 to 7.9.
 
 7.5 Extraction
@@ -1004,9 +1257,10 @@ no resistance, no coupling threshold) and writes the flat netlist
 ``build/block/pe.spice``. Nets inside a cell keep the instance's name
 (``x_p1/a_2158_148#``), and the fill cells' floating metal keeps the
 fill instance's. The run fails when a labelled net names no node. On the
-present layout (``make build/block/pe.spice`` on 2026-12-20) it labelled
-104 nets and wrote 480 devices and 3739 capacitors, against 5302
-capacitors on the first layout.
+present layout (``make build/block/pe.spice`` on 2026-12-21) it labelled
+108 nets and wrote 524 devices and 4320 capacitors. The layout before
+egal_nand3 gave 104 nets, 480 devices and 3739 capacitors, and the first
+layout 5302 capacitors.
 
 7.6 Second extraction
 ---------------------
@@ -1247,12 +1501,13 @@ a negative cycle energy as long as the mean stays positive.
 On the first layout, in ``signoff run signoff/egal.toml`` on 2026-12-20,
 the worst gate was x_c_h0_d at 110.43 %NED at tt and 104.31 % at ss, and
 24 of the 30 gates lay above the specification's 10 % at both corners.
-On the present layout the 30 gates were run on 2026-12-20 with
+On the layout with the power-clocks on Metal5, before egal_nand3 joined
+the block, the 30 gates were run on 2026-12-20 with
 ``tclsh char/block_gates.tcl`` at tt (27 C, 1.2 V) and with ``-process ss
--temp 125 -vdd 1.08``, on the loads of ``make pairs``. The worst gate is
+-temp 125 -vdd 1.08``, on the loads of ``make pairs``. The worst gate was
 x_s0 at 10.30 %NED at tt and 10.73 % at ss, the only one above 10 %, and
 no output sample was off its rail. The table below lists every gate on
-both layouts, with the prediction of the pair report at tt and, in the
+both those layouts, with the prediction of the pair report at tt and, in the
 ground columns, the same run at tt with every neighbouring rail and
 inner node of another cell counted as ground instead of as its phase's
 PC (``tclsh char/pairs.tcl -neighbours ground -loads
@@ -1299,15 +1554,59 @@ x_c_h1     egal_buf    PC3    30.0    32.0    9.5     2.06    2.5     2.3     0.
 On the first layout the prediction lay within 5 points of the simulation
 for 13 of the 30 gates and above it for 22, most of all on the worst
 ones (x_c_h0_d 169 against 110 %), because it is linear in the loads
-while their extra energy was no longer small against Eav. On the present
-layout it lies within 5 points for all 30 gates and above the simulation
+while their extra energy was no longer small against Eav. On the Metal5
+layout it lay within 5 points for all 30 gates and above the simulation
 for 5. With neighbours counted as ground every gate stays under 10 %
 (worst x_s_in1_d, 9.5 %), against 18 gates above 10 % before. The two
 ways of counting the neighbours make different gates the worst, and the
 coupling to the PC nets themselves is small (section 7.7), so what
 remains lies in the neighbouring rails and the grounded parts. The
-same cells with equal 10 fF loads stay under 2.3 % (section 6.1). The
-open row and its figures stand in ``signoff/pending``.
+same cells with equal 10 fF loads stay under 2.3 % (section 6.1).
+
+On the present layout, with egal_nand3, the 32 gates were run in the
+same way on 2026-12-21 (``tclsh char/block_gates.tcl`` at tt and ss, on
+the loads of ``make pairs``). Every gate lies under the specification's
+10 %NED with no output error, the worst being x_g0 at 8.15 % at tt and
+9.19 % at ss, and the two egal_nand3 gates lie at 3.6 and 5.5 %. The
+ground-counted runs and the predictions were not repeated. The gates are
+listed below.
+
+=========  ==========  =====  ======  ======  ======
+Gate       Cell        Phase  Eav fJ  tt      ss
+=========  ==========  =====  ======  ======  ======
+x_k0_e     egal_nand3  PC0    11.98   3.6     3.7
+x_k1_e     egal_nand3  PC0    11.57   5.5     5.7
+x_p0       egal_and2   PC0    4.51    3.1     2.9
+x_p1       egal_and2   PC0    4.45    2.6     2.8
+x_g0       egal_and2   PC0    4.07    8.1     9.2
+x_g1       egal_and2   PC0    4.04    8.0     9.0
+x_s_in0_d  egal_buf    PC0    3.06    5.4     5.3
+x_s_in1_d  egal_buf    PC0    2.99    1.7     1.7
+x_c_in0_d  egal_buf    PC0    2.21    3.8     3.7
+x_c_in1_d  egal_buf    PC0    2.16    4.2     3.9
+x_hs0      egal_xor2   PC1    4.39    5.0     5.3
+x_hs1      egal_xor2   PC1    4.47    7.5     6.7
+x_c_h0_e   egal_and2   PC1    4.07    3.3     3.3
+x_c_h1_e   egal_and2   PC1    3.97    3.4     3.4
+x_t0       egal_xor2   PC1    5.58    4.4     4.8
+x_t1       egal_xor2   PC1    5.55    2.8     2.0
+x_k0       egal_buf    PC1    1.80    4.6     4.6
+x_k1       egal_buf    PC1    1.79    2.0     2.6
+x_s0_e     egal_xor2   PC2    3.73    1.8     1.8
+x_s1_e     egal_xor2   PC2    3.86    2.3     2.4
+x_u0       egal_and2   PC2    4.22    4.5     4.6
+x_u1       egal_and2   PC2    4.44    3.2     3.3
+x_k0_d     egal_buf    PC2    2.12    4.5     4.3
+x_k1_d     egal_buf    PC2    2.13    4.2     4.0
+x_c_h0_d   egal_buf    PC2    1.65    5.0     4.9
+x_c_h1_d   egal_buf    PC2    1.65    3.4     3.3
+x_c_f0     egal_or2    PC3    4.44    1.2     1.1
+x_c_f1     egal_or2    PC3    4.45    1.2     1.1
+x_s0       egal_buf    PC3    1.91    4.7     4.8
+x_s1       egal_buf    PC3    1.91    4.0     3.8
+x_c_h0     egal_buf    PC3    1.94    3.4     3.3
+x_c_h1     egal_buf    PC3    1.94    2.3     2.1
+=========  ==========  =====  ======  ======  ======
 
 7.10 Block energy bench
 -----------------------
@@ -1493,8 +1792,18 @@ Y, Y_N     internal power on PC       energy from PC and VDD over idle,
 
 The arc tables are indexed by the PC transition (0.1 to 150 ns, which
 covers the 1.5, 15 and 150 ns ramps of the 100, 10 and 1 MHz trapezoids)
-and by the load on the output that rises (0.5 to 20 fF). The delay is the
-slowest over the input states that raise that output. The other output
+and by the load on the output that rises (0.5 to 20 fF). The delay is
+that of the slowest input state that raises the output. Every such state
+is run at one point, a 5 ns PC transition and 5 fF, and the full tables
+are run for the state with the slowest rise there and for the one with
+the slowest fall, each entry the larger of the two. The energy is the
+mean over the states, scaled at the other transitions by the ratio found
+at 5 ns. The rise and fall picks differ on egal_or2, whose slowest rise
+is state 3 and slowest fall state 2. Against tables over every state at
+every point, this changed no delay, slew, setup, hold, capacitance or
+leakage of the central cells and the power by 0.31 % at most, and the
+state picked at 5 ns was the slowest rise at all 35 points of every
+output (one fall point of egal_xor2 differs by 0.0007 ps). The other output
 carries the smallest load of the index, as a table of one output's load
 assumes. Its load hardly matters: at a 50 ns PC transition with 5 fF on
 Y, egal_and2 lagged PC by 514 ps with 0.5 fF or with 5 fF on Y_N.
@@ -1552,7 +1861,8 @@ does not run the timing checks.
 The table below gives the PC-to-output rise delay at 10 fF, the slowest
 of Y and Y_N, at the PC transitions of the 100, 10 and 1 MHz trapezoids,
 and the fall delay at 15 ns, from the libraries of ``make characterise``
-on 2026-12-20 (ns). The output lags PC by less than a nanosecond at tt,
+on 2026-12-20 (ns), and for egal_nand3 from the committed libraries of
+2026-12-21. The output lags PC by less than a nanosecond at tt,
 so in a four-phase block the output's ramp is PC's own.
 
 ==========  ======  ========  ========  ========  ========
@@ -1562,14 +1872,25 @@ egal_buf    tt      0.284     0.361     0.374     0.852
 egal_and2   tt      0.455     0.700     0.724     0.998
 egal_or2    tt      0.455     0.700     0.724     0.995
 egal_xor2   tt      0.444     0.673     0.694     0.967
+egal_nand3  tt      0.517     0.830     0.899     1.135
 egal_buf    ss      0.490     0.857     0.952     1.805
 egal_and2   ss      0.692     1.529     1.797     2.113
 egal_or2    ss      0.691     1.528     1.797     2.108
 egal_xor2   ss      0.678     1.477     1.721     2.043
+egal_nand3  ss      0.763     1.704     2.111     2.373
 ==========  ======  ========  ========  ========  ========
 
 At tt the PC pin carries 6.1 fF (egal_buf) to 12.4 fF (egal_or2), the
-input rails 2.1 to 6.3 fF, and the cells leak 53 to 90 pW with PC high.
+input rails 2.1 to 6.3 fF, and the central cells leak 53 to 90 pW with
+PC high. egal_nand3 leaks 312.8 pW at tt and 1020.6 pW at ss, because
+its 28 network devices are 0.70 um wide and four of them are always off.
+
+The arc decks step at most PC's ramp over 400 and at least 2 ps. At the
+0.1 ns transition the ramp over 400 is 0.42 ps over an 11 ns run, about
+half of a cell's characterisation time, and the 2 ps floor moved no
+table entry of the five cells at tt or ss by more than 0.09 % or 0.1 ps
+against a run without it (2026-12-21). It cut the characterisation of
+the five cells from 1904 to 1184 s summed over the targets.
 
 8.5 Sign-off and own checks
 ---------------------------
@@ -1583,8 +1904,11 @@ null inputs, the output that was high floats near the pMOS threshold,
 which neither the Liberty nor the Verilog can describe, so that step is
 marked as not judged. That part of the period is covered by the energy
 bench's output check, which requires both outputs within 10 % of 0 V at
-the end of the next idle (section 6.1). The liberty check passes for all
-four cells at tt and ss, and the arcs check simulates the PC-rise delays
+the end of the next idle (section 6.1). Each cell gives the check its
+legal inputs, every pair complementary, for example
+"(A ^ A_N) & (B ^ B_N) & (C ^ C_N)" for egal_nand3, whose vectors run
+260 steps over its 64 ordered pairs. The liberty check passes for all
+five cells at tt and ss, and the arcs check simulates the PC-rise delays
 and transitions and the pin capacitances.
 
 In the ``make test`` run of 2026-12-20 on the revision that added the
@@ -1595,6 +1919,11 @@ points saved 6 to 9 ns apart on an 83 ns ramp and gives 469.5 and
 660.8 ps. The same cases at a 0.01 ns step give the tables' 514 and
 709.2 ps, and ``tests/built/arcs.test`` holds the tables to such runs
 within 1 %. Both items stay open in ``signoff/pending`` with that reason.
+On 2026-12-21 the egal_and2 item passed in one run and failed in another,
+as the saved points fell. egal_nand3 adds the third such item, PC to Y_N
+at a 50 ns transition and 10 fF at tt, where the check read 809.4 ps from
+points up to 9.2 ns apart against the table's 862.4 ps, which a 0.01 ns
+step gives (``tests/built/arcs.test``).
 
 signoff does not simulate setup, hold, the PC-fall arcs or the energy
 with these vectors. ``char/protocol.tcl`` checks them on the committed

@@ -6,11 +6,6 @@
 // Every cell takes its inputs from the phase before its own, so the block
 // inputs belong to phase 3 of the period before and all outputs come out on
 // PC3, ready for the PC0 stage of the next element.
-//
-// The full-adder carry is c_f = u | k, with u = hs & (g ^ c_in) and the
-// generate term k = g & c_in = q m c_in. k is formed in PC0 by an egal_nand3
-// of q, m and c_in, whose Y_N is the product and Y its complement, and is
-// then only carried to PC3.
 
 module egal_pe (
     a0,     a0_n,     a1,     a1_n,
@@ -64,7 +59,8 @@ module egal_pe (
     egal_buf x_c_in0_d (.Y(c_in0_d), .Y_N(c_in0_d_n), .A(c_in0), .A_N(c_in0_n), .PC(PC0));
     egal_buf x_c_in1_d (.Y(c_in1_d), .Y_N(c_in1_d_n), .A(c_in1), .A_N(c_in1_n), .PC(PC0));
 
-    // carry-in generate, on Y_N
+    // The generate term k = g c_in = q m c_in is taken from the Y_N of an
+    // egal_nand3, whose outputs are therefore swapped.
     egal_nand3 x_k0_e (.Y(k0_e_n), .Y_N(k0_e), .A(q), .A_N(q_n), .B(m0), .B_N(m0_n),
                        .C(c_in0), .C_N(c_in0_n), .PC(PC0));
     egal_nand3 x_k1_e (.Y(k1_e_n), .Y_N(k1_e), .A(q), .A_N(q_n), .B(m1), .B_N(m1_n),

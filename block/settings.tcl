@@ -26,12 +26,11 @@ set slice    64
 # Cells of one bit-slice, row by row from the bottom, each with its
 # offset in sites from the left of the slice's column. Slice j replaces
 # % by j, and slice 1 stands one column to the right of slice 0. Rows 0
-# to 2 carry phase 0 and rows 2k+1 and 2k+2 phase k, except the top row,
-# which holds the capture. A name with the suffix :mirror is placed as
-# the mirror image of its row's orientation, so the two capture
-# inverters of a pair face each other. The nand3 is mirrored so that
-# its outputs, drawn in the left half of the cell, stand under the
-# buffers of k.
+# to 2 carry phase 0, rows 2k+1 and 2k+2 phase k, and the top row the
+# capture. A name with the suffix :mirror is placed as the mirror image
+# of its row's orientation, so that the capture inverters of a pair face
+# each other and the nand3's outputs, drawn in its left half, stand
+# under the buffers of k.
 set placement {
     {x_k%_e:mirror 18}
     {x_p%      0  x_g%      32}

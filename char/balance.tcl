@@ -15,8 +15,7 @@ namespace eval egal::balance {
         sg13_hv_pmos pmos
     }
 
-    # most added devices per copy, and most count vectors over all orders
-    # and leaves, that the search tries
+    # search limits, devices and vectors
     variable depth  12
     variable visits 200000
 
@@ -213,10 +212,7 @@ proc egal::balance::rails {cell ports} {
 # Classification
 #-----------------------------------------------------------------------
 
-# Copy of a group that reaches neither PC nor VSS when it is a balance
-# leaf: one internal node, joined to Y and to Y_N by the two rails of
-# one input, and to nothing else but by always-off devices. The leaf of
-# D_PC has its true rail on Y and that of D_GND on Y_N. "" otherwise.
+# copy of a balance leaf
 proc egal::balance::leaf_copy {rails nodes devices} {
     if {[llength $nodes] != 1} {
         return ""
@@ -444,10 +440,8 @@ proc egal::balance::components {nodes on} {
 
 # One copy in one input state with PC high. Levels are 1 (PC's), 0
 # (VSS's), float (no conducting way to c or an output) or clash (ways to
-# both levels). An off device bridges when its nodes sit at the two
-# levels, and its endpoints on c, Y or Y_N are its terminal endpoints.
-# Returns a dict: value target paths series floating clashing short
-# levels bridging (count 4a) endpoints (count 4b) bridges (their names).
+# both levels). An off device between the two levels is a bridge, counted
+# in 4a, and its ends on c, Y or Y_N are counted in 4b.
 proc egal::balance::evaluate_copy {classified copy state} {
     set cell [dict get $classified cell]
     set rails [dict get $classified rails]
@@ -597,12 +591,9 @@ proc egal::balance::mismatches {classified} {
 # Input order and balance leaves
 #-----------------------------------------------------------------------
 
-# Levels of the inputs in D_PC. A device's level is the fewest devices
-# from PC to its far end, not counting ways through an output; devices
-# that PC reaches only through an output, such as a balance leaf, and
-# always-off devices have none. Returns a dict: levels (input -> least
-# level of a device on either rail) and outer (inputs, in the cell's
-# order, with such a device on Y or Y_N).
+# A device's level is the fewest devices from PC to its far end without
+# passing an output. Balance leaves, reached only through an output, and
+# always-off devices have none.
 proc egal::balance::layers {classified} {
     set rails [dict get $classified rails]
     set network {}
@@ -663,7 +654,7 @@ proc egal::balance::layers {classified} {
     return [dict create levels $levels outer $outer]
 }
 
-# inputs from PC towards the outputs, by level and then in the cell's order
+# inputs by level from PC
 proc egal::balance::order {classified} {
     set levels [dict get [layers $classified] levels]
     set ranked {}
@@ -677,7 +668,7 @@ proc egal::balance::order {classified} {
     return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
 }
 
-# every order of the items, in lexicographic order of positions
+# permutations in lexicographic order
 proc egal::balance::permutations {items} {
     if {[llength $items] <= 1} {
         return [list $items]
@@ -692,10 +683,7 @@ proc egal::balance::permutations {items} {
     return $result
 }
 
-# Exchanges of inputs that leave the cell's function unchanged, each as
-# input -> input, the identity first and the rest in lexicographic order.
-# Moving the gates of each input to its image gives a network of the
-# same function with the inputs on other levels.
+# function-preserving exchanges, identity first
 proc egal::balance::symmetries {cell} {
     set inputs [egal::cells::inputs $cell]
     set count [llength $inputs]
@@ -724,7 +712,7 @@ proc egal::balance::symmetries {cell} {
     return $result
 }
 
-# schematic with the gates of each input moved to its image
+# gates moved to their images
 proc egal::balance::relabel {schematic mapping} {
     set devices {}
     foreach device [dict get $schematic devices] {
@@ -744,7 +732,7 @@ proc egal::balance::relabel {schematic mapping} {
     return $schematic
 }
 
-# device name of the given prefix not yet used in the schematic
+# unused device name
 proc egal::balance::free_name {schematic prefix} {
     set used [lmap device [dict get $schematic devices] {dict get $device name}]
     set number 1
@@ -754,16 +742,13 @@ proc egal::balance::free_name {schematic prefix} {
     return $prefix$number
 }
 
-# nMOS network device as a dict, as read by device
+# nMOS device in parsed form
 proc egal::balance::network_device {name drain gate source model w l} {
     return [dict create name $name drain $drain gate $gate source $source \
         body VSS model $model kind nmos w $w l $l]
 }
 
-# Adds a balance leaf on each input to both copies: a new node joined to
-# the copy's o by the true rail and to its o_n by the false rail. The
-# leaf devices take the size of the first D_PC device on the input.
-# Returns the schematic and the leaves as {input D_PC-node D_GND-node}.
+# balance leaves on the inputs
 proc egal::balance::add_leaves {schematic classified inputs} {
     set taken {0}
     foreach copy {D_PC D_GND} {
@@ -803,7 +788,7 @@ proc egal::balance::add_leaves {schematic classified inputs} {
     return [list $schematic $leaves]
 }
 
-# adds always-off devices, each as {D_PC-pair D_GND-pair}
+# always-off devices on node pairs
 proc egal::balance::add_dummies {schematic pairs} {
     variable dummy_model
     variable dummy_width
@@ -819,7 +804,7 @@ proc egal::balance::add_dummies {schematic pairs} {
     return $schematic
 }
 
-# every subset of the items, each in item order
+# subsets in item order
 proc egal::balance::subsets {items} {
     set result [list {}]
     foreach item $items {
@@ -834,8 +819,7 @@ proc egal::balance::subsets {items} {
 # Search for added devices
 #-----------------------------------------------------------------------
 
-# -1, 0 or 1 as integer list a comes before, with or after b, element by
-# element, a shorter list first when one begins the other
+# lexicographic compare of integer lists
 proc egal::balance::compare {a b} {
     foreach x $a y $b {
         if {$x eq ""} {
@@ -869,9 +853,7 @@ proc egal::balance::normalise {vector sizes} {
     return $result
 }
 
-# Fewest further effects that a normalised vector needs: in each part the
-# greatest value less the least must be closed, and one effect closes at
-# most its own spread over the part. -1 when no effect can close it.
+# lower bound on effects still needed
 proc egal::balance::shortfall {vector sizes spreads} {
     set needed 0
     set start 0
@@ -893,13 +875,9 @@ proc egal::balance::shortfall {vector sizes spreads} {
 }
 
 # Smallest multiset of effects whose sum, added to start, makes every
-# part of the vector constant; parts are given by their sizes. Breadth
-# first over normalised count vectors, keeping for each vector the least
-# sorted list of effect indices that reaches it, so the set found is the
-# least of the smallest ones whatever the order in which vectors are
-# met. Vectors that cannot reach balance within the depth are dropped.
-# Returns a dict: found, picks (ascending indices) and vectors (how many
-# were kept); more than visits vectors is an error.
+# part of the vector constant; parts are given by their sizes. Each
+# vector keeps the least sorted list of effect indices that reaches it,
+# so that the result does not depend on the order of the search.
 proc egal::balance::search {start sizes effects {depth 12} {visits 200000}} {
     set total 0
     foreach size $sizes {
@@ -973,8 +951,7 @@ proc egal::balance::search {start sizes effects {depth 12} {visits 200000}} {
     return [dict create found 0 picks {} vectors [dict size $seen]]
 }
 
-# both counts as one vector: 4a and 4b of D_PC, then of D_GND, each over
-# the states
+# both counts as one vector
 proc egal::balance::counts {rows} {
     set vector {}
     foreach name {D_PC D_GND} {
@@ -987,12 +964,10 @@ proc egal::balance::counts {rows} {
     return $vector
 }
 
-# Node pairs of D_PC that an always-off device may join, each with its
-# mirror in D_GND and its effect on the vector of counts: one bridge
-# where its nodes differ in level, with as many terminal endpoints as the
-# pair has terminals. Pairs of Y with Y_N are left out, since such a
-# device would reach neither PC nor VSS, and so are pairs that never
-# differ in level.
+# Node pairs of D_PC that an always-off device may join, with their
+# mirrors in D_GND and their effects on the counts. Pairs of Y with Y_N
+# are left out, since such a device would reach neither PC nor VSS, and
+# so are pairs that never differ in level.
 proc egal::balance::candidates {classified rows} {
     set order [list {*}[dict get $classified copies D_PC nodes] Y Y_N PC]
     set result {}
@@ -1026,10 +1001,7 @@ proc egal::balance::candidates {classified rows} {
     return $result
 }
 
-# The configuration to take among those tied at the fewest devices: the
-# fewest leaves, then the schematic's own order before the others, then
-# the leaves on the inputs that come first. Each is a dict with key
-# {leaves rank leaf-positions ...}.
+# least key among tied configurations
 proc egal::balance::best {configurations} {
     set chosen [lindex $configurations 0]
     foreach configuration [lrange $configurations 1 end] {
@@ -1040,13 +1012,7 @@ proc egal::balance::best {configurations} {
     return $chosen
 }
 
-# The fewest devices per copy, always-off ones and balance leaves (two
-# devices each), that make both counts equal in both copies, over every
-# order of the inputs that keeps the function and every set of leaves on
-# inputs next to the outputs. Iterative deepening on the number of added
-# devices finds every tied configuration at the least number. Returns a
-# dict: order mapping leaves dummies added vectors (count vectors kept
-# over all searches) schematic (the cell with everything added).
+# fewest added devices for balance
 proc egal::balance::propose {schematic} {
     variable depth
     variable visits
@@ -1087,7 +1053,7 @@ proc egal::balance::propose {schematic} {
         incr rank
     }
 
-    # iterative deepening over the number of added devices
+    # iterative deepening on added devices
     set sizes [lrepeat 4 [expr {1 << [llength $inputs]}]]
     set spent 0
     for {set total 0} {$total <= $depth} {incr total} {
@@ -1121,8 +1087,8 @@ proc egal::balance::propose {schematic} {
     error "no set of at most $depth added devices per copy makes both counts equal"
 }
 
-# The proposed schematic must hold every rule; a leaf or a rewired gate
-# that adds a path from c or leaves a node floating is an error.
+# Check the proposal against every rule again, since a leaf or a rewired
+# gate may add a path from c or leave a node floating.
 proc egal::balance::recheck {proposal} {
     set result [analyse [dict get $proposal schematic] 0]
     set messages {}
@@ -1141,7 +1107,7 @@ proc egal::balance::recheck {proposal} {
 # Analysis
 #-----------------------------------------------------------------------
 
-# rows of both copies over every legal input state
+# rows of both copies
 proc egal::balance::tabulate {classified} {
     set count [llength [dict get $classified inputs]]
     set rows [dict create]
@@ -1156,11 +1122,7 @@ proc egal::balance::tabulate {classified} {
     return $rows
 }
 
-# Every rule over every legal input state, and for a cell that fails
-# rule 4 only, the search. Returns a dict: cell path inputs order latch
-# labels rows (copy -> per-state dicts) rules (number -> {ok messages})
-# series bridging endpoints (copy -> {least greatest} or "") proposal
-# (from propose, or "") and note (why there is no proposal).
+# every rule over every state
 proc egal::balance::analyse {schematic {searching 1}} {
     set classified [classify $schematic]
     set inputs [dict get $classified inputs]

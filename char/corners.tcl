@@ -136,10 +136,9 @@ proc egal::corners::run {folder family cell point seed netlist changed} {
     return [list $family $cell $point $seed [label $cell $point $seed] $deck $text $place $changed]
 }
 
-# Egal runs are launched ahead of kit runs and, in each family, cells
-# with more inputs first, so that the long three-input runs do not end
-# the pool on their own. lsort is stable, so the runs of one cell keep
-# their order.
+# Launch egal runs before kit runs and cells with more inputs first, so
+# that the long three-input runs do not finish the pool alone. The sort
+# is stable, so the runs of one cell keep their order.
 proc egal::corners::order {runs} {
     set keys [lmap run $runs {
         lassign $run family cell
@@ -149,7 +148,7 @@ proc egal::corners::order {runs} {
     return [lsort -indices -integer -decreasing $keys]
 }
 
-# run and read every deck, rows in the order of the runs
+# run and read every deck
 proc egal::corners::run_all {runs jobs} {
     set order [order $runs]
     set pool [lmap index $order {lrange [lindex $runs $index] 4 end}]

@@ -17,10 +17,10 @@ namespace eval egal::liberty {
     variable slews  {0.1 0.5 1.5 5 15 50 150}
     # output load (pF)
     variable loads  {0.0005 0.002 0.005 0.01 0.02}
-    # Point at which every state runs before the full tables of the
-    # slowest. A deck in the middle of both indexes costs a twelfth of one
-    # at 0.1 ns, and in the full tables of the central cells the state
-    # slowest there was the slowest at every point, to within 0.001 ps.
+    # Every state runs at this point, and only the slowest over the full
+    # tables. A deck here costs a twelfth of one at 0.1 ns, and in the
+    # central cells' full tables the state slowest here was the slowest at
+    # every point, to within 0.001 ps.
     variable point_slew 5
     variable point_load 0.005
     # PC transitions of the setup and hold tables (ns), and the load there
@@ -31,10 +31,10 @@ namespace eval egal::liberty {
     # time steps per PC ramp, in the arc decks and the constraint decks
     variable steps  400
     variable constraint_steps 100
-    # Least step of the arc decks (s). At a 0.1 ns transition, ramp/400 is
-    # 0.42 ps over the whole 11 ns run, about half of a cell's time. A 2 ps
-    # step moved no table entry of the five cells at tt or ss by more than
-    # 0.09 % or 0.1 ps.
+    # Least step of the arc decks (s). At a 0.1 ns transition ramp/400 is
+    # 0.42 ps over an 11 ns run, and those decks took about half of each
+    # cell's characterisation. A 2 ps step moved no table entry of the
+    # five cells at tt or ss by more than 0.09 % or 0.1 ps.
     variable least_step 2e-12
 }
 source [file join $egal::liberty::here bench.tcl]
@@ -342,7 +342,7 @@ proc egal::liberty::output {value} {
     return [expr {$value ? "Y" : "Y_N"}]
 }
 
-# numbers of the states that raise an output
+# states that raise an output
 proc egal::liberty::raising {cell output} {
     set result {}
     foreach state [states $cell] {
@@ -354,9 +354,7 @@ proc egal::liberty::raising {cell output} {
     return $result
 }
 
-# State with the largest figure under key at the point's load, from the
-# figures of every state at the point (state -> one dict a load). A tie
-# goes to the lowest state number.
+# slowest state at the point
 proc egal::liberty::slowest {point expected key} {
     variable loads
     variable point_load
@@ -390,8 +388,7 @@ proc egal::liberty::slowest {point expected key} {
     return $best
 }
 
-# The recorded slowest states must follow from the figures at the point,
-# and the other PC transitions must hold those states alone.
+# recorded slowest states
 proc egal::liberty::check_slowest {figures output} {
     variable slews
     set cell [dict get $figures cell]
@@ -448,9 +445,8 @@ proc egal::liberty::measure {cell corner netlist folder} {
     }
     dict set result point [dict create slew $point_slew load $point_load]
 
-    # Full tables of the state with the slowest rise and of the one with
-    # the slowest fall. The fall is picked apart because in egal_or2 the
-    # slowest rise and the slowest fall come from different states.
+    # Full tables of the slowest rise and of the slowest fall, picked apart
+    # because in egal_or2 they come from different states.
     foreach output {Y Y_N} {
         set raised [raising $cell $output]
         if {[llength $raised] == 0} {
@@ -557,7 +553,7 @@ proc egal::liberty::numbers {values {format %.5g}} {
     return [join [lmap value $values {format $format $value}] ", "]
 }
 
-# one figure of the states run at one PC transition and load
+# figure of each state run
 proc egal::liberty::column {arcs slew states index key} {
     return [lmap state $states {dict get [lindex [dict get $arcs $slew $state] $index] $key}]
 }
@@ -566,10 +562,8 @@ proc egal::liberty::mean {values} {
     return [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
 }
 
-# Table of one output per PC transition and load: the largest figure of
-# the states run there, or for energy their mean. Away from the point
-# only the slowest states are run, so their mean energy is scaled by the
-# mean over every state against theirs at the point.
+# Away from the point only the slowest states are run, so their mean
+# energy is scaled by the mean of every state over theirs at the point.
 proc egal::liberty::table {figures output key {pick max}} {
     variable slews
     variable loads

@@ -164,7 +164,7 @@ proc egal::transitions::span {panel} {
     return [expr {[llength [dict get $panel rows]] * $pitch > $panel_width ? $columns : 1}]
 }
 
-# row, column and span of every panel, in order
+# panel rows, columns and spans
 proc egal::transitions::place {panels} {
     variable columns
     set places {}

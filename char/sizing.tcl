@@ -46,7 +46,7 @@ namespace eval egal::sizing {
         egal_nand3  3
     }
 
-    # cells sized on their own schematics, and widths quoted for them
+    # own-schematic cells, quoted widths
     variable own     {egal_nand3}
     variable quoted  {0.40 0.45 0.50}
 }
@@ -68,10 +68,9 @@ proc egal::sizing::grid {first step k} {
     return [expr {(round($first * 1000) + $k * round($step * 1000)) / 1000.0}]
 }
 
-# First width on the grid for which the command prefix test returns true.
-# count is the number of steps above first that may be tried. The
-# command prefix ahead, where given, is called with each batch of the
-# next widths before they are tested, so that it can run them at once.
+# First grid width that passes test, at most count steps above first.
+# The prefix ahead gets each batch of widths before they are tested, so
+# that they can be simulated in parallel.
 proc egal::sizing::search {test first step count {ahead {}} {batch 1}} {
     for {set k 0} {$k <= $count} {incr k} {
         if {[llength $ahead] && $k % $batch == 0} {
@@ -141,8 +140,8 @@ proc egal::sizing::device_width {line} {
     return [expr {$metres * 1e6}]
 }
 
-# An XM device with its gate on VSS is always off. It only balances the
-# leakage, so it keeps its drawn width and is not an evaluation device.
+# A device gated by VSS only balances leakage, so it keeps its drawn
+# width and is not sized.
 proc egal::sizing::always_off {line} {
     return [string equal -nocase [lindex $line 2] VSS]
 }
@@ -178,8 +177,7 @@ proc egal::sizing::ports {lines} {
     return $rest
 }
 
-# The subcircuit renamed, with every evaluation device at the given
-# width. A width of "drawn" keeps the schematic's own widths.
+# subcircuit renamed and resized
 proc egal::sizing::resize {text cell width name} {
     set lines [egal::spice::subcircuit $text $cell]
     set count 0
@@ -204,7 +202,7 @@ proc egal::sizing::resize {text cell width name} {
     return [join $result \n]
 }
 
-# width as it appears in deck titles and run names
+# width tag for run names
 proc egal::sizing::tag {width} {
     if {$width eq "drawn"} {
         return drawn
@@ -247,8 +245,7 @@ proc egal::sizing::stack {depth width name} {
     return [join $lines \n]
 }
 
-# Network of one depth: the reference cell's schematic where there is
-# one and the stand-in above.
+# network of one depth
 proc egal::sizing::network {depth folder} {
     variable references
     if {![string is integer -strict $depth] || $depth < 1} {
@@ -280,9 +277,7 @@ proc egal::sizing::network {depth folder} {
     return $network
 }
 
-# Network of a cell's own schematic. States run from a warm-up state
-# through every ordered pair, and pairs are the static changes that flip
-# the output.
+# network of a cell's schematic
 proc egal::sizing::schematic {cell depth folder} {
     set inputs [egal::cells::inputs $cell]
     set path [file join $folder $cell.spice]
@@ -392,8 +387,7 @@ proc egal::sizing::residual_deck {network width} {
     return [join $lines \n]\n
 }
 
-# largest residual of the run in V, with the transition that left it;
-# the first of equal residuals is taken
+# largest residual and its transition
 proc egal::sizing::residual_worst {network log} {
     set states [dict get $network states]
     set names {}
@@ -415,10 +409,10 @@ proc egal::sizing::residual_value {network log} {
     return [lindex [residual_worst $network $log] 0]
 }
 
-# The network's state sequence in parts of at most cycles transitions,
-# so that a long sequence runs side by side. Each part starts with the
-# last state of the part before as its warm-up, which is enough because
-# every internal node is tied to c or to an output in every state.
+# Split the states into parts of at most cycles transitions, so that a
+# long sequence runs in parallel. Each part repeats the last state of the
+# one before as its warm-up, which is enough because every internal node
+# is tied to c or to an output in every state.
 proc egal::sizing::parts {network} {
     variable cycles
     set states [dict get $network states]
@@ -523,8 +517,7 @@ namespace eval egal::sizing {
     variable flip_cache     [dict create]
 }
 
-# Runs decks given as name -> text, each in a folder of its own under
-# the run folder, at most jobs at a time. Returns name -> log.
+# run decks in parallel
 proc egal::sizing::simulate {decks} {
     variable base
     variable jobs
@@ -548,9 +541,7 @@ proc egal::sizing::simulate {decks} {
     return $result
 }
 
-# Simulates every run not yet known, given as {network width corner},
-# where an empty corner is the discharge run, all in one batch. The
-# worst of a discharge split in parts is the first largest of its parts.
+# uncached runs in one batch
 proc egal::sizing::prefetch {runs} {
     variable residual_cache
     variable flip_cache
@@ -622,7 +613,7 @@ proc egal::sizing::residual {network width} {
     return [lindex [dict get $residual_cache [list [dict get $network cell] [tag $width]]] 0]
 }
 
-# states before and after the transition that left the residual
+# transition of the worst residual
 proc egal::sizing::worst {network width} {
     variable residual_cache
     prefetch [list [list $network $width ""]]
@@ -635,12 +626,12 @@ proc egal::sizing::flips {network corner width} {
     return [dict get $flip_cache [list [dict get $network cell] $corner [tag $width]]]
 }
 
-# residuals of the widths ahead of a search step, in one batch
+# residuals ahead of the search
 proc egal::sizing::ahead {network widths} {
     prefetch [lmap width $widths {list $network $width ""}]
 }
 
-# both bounds; the flips run only once the discharge is met
+# both bounds, discharge first
 proc egal::sizing::meets {network width} {
     variable corners
     variable discharge
@@ -657,8 +648,7 @@ proc egal::sizing::meets {network width} {
     return 1
 }
 
-# Width, residual and flip margins of one network. The check runs
-# neither the margins nor widths ahead of the search, because its
+# The check runs no flip margins and no widths ahead, because its
 # verdict needs no margin and the drawn widths pass at the first step.
 proc egal::sizing::size {network {check 0}} {
     variable first
@@ -688,8 +678,7 @@ proc egal::sizing::size {network {check 0}} {
     return $result
 }
 
-# Both bounds on the schematic as drawn: the residual with its
-# transition, and the flip at each corner.
+# both bounds at drawn widths
 proc egal::sizing::as_drawn {network} {
     variable corners
     variable discharge
@@ -750,7 +739,7 @@ proc egal::sizing::compare {widths required} {
     return $failures
 }
 
-# bounds missed by a schematic as drawn
+# bounds missed as drawn
 proc egal::sizing::judge {result} {
     variable corners
     variable discharge
@@ -773,7 +762,7 @@ proc egal::sizing::judge {result} {
 # Report
 #-----------------------------------------------------------------------
 
-# transition as the input bits before and after, first input leftmost
+# transition as input bits
 proc egal::sizing::transition {network pair} {
     set count [llength [dict get $network inputs]]
     return [join [lmap state $pair {format %0*b $count $state}] " to "]
@@ -795,7 +784,7 @@ proc egal::sizing::print_values {result} {
 }
 
 # A margin marked ">=" is a lower limit, because the network still
-# flipped at the floor of the bisection, and "-" was not run.
+# flipped at the floor of the bisection. A "-" was not run.
 proc egal::sizing::print_table {results} {
     variable corners
     set heading [format "%-5s  %-10s  %-8s  %-11s  %-10s" depth network width_um residual_mv residual_%]
@@ -819,7 +808,7 @@ proc egal::sizing::print_table {results} {
     }
 }
 
-# residual of a cell at each quoted width
+# residual at each quoted width
 proc egal::sizing::print_quoted {network} {
     variable quoted
     set cell [dict get $network cell]
@@ -910,9 +899,9 @@ proc egal::sizing::main {argv} {
         lappend schematics [schematic $cell [dict get $depths $cell] $folder]
     }
 
-    # The check's runs go in one batch, longest first, so that the wall
-    # time is about that of the slowest run. The depths' flips are run
-    # ahead of their discharge, which they almost always pass.
+    # Run the whole check in one batch, longest first, so that it takes
+    # about as long as its slowest run. The depths' flips do not wait for
+    # their discharge, which almost always passes.
     if {$check} {
         set runs {}
         foreach network $schematics {

@@ -36,7 +36,7 @@ proc egal::vectors::sequence {cell} {
     return $vectors
 }
 
-# allowed inputs: every pair complementary
+# every input pair complementary
 proc egal::vectors::legal {cell} {
     return [join [lmap input [egal::cells::inputs $cell] {string cat "($input ^ ${input}_N)"}] " & "]
 }

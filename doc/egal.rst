@@ -383,8 +383,8 @@ Each pin of a pair is a shifted copy of its partner: A and A_N are the two
 Metal3 buses, B and B_N the two halves of the pair on s2, and C and C_N
 the two segments on s3. The router reaches the Metal1 pins from Metal2
 or through a Via2 and Via1 stack, because no Metal2 lies over them, and
-the Metal3 pins directly. The access was reviewed with its failing cases
-before the cell was signed off (design review, section 11).
+the Metal3 pins directly. The failing cases of this access are worked in
+the design review, section 11.
 
 4 Layout
 ========

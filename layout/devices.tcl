@@ -12,9 +12,7 @@ namespace eval egal {
     variable tie_contact_y 0.38
     variable runner_bottom 0.25
 
-    # evaluation device width, and how gates on VSS reach it: rail (a
-    # contact under the neighbouring output contact) or runner (a poly
-    # runner under the whole device row)
+    # network device width, and the tie of gates on VSS (rail or runner)
     variable network_width 0.30
     variable off_gates     rail
 
@@ -185,7 +183,7 @@ proc egal::strip {row first spec {width ""}} {
         lappend widths $gate_width
     }
 
-    # diffusion, stepped down around each narrower gate
+    # stepped diffusion
     set x [expr {[slot_x $first] - 0.15}]
     foreach gate_width $widths k [lsearch -all $widths *] {
         if {$gate_width >= $width - 1e-9} {
@@ -264,9 +262,9 @@ proc egal::gate_to_rail {x contact_x} {
     rect metal1 [expr {$contact_x - 0.13}] 0 [expr {$contact_x + 0.13}] [expr {$y + 0.08}]
 }
 
-# Poly runner under the device row, below every gate's end cap, that
-# holds the gates of the always-off devices on VSS. contacts: x of its
-# contacts to the VSS rail, each where no Metal1 runs beneath the row.
+# Poly runner to VSS for the always-off gates. It runs under the whole
+# device row, below every gate's end cap, and its contacts must stand
+# where no Metal1 runs beneath the row.
 proc egal::runner {contacts} {
     variable runner_gates
     variable runner_bottom

@@ -23,12 +23,11 @@ set outputs [egal::lines]
 # Inputs
 #-----------------------------------------------------------------------
 
-# B: both copies on the two lower tracks, swapped at the twist
+# B pair on s1 and s2
 set b [egal::swap 21 s1 s2 B_N 7.5 37.5 B 4.5 36.5]
 
-# A: a Metal3 bus over D_PC between two stacks on the top track, then
-# the twist's swap onto the third track; A_N the mirror image. Metal3
-# keeps A clear of the output lines, which Metal2 would couple to it.
+# A pair on Metal3 over each copy. Magic couples a Metal2 bus this long
+# to the output lines below, and unequally to Y and Y_N.
 egal::track A s4 3.0 3.5
 egal::stack 3.5 s4 top
 set a_pin [egal::bus top 3.5 17.5 metal3]
@@ -71,7 +70,7 @@ set c_n_pin [egal::track C_N s3 27.0 33.5]
 
 egal::land
 
-# pins on the rail segments that the router reaches from above
+# pins
 set inputs [concat \
     [egal::pin A metal3 $a_pin] [egal::pin A_N metal3 $a_n_pin] \
     [egal::pin B metal1 [lindex $b 5]] [egal::pin B_N metal1 [lindex $b 3]] \

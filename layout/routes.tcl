@@ -3,9 +3,9 @@
 #=======================================================================
 
 namespace eval egal {
-    # Metal1 tracks, Metal2 buses between them, each 0.41 um from the
-    # next and from any via pad on a track that it passes, and a Metal3
-    # level on the block's Metal3 grid (0.42 um pitch from the PC line)
+    # Input levels (um). A Metal2 bus keeps 0.41 um from the next and
+    # from the Via1 pad of any track that it passes, and the Metal3 level
+    # lies on the block's Metal3 grid.
     variable deck_levels {
         s1    2.085
         s2    2.475
@@ -16,7 +16,7 @@ namespace eval egal {
         top   3.36
     }
 
-    # Metal1 segments of every rail as {net level x0 x1}
+    # Metal1 segments, {net level x0 x1}
     variable segments {}
 }
 
@@ -36,8 +36,7 @@ proc egal::level {name} {
 # Pieces of a rail
 #-----------------------------------------------------------------------
 
-# Metal1 track from slot position x0 to x1, its ends covering a landing
-# or a via pad there
+# Metal1 track between slot positions
 proc egal::track {net name x0 x1} {
     variable segments
     set y [level $name]
@@ -48,7 +47,7 @@ proc egal::track {net name x0 x1} {
     return [list $left [expr {$y - 0.08}] $right [expr {$y + 0.08}]]
 }
 
-# bus from x0 to x1 on a level, on Metal2 unless given
+# bus on one level
 proc egal::bus {name x0 x1 {layer metal2}} {
     set y [level $name]
     set left [expr {[slot_x $x0] - 0.145}]
@@ -57,9 +56,8 @@ proc egal::bus {name x0 x1 {layer metal2}} {
     return [list $left [expr {$y - 0.10}] $right [expr {$y + 0.10}]]
 }
 
-# Via1 between a track and the Metal2 above it. The Metal1 pad keeps to
-# 0.21 um, so that it clears the PC bar and the VDD rail on the outer
-# tracks.
+# Via1 from a track. Its Metal1 pad is only 0.21 um high, so that it
+# clears the PC bar and the VDD rail on the outer tracks.
 proc egal::upvia {position name} {
     set x [slot_x $position]
     set y [level $name]
@@ -68,8 +66,7 @@ proc egal::upvia {position name} {
     rect metal2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
 }
 
-# Via1 and via2 stacked on a track, up to a Metal3 level. The lone
-# Metal2 pad between them is widened to the Metal2 area rule.
+# via stack from a track to Metal3
 proc egal::stack {position name to} {
     upvia $position $name
     set x [slot_x $position]
@@ -79,15 +76,15 @@ proc egal::stack {position name to} {
     vbar metal3 $x 0.10 [expr {min($y, $y3) - 0.10}] [expr {max($y, $y3) + 0.10}]
 }
 
-# Metal2 from one level to another at one position
+# Metal2 jog between levels
 proc egal::jog {position from to} {
     set y0 [level $from]
     set y1 [level $to]
     vbar metal2 [slot_x $position] 0.10 [expr {min($y0, $y1) - 0.10}] [expr {max($y0, $y1) + 0.10}]
 }
 
-# Via2 with its Metal2 and Metal3 pads. A Metal2 pad that joins no bus
-# is widened to the Metal2 area rule.
+# Via2 and its pads. A Metal2 pad that joins no bus must be widened for
+# the Metal2 area rule.
 proc egal::via2 {x y {pad 0.29}} {
     set half [expr {$pad / 2.0}]
     rect metal2 [expr {$x - $half}] [expr {$y - 0.10}] [expr {$x + $half}] [expr {$y + 0.10}]
@@ -95,8 +92,7 @@ proc egal::via2 {x y {pad 0.29}} {
     rect metal3 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
 }
 
-# Metal3 jumper over the Metal2 buses: from (x0, level0) along level0 to
-# x1 and then to level1. pads: Metal2 pad widths at the two ends.
+# Metal3 jumper over the Metal2 buses
 proc egal::jumper {x0 from x1 to {pads {0.29 0.29}}} {
     set left [slot_x $x0]
     set right [slot_x $x1]
@@ -114,13 +110,12 @@ proc egal::jumper {x0 from x1 to {pads {0.29 0.29}}} {
 # Pair swap on two neighbouring tracks
 #-----------------------------------------------------------------------
 
-# poly contacts of the rail that crosses under, either side of the step
+# contacts of the crossing rail
 proc egal::swap_ends {x} {
     return [list [expr {$x - 0.39}] [expr {$x + 0.39}]]
 }
 
-# The rail on the lower track steps up in Metal1 at x; its partner
-# crosses under it in poly between two contacts 0.39 um to each side.
+# Metal1 step and poly crossing
 proc egal::swap_step {x ylow yhigh} {
     lassign [swap_ends $x] before after
     vbar metal1 $x 0.08 [expr {$ylow - 0.08}] [expr {$yhigh + 0.08}]
@@ -132,12 +127,9 @@ proc egal::swap_step {x ylow yhigh} {
     polycont $after $ylow h
 }
 
-# Swap of a pair on neighbouring tracks at a slot position. low runs on
-# the lower track left of the step and on the upper one right of it,
-# from its outermost gates at x0 and x1; high does the opposite from y0
-# and y1. Both rails then run the same length on each track, the shorter
-# segment being stretched outwards. Returns net rectangle for each of
-# the four segments, left ones first.
+# Swap of a pair at a slot position: low starts on the lower track,
+# high on the upper, each from and to its outermost gates. The shorter
+# segment on each track is stretched outwards to its partner's length.
 proc egal::swap {position below above low x0 x1 high y0 y1} {
     variable segments
     set x [slot_x $position]
@@ -183,8 +175,7 @@ proc egal::swap {position below above low x0 x1 high y0 y1} {
 # Gate columns
 #-----------------------------------------------------------------------
 
-# Every gate column of an input rail rises to the Metal1 segment of its
-# net that covers it.
+# gate columns up to their tracks
 proc egal::land {} {
     variable gates_by_net
     variable segments

@@ -232,14 +232,14 @@ figures below before layout. All runs in this section are
 125 C did not finish before this revision. The residual at 150 C is
 dynamic, in the floating internal nodes of hold (plan, section 3.3).
 
-=========================  ========  =======  =======
-Point                      Eav (fJ)  %NED     %NSD
-=========================  ========  =======  =======
-ff, 125 C, 1.2 V, 1 MHz    22.48     1.52     0.47
-ff, 150 C, 1.32 V, 1 MHz   44.48     3.39     1.06
-tt, 27 C, 1.2 V, 100 MHz   14.01     1.41     0.64
-ss, 125 C, 1.08 V, 100 MHz 13.25     1.97     0.73
-=========================  ========  =======  =======
+==========================  ========  =======  =======
+Point                       Eav (fJ)  %NED     %NSD
+==========================  ========  =======  =======
+ff, 125 C, 1.2 V, 1 MHz     22.48     1.52     0.47
+ff, 150 C, 1.32 V, 1 MHz    44.48     3.39     1.06
+tt, 27 C, 1.2 V, 100 MHz    14.01     1.41     0.64
+ss, 125 C, 1.08 V, 100 MHz  13.25     1.97     0.73
+==========================  ========  =======  =======
 
 The always-off devices of egal_and2 and egal_or2 have W = 0.30 um, the
 kit's smallest width with contacts. Schematic runs of the energy bench with wider devices made
@@ -527,10 +527,51 @@ routed      the processing element uses every cell as now drawn, and
             passes DRC and LVS (section 7.4)
 ==========  ==================================================
 
-The spec rows of the cells that are not drawn yet, the %NED of the
-block's gates at their routed loads (section 7.9) and two arcs items at a
-50 ns PC transition (section 8.5) are open and stand in
-``signoff/pending``.
+The spec rows of the cells that are not drawn yet and three arcs items at
+a 50 ns PC transition (section 8.5) are open and stand in
+``signoff/pending``. The ``make test`` run of this revision in a clean
+clone on 2026-12-21 ended SIGNOFF OPEN with nothing else open, the %NED
+of the block's gates at their routed loads included (section 7.9).
+
+5.1 Time of a CI run
+--------------------
+
+``.ci/run`` prints the wall time of every stage of ``make test``. The
+table below sets the stages of the ``make test`` run of this revision in a
+clean clone with an empty HOME, on 8 cores on 2026-12-21 (1183 s in all),
+beside the plan's budget in core-minutes for ten cells and the wall times
+that the plan records for the four central cells. The last column is an
+estimate for the eleven cells of the specification on 8 cores, not a
+measurement. It scales characterisation by the number of arc decks and
+constraint runs of each cell (a four-input cell at 1.4 to 1.8 times the
+cost of a deck of egal_nand3), and the energy benches, the corner stage
+and the sizing check by the ordered pairs of input states (64 for three
+inputs, 256 for four).
+
+=======================================  ===========  ==========  ==========  ============
+Stage                                    Plan (core-  Four cells  This run    Eleven cells
+                                         minutes)     (s)         (s)         (s, estimate)
+=======================================  ===========  ==========  ==========  ============
+tcltest, sizing and balance checks       2            36          34          70
+cells, extraction, capacitance report    4            3           3           6
+Liberty characterisation, tt and ss      35 to 50     761         317         680 to 910
+own protocol checks and tests/built      3            99          286         450
+block flow, extraction, sensitivities,   8            111         155         250
+pair report, cross-check
+block energy bench (short), corners      5            140         164         420
+signoff run                              50           118         224         650
+total                                    107 to 122   1268        1183        2500 to 2750
+=======================================  ===========  ==========  ==========  ============
+
+Characterisation runs one make target a cell and corner with one job a
+core, and each target picks the slowest states at one point before the
+full tables (section 8.1). Its targets took 32 to 138 s for the central
+cells and 216 to 251 s for egal_nand3 in a run at four jobs. The protocol
+stage grew with egal_nand3's setup and hold runs and its fine-step arcs
+case in ``tests/built/``, which run one after another. On 8 cores the
+estimate stays within the 60 minutes that CI allows. On 2 cores
+characterisation alone would take about 44 minutes, so the budget does
+not close there for the whole library.
 
 ``make test`` also runs the tcltest suites: the generator's geometry (the
 input levels of the wider cells among it), the
@@ -610,37 +651,46 @@ and egal_xor2 on the revision that added the bench. The rows of
 egal_and2 and egal_or2 come from the standalone runs of section 6.7 on
 the revision that added their always-off devices, and the ``make test``
 run of that revision printed the same extremes (egal_and2 1.31 to
-2.21 %NED, egal_or2 0.45 to 1.66 %). Every point meets the
-specification's 10 %NED with no output error.
+2.21 %NED, egal_or2 0.45 to 1.66 %). The %NED of egal_nand3 is that of
+``signoff run`` in ``make test`` on 2026-12-21 on this revision, and its
+Eav and %NSD those of the standalone runs of section 6.9, which gave the
+same %NED to the last digit. Every point meets the specification's
+10 %NED with no output error.
 
-=========  ======  ====  =======  =====  =====  ======
-Cell       Corner  MHz   Eav fJ   %NED   %NSD   Errors
-=========  ======  ====  =======  =====  =====  ======
-egal_buf   tt      1     2.195    2.21   1.05   0
-egal_buf   tt      10    2.867    1.61   0.76   0
-egal_buf   tt      100   5.218    0.71   0.32   0
-egal_buf   ss      1     1.980    1.97   0.93   0
-egal_buf   ss      10    2.655    1.36   0.64   0
-egal_buf   ss      100   5.449    0.50   0.22   0
-egal_and2  tt      1     4.593    1.56   0.62   0
-egal_and2  tt      10    5.421    1.47   0.56   0
-egal_and2  tt      100   9.167    1.31   0.50   0
-egal_and2  ss      1     3.998    1.36   0.52   0
-egal_and2  ss      10    4.904    1.35   0.51   0
-egal_and2  ss      100   9.301    2.21   0.63   0
-egal_or2   tt      1     4.697    0.60   0.20   0
-egal_or2   tt      10    5.521    0.61   0.21   0
-egal_or2   tt      100   9.252    0.75   0.28   0
-egal_or2   ss      1     4.082    0.45   0.15   0
-egal_or2   ss      10    4.984    0.56   0.20   0
-egal_or2   ss      100   9.363    1.66   0.51   0
-egal_xor2  tt      1     4.297    0.99   0.37   0
-egal_xor2  tt      10    5.087    0.74   0.28   0
-egal_xor2  tt      100   8.659    0.46   0.17   0
-egal_xor2  ss      1     3.771    0.89   0.33   0
-egal_xor2  ss      10    4.613    0.65   0.25   0
-egal_xor2  ss      100   8.821    1.32   0.46   0
-=========  ======  ====  =======  =====  =====  ======
+===========  ======  ====  =======  =====  =====  ======
+Cell         Corner  MHz   Eav fJ   %NED   %NSD   Errors
+===========  ======  ====  =======  =====  =====  ======
+egal_buf     tt      1     2.195    2.21   1.05   0
+egal_buf     tt      10    2.867    1.61   0.76   0
+egal_buf     tt      100   5.218    0.71   0.32   0
+egal_buf     ss      1     1.980    1.97   0.93   0
+egal_buf     ss      10    2.655    1.36   0.64   0
+egal_buf     ss      100   5.449    0.50   0.22   0
+egal_and2    tt      1     4.593    1.56   0.62   0
+egal_and2    tt      10    5.421    1.47   0.56   0
+egal_and2    tt      100   9.167    1.31   0.50   0
+egal_and2    ss      1     3.998    1.36   0.52   0
+egal_and2    ss      10    4.904    1.35   0.51   0
+egal_and2    ss      100   9.301    2.21   0.63   0
+egal_or2     tt      1     4.697    0.60   0.20   0
+egal_or2     tt      10    5.521    0.61   0.21   0
+egal_or2     tt      100   9.252    0.75   0.28   0
+egal_or2     ss      1     4.082    0.45   0.15   0
+egal_or2     ss      10    4.984    0.56   0.20   0
+egal_or2     ss      100   9.363    1.66   0.51   0
+egal_xor2    tt      1     4.297    0.99   0.37   0
+egal_xor2    tt      10    5.087    0.74   0.28   0
+egal_xor2    tt      100   8.659    0.46   0.17   0
+egal_xor2    ss      1     3.771    0.89   0.33   0
+egal_xor2    ss      10    4.613    0.65   0.25   0
+egal_xor2    ss      100   8.821    1.32   0.46   0
+egal_nand3   tt      1     12.00    3.27   1.18   0
+egal_nand3   tt      10    12.71    3.09   1.11   0
+egal_nand3   tt      100   17.77    3.28   1.12   0
+egal_nand3   ss      1     10.27    3.16   1.13   0
+egal_nand3   ss      10    10.99    3.14   1.11   0
+egal_nand3   ss      100   16.62    3.83   1.04   0
+===========  ======  ====  =======  =====  =====  ======
 
 These corners do not show the leakage through PC at ff and 125 C
 (design review L1). Section 6.7 gives those corners.

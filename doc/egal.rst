@@ -222,14 +222,13 @@ W (um)     ff, 125 C, 1.2 V      ff, 150 C, 1.32 V
 0.65       1.52                  3.39
 0.70       1.81                  4.57
 0.80       3.65                  6.87
-0.90       \-                    10.18
+0.90       5.96                  10.18
 =========  ====================  =====================
 
 The final schematic, with the always-off devices at 0.65 um, gave the
 figures below before layout. All runs in this section are
 ``char/energy.tcl`` at 1 MHz unless stated, on copies of
-``cells/egal_nand3.spice`` on 2026-12-21, and the run at 0.90 um and
-125 C did not finish before this revision. The residual at 150 C is
+``cells/egal_nand3.spice`` on 2026-12-21. The residual at 150 C is
 dynamic, in the floating internal nodes of hold (plan, section 3.3).
 
 ==========================  ========  =======  =======
@@ -529,18 +528,20 @@ routed      the processing element uses every cell as now drawn, and
 
 The spec rows of the cells that are not drawn yet and three arcs items at
 a 50 ns PC transition (section 8.5) are open and stand in
-``signoff/pending``. The ``make test`` run of this revision in a clean
-clone on 2026-12-21 ended SIGNOFF OPEN with nothing else open, the %NED
-of the block's gates at their routed loads included (section 7.9).
+``signoff/pending``. The ``make test`` runs of 2026-12-21 in clean clones
+of revisions 35b5c69 and 6879cc4 ended SIGNOFF OPEN with nothing else
+open, the %NED of the block's gates at their routed loads included
+(section 7.9).
 
 5.1 Time of a CI run
 --------------------
 
 ``.ci/run`` prints the wall time of every stage of ``make test``. The
-table below sets the stages of the ``make test`` run of this revision in a
-clean clone with an empty HOME, on 8 cores on 2026-12-21 (1183 s in all),
-beside the plan's budget in core-minutes for ten cells and the wall times
-that the plan records for the four central cells. The last column is an
+table below sets the stages of ``.ci/run`` in a clean clone of revision
+6879cc4 with an empty HOME, on 8 cores on 2026-12-21 (1157 s in all; the
+run of revision 35b5c69 took 1183 s), beside the plan's budget in
+core-minutes for ten cells and the wall times that the plan records for
+the four central cells. The last column is an
 estimate for the eleven cells of the specification on 8 cores, not a
 measurement. It scales characterisation by the number of arc decks and
 constraint runs of each cell (a four-input cell at 1.4 to 1.8 times the
@@ -552,15 +553,15 @@ inputs, 256 for four).
 Stage                                    Plan (core-  Four cells  This run    Eleven cells
                                          minutes)     (s)         (s)         (s, estimate)
 =======================================  ===========  ==========  ==========  ============
-tcltest, sizing and balance checks       2            36          34          70
+tcltest, sizing and balance checks       2            36          39          70
 cells, extraction, capacitance report    4            3           3           6
-Liberty characterisation, tt and ss      35 to 50     761         317         680 to 910
-own protocol checks and tests/built      3            99          286         450
-block flow, extraction, sensitivities,   8            111         155         250
+Liberty characterisation, tt and ss      35 to 50     761         252         680 to 910
+own protocol checks and tests/built      3            99          270         450
+block flow, extraction, sensitivities,   8            111         165         250
 pair report, cross-check
-block energy bench (short), corners      5            140         164         420
-signoff run                              50           118         224         650
-total                                    107 to 122   1268        1183        2500 to 2750
+block energy bench (short), corners      5            140         165         420
+signoff run                              50           118         263         650
+total                                    107 to 122   1268        1157        2500 to 2750
 =======================================  ===========  ==========  ==========  ============
 
 Characterisation runs one make target a cell and corner with one job a
@@ -652,9 +653,9 @@ egal_and2 and egal_or2 come from the standalone runs of section 6.7 on
 the revision that added their always-off devices, and the ``make test``
 run of that revision printed the same extremes (egal_and2 1.31 to
 2.21 %NED, egal_or2 0.45 to 1.66 %). The %NED of egal_nand3 is that of
-``signoff run`` in ``make test`` on 2026-12-21 on this revision, and its
-Eav and %NSD those of the standalone runs of section 6.9, which gave the
-same %NED to the last digit. Every point meets the specification's
+``signoff run`` in ``make test`` on 2026-12-21 on revision 35b5c69, and
+its Eav and %NSD those of the standalone runs of section 6.9, which gave
+the same %NED to the last digit. Every point meets the specification's
 10 %NED with no output error.
 
 ===========  ======  ====  =======  =====  =====  ======

@@ -3,14 +3,31 @@
 #=======================================================================
 
 #-----------------------------------------------------------------------
+# Swap of a pair on neighbouring tracks
+#-----------------------------------------------------------------------
+
+# contacts of the crossing rail
+proc egal::swap_ends {x} {
+    return [list [expr {$x - 0.39}] [expr {$x + 0.39}]]
+}
+
+# Metal1 step and poly crossing
+proc egal::swap_step {x ylow yhigh} {
+    lassign [swap_ends $x] before after
+    vbar metal1 $x 0.08 [expr {$ylow - 0.08}] [expr {$yhigh + 0.08}]
+    polycont $before $yhigh h
+    set middle [expr {($ylow + $yhigh) / 2.0}]
+    poly_column $before $middle $yhigh
+    hbar poly $middle 0.065 [expr {$before - 0.065}] [expr {$after + 0.065}]
+    poly_column $after $ylow $middle
+    polycont $after $ylow h
+}
+
+#-----------------------------------------------------------------------
 # Input crossbar above the PC bar
 #-----------------------------------------------------------------------
 
-# buses: net track ... for the left region. Each pair swaps tracks at the
-# twist, so X and X_N run equal lengths on each track. The rail on the
-# lower track steps up in Metal1; its partner steps down in poly under it.
-# Stretch a segment outwards, on the given side, to the length of another,
-# stopping short of the inverter there.
+# stretch outwards, short of the inverter
 proc egal::stretch {segment other side} {
     variable bus_limits
     lassign $segment x0 x1
@@ -32,6 +49,7 @@ proc egal::stretch {segment other side} {
     return [list $x0 $x1]
 }
 
+# buses: net track ... for the left region
 proc egal::crossbar {buses} {
     variable gates_by_net
     variable min_width
@@ -113,8 +131,7 @@ proc egal::crossbar {buses} {
         set high_left [list [expr {[tcl::mathfunc::min {*}$ends($high,left)] - 0.13}] [expr {$before + 0.13}]]
         set high_right [list [expr {$after - 0.13}] [expr {[tcl::mathfunc::max {*}$ends($high,right)] + 0.13}]]
 
-        # Both rails of a pair run the same length on each track, the
-        # high rail's segments being stretched outwards where shorter.
+        # high rail stretched where shorter
         set high_right [stretch $high_right $low_left right]
         set high_left [stretch $high_left $low_right left]
 

@@ -185,7 +185,8 @@ proc egal::strip {row first spec {width ""}} {
 
     # stepped diffusion
     set x [expr {[slot_x $first] - 0.15}]
-    foreach gate_width $widths k [lsearch -all $widths *] {
+    for {set k 0} {$k < [llength $widths]} {incr k} {
+        set gate_width [lindex $widths $k]
         if {$gate_width >= $width - 1e-9} {
             continue
         }
@@ -278,10 +279,9 @@ proc egal::runner {contacts} {
         error "the runner needs a contact to VSS"
     }
     set half [expr {$gate_length / 2.0}]
-    set y [expr {$runner_bottom + $half}]
-    hbar poly $y $half $side_poly [expr {$width - $side_poly}]
+    hbar poly [expr {$runner_bottom + $half}] $half $side_poly [expr {$width - $side_poly}]
+    set centre [expr {$runner_bottom + 0.12}]
     foreach x $contacts {
-        set centre [expr {$runner_bottom + 0.12}]
         polycont $x $centre v
         vbar metal1 $x 0.08 0 [expr {$centre + 0.13}]
     }

@@ -110,26 +110,15 @@ proc egal::jumper {x0 from x1 to {pads {0.29 0.29}}} {
 # Pair swap on two neighbouring tracks
 #-----------------------------------------------------------------------
 
-# contacts of the crossing rail
-proc egal::swap_ends {x} {
-    return [list [expr {$x - 0.39}] [expr {$x + 0.39}]]
+# both rails the same length on a track
+proc egal::matched {one other low high} {
+    set difference [expr {([lindex $one 1] - [lindex $one 0]) - ([lindex $other 1] - [lindex $other 0])}]
+    if {abs($difference) > 1e-6} {
+        error [format "rails %s and %s differ by %.3f um on one track: the stretch stops short of the inverter" $low $high [expr {abs($difference)}]]
+    }
 }
 
-# Metal1 step and poly crossing
-proc egal::swap_step {x ylow yhigh} {
-    lassign [swap_ends $x] before after
-    vbar metal1 $x 0.08 [expr {$ylow - 0.08}] [expr {$yhigh + 0.08}]
-    polycont $before $yhigh h
-    set middle [expr {($ylow + $yhigh) / 2.0}]
-    poly_column $before $middle $yhigh
-    hbar poly $middle 0.065 [expr {$before - 0.065}] [expr {$after + 0.065}]
-    poly_column $after $ylow $middle
-    polycont $after $ylow h
-}
-
-# Swap of a pair at a slot position: low starts on the lower track,
-# high on the upper, each from and to its outermost gates. The shorter
-# segment on each track is stretched outwards to its partner's length.
+# swap at a slot position, low starting below
 proc egal::swap {position below above low x0 x1 high y0 y1} {
     variable segments
     set x [slot_x $position]
@@ -145,19 +134,19 @@ proc egal::swap {position below above low x0 x1 high y0 y1} {
     set low_right [list [expr {$x - 0.08}] [expr {[slot_x $x1] + 0.145}]]
     set high_left [list [expr {[slot_x $y0] - 0.145}] [expr {$before + 0.13}]]
     set high_right [list [expr {$after - 0.13}] [expr {[slot_x $y1] + 0.145}]]
-    foreach {one other} {low_left high_right low_right high_left} {
-        lassign [set $one] a0 a1
-        lassign [set $other] b0 b1
-        if {$a1 <= $a0 || $b1 <= $b0} {
+    foreach piece [list $low_left $low_right $high_left $high_right] {
+        if {[lindex $piece 1] <= [lindex $piece 0]} {
             error "a rail of $low and $high has no length on one side of the swap"
         }
-        set short [expr {($a1 - $a0) - ($b1 - $b0)}]
-        if {$short > 0} {
-            set $other [expr {[string match *left $other] ? [list [expr {$b0 - $short}] $b1] : [list $b0 [expr {$b1 + $short}]]}]
-        } elseif {$short < 0} {
-            set $one [expr {[string match *left $one] ? [list [expr {$a0 + $short}] $a1] : [list $a0 [expr {$a1 - $short}]]}]
-        }
     }
+
+    # equal lengths on each track
+    set high_right [stretch $high_right $low_left right]
+    set low_left [stretch $low_left $high_right left]
+    set high_left [stretch $high_left $low_right left]
+    set low_right [stretch $low_right $high_left right]
+    matched $low_left $high_right $low $high
+    matched $low_right $high_left $low $high
 
     set result {}
     foreach net [list $low $low $high $high] y [list $ylow $yhigh $yhigh $ylow] \

@@ -223,6 +223,52 @@ test cells-9 {the two rails of a pair run equal lengths beside the PC bar} -body
     set report
 } -result {}
 
+# Metal1 extent of each side of the twist on a crossbar track
+proc side_lengths {track} {
+    set centre [egal::track_y $track]
+    foreach box [shapes metal1 cell] {
+        lassign $box x0 y0 x1 y1
+        if {abs($y0 - $centre + 0.08) > 1e-6 || abs($y1 - $centre - 0.08) > 1e-6} {
+            continue
+        }
+        if {$x1 <= $egal::twist_x + 0.081} {
+            lappend spans(left) [list $x0 $x1]
+        } elseif {$x0 >= $egal::twist_x - 0.081} {
+            lappend spans(right) [list $x0 $x1]
+        }
+    }
+    set lengths {}
+    foreach side {left right} {
+        if {![info exists spans($side)]} {
+            return {}
+        }
+        set low [tcl::mathfunc::min {*}[lmap span $spans($side) {lindex $span 0}]]
+        set high [tcl::mathfunc::max {*}[lmap span $spans($side) {lindex $span 1}]]
+        lappend lengths [expr {$high - $low}]
+    }
+    return $lengths
+}
+
+# Listed misses: the crossbar stretches only the high rail and stops it
+# short of the inverter's drain pad (datasheet, section 4, Layout). The
+# result is the list of misses; a fix changes it.
+test cells-12 {listed misses: the rails of a crossbar pair differ in length on a track} -body {
+    set report {}
+    foreach cell $cells {
+        draw [file join $root layout $cell]
+        if {[llength $egal::segments]} {
+            continue
+        }
+        foreach track {u1 u2 u3 u4} {
+            set lengths [side_lengths $track]
+            if {[llength $lengths] == 2 && abs([lindex $lengths 0] - [lindex $lengths 1]) > 0.005} {
+                lappend report [format "%s %s %.3f %.3f" [file rootname $cell] $track {*}$lengths]
+            }
+        }
+    }
+    set report
+} -result {{egal_and2 u2 3.950 3.270} {egal_and2 u3 5.820 5.760} {egal_and2 u4 4.970 4.290} {egal_buf u2 1.680 1.740} {egal_or2 u2 3.440 2.760} {egal_or2 u3 5.820 5.760} {egal_or2 u4 4.970 4.290} {egal_xor2 u3 4.800 4.740}}
+
 test cells-10 {every cell carries a PC access pad at each end} -body {
     set report {}
     foreach cell $cells {
@@ -308,6 +354,32 @@ test routes-1 {a swap stretches the shorter segment so both rails match on each 
     list [format %.3f [dict get $lengths "B 2.085"]] [format %.3f [dict get $lengths "B_N 2.085"]] \
         [format %.3f [dict get $lengths "B 2.475"]] [format %.3f [dict get $lengths "B_N 2.475"]]
 } -result {7.790 7.790 8.640 8.640}
+
+test routes-7 {a swap stretches the other rail when the first is the longer} -body {
+    egal::reset
+    egal::template 40
+    egal::swap 21 s1 s2 B_N 4.5 36.5 B 7.5 37.5
+    set lengths [track_lengths]
+    list [format %.3f [dict get $lengths "B 2.085"]] [format %.3f [dict get $lengths "B_N 2.085"]] \
+        [format %.3f [dict get $lengths "B 2.475"]] [format %.3f [dict get $lengths "B_N 2.475"]]
+} -result {8.640 8.640 8.130 8.130}
+
+test routes-8 {a swap stretched to 0.01 um short of the drain pad keeps both rails equal} -body {
+    egal::reset
+    egal::template 40
+    egal::inverter left 0
+    egal::swap 21 s1 s2 B_N 3.0 36.5 B 4.5 39.5
+    set lengths [track_lengths]
+    list [format %.3f [dict get $lengths "B 2.085"]] [format %.3f [dict get $lengths "B_N 2.085"]] \
+        [format %.3f [lindex [lsearch -inline -index 0 $egal::segments B_N] 2]]
+} -result {9.405 9.405 1.655}
+
+test routes-9 {a swap whose stretch would pass the drain pad is refused} -body {
+    egal::reset
+    egal::template 40
+    egal::inverter left 0
+    egal::swap 21 s1 s2 B_N 3.0 36.5 B 4.5 39.9
+} -returnCodes error -result {rails B_N and B differ by 0.109 um on one track: the stretch stops short of the inverter}
 
 test routes-2 {a swap over tracks that are not neighbours is refused} -body {
     egal::reset

@@ -164,8 +164,9 @@ build/sensitivity/sensitivity.txt: $(CELLS:%=build/extracted/%.spice) char/sensi
 balance:
 	tclsh char/balance.tcl
 
-# evaluation widths per network depth, from the schematics
-sizing:
+# evaluation widths per network depth, from the schematics, with every
+# input pair driven by the extracted egal_buf
+sizing: build/extracted/egal_buf.spice
 	tclsh char/sizing.tcl
 
 #-----------------------------------------------------------------------
@@ -254,16 +255,16 @@ block-bench-short: build/block/pe.spice build/kit/pe_kit.v build/kit/cells.stamp
 unit:
 	tclsh tests/all.tcl
 
-sizing-check:
+sizing-check: build/extracted/egal_buf.spice
 	tclsh char/sizing.tcl -check
 
 # Each stage prints its time; the last line of signoff run is the verdict.
 test:
 	@$(STAGE) unit $(MAKE) --no-print-directory unit
-	@$(STAGE) sizing $(MAKE) --no-print-directory sizing-check
 	@$(STAGE) balance $(MAKE) --no-print-directory balance
 	@$(STAGE) cells $(MAKE) --no-print-directory -j2 cells
 	@$(STAGE) extract $(MAKE) --no-print-directory extract
+	@$(STAGE) sizing $(MAKE) --no-print-directory sizing-check
 	@$(STAGE) capacitance $(MAKE) --no-print-directory capacitance
 	@$(STAGE) block $(MAKE) --no-print-directory block
 	@$(STAGE) block-extract $(MAKE) --no-print-directory build/block/pe.spice build/extracted/sg13g2_inv_1.spice

@@ -153,10 +153,13 @@ proc egal::bench::pc_node {phase} {
     return [expr {$phase eq "own" ? "pc" : "pc_$phase"}]
 }
 
-# options: cell header netlist level frequency steps, and loads
+# options: cell header netlist level frequency steps, and loads and
+# driver, a dict of cell and netlist for the cell that drives every input
+# pair from the previous phase (none: ideal rails)
 proc egal::bench::deck {options} {
     variable phases
     set loads [loads [expr {[dict exists $options loads] ? [dict get $options loads] : {}}]]
+    set driver [expr {[dict exists $options driver] ? [dict get $options driver] : {}}]
     dict with options {}
     set period [expr {1e-6 / $frequency}]
     set quarter [expr {$period / 4.0}]
@@ -192,7 +195,11 @@ proc egal::bench::deck {options} {
     if {[dict get $loads cross] != 0} {
         lappend lines [format "Ccross y y_n %.6g" [dict get $loads cross]]
     }
-    lappend lines {*}[egal::stimulus::inputs $inputs $states $period $level]
+    if {[dict size $driver] == 0} {
+        lappend lines {*}[egal::stimulus::inputs $inputs $states $period $level]
+    } else {
+        lappend lines {*}[drivers $driver $netlist $inputs $states $period $level]
+    }
 
     # One step past the last period, so that the last end-of-recovery
     # samples lie inside the run.
@@ -217,6 +224,49 @@ proc egal::bench::deck {options} {
     }
     lappend lines "echo bench done" "quit" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# One driver cell a pair on a power-clock and supply of its own, so that
+# its energy is not counted, fed by ideal rails a quarter period ahead.
+proc egal::bench::drivers {driver netlist inputs states period level} {
+    foreach key {cell netlist} {
+        if {![dict exists $driver $key]} {
+            error "driver has no $key"
+        }
+    }
+    set cell [dict get $driver cell]
+    if {[egal::cells::inputs $cell] ne "A"} {
+        error "driver '$cell' is not a one-input cell"
+    }
+    set path [file normalize [dict get $driver netlist]]
+    set ports [ports $path $cell]
+    set lines [list "" "* drivers, $cell on the previous phase"]
+    if {$path ne [file normalize $netlist]} {
+        lappend lines ".include $path"
+    }
+    lappend lines [egal::stimulus::power_clock Vpc_drive pc_drive $period $level 3] \
+        "Vvdd_drive vdd_drive 0 $level"
+    foreach input $inputs {
+        set node [string tolower $input]
+        set map [dict create Y $node Y_N ${node}_n A in_$node A_N in_${node}_n \
+            PC pc_drive VDD vdd_drive VSS 0]
+        set nodes {}
+        foreach port $ports {
+            if {![dict exists $map $port]} {
+                error "driver '$cell' has an unexpected port $port"
+            }
+            lappend nodes [dict get $map $port]
+        }
+        if {[llength $nodes] != [dict size $map]} {
+            error "driver '$cell' has ports '$ports', expected [lsort [dict keys $map]]"
+        }
+        lappend lines "Xdrive_$node [join $nodes { }] $cell"
+    }
+    # The sequence is cyclic, so the drivers evaluate the state after the
+    # last as well, in the last recovery, as they would in a long run.
+    set states [list {*}$states [lindex $states 1]]
+    lappend lines {*}[egal::stimulus::inputs $inputs $states $period $level in_ 1]
+    return $lines
 }
 
 #-----------------------------------------------------------------------

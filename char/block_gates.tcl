@@ -104,10 +104,10 @@ proc egal::gates::main {argv} {
     }
     set header [file normalize [dict get $options header]]
 
-    # standalone, the cells' own extractions in one file
+    # standalone, the cells' own extractions in one file, with the driver
     if {[dict get $options netlist] eq ""} {
         set text ""
-        foreach cell [lsort -unique [lmap gate $gates {dict get $gate cell}]] {
+        foreach cell [lsort -unique [list egal_buf {*}[lmap gate $gates {dict get $gate cell}]]] {
             set path [file join $egal::spice::root build extracted $cell.spice]
             if {![file isfile $path]} {
                 error "$path: no such netlist"
@@ -124,13 +124,15 @@ proc egal::gates::main {argv} {
     set netlist [file normalize [dict get $options netlist]]
     set level [dict get $options vdd]
 
+    # every input pair driven by an egal_buf on the previous phase
+    set driver [dict create cell egal_buf netlist $netlist]
     set runs {}
     foreach gate $gates {
         set place [file join $folder [dict get $gate gate]]
         file mkdir $place
         set deck [egal::bench::deck [dict create cell [dict get $gate cell] header $header \
             netlist $netlist level $level frequency [dict get $options freq] \
-            steps [dict get $options steps] loads [dict get $gate loads]]]
+            steps [dict get $options steps] loads [dict get $gate loads] driver $driver]]
         set handle [open [file join $place energy.sp] w]
         puts -nonewline $handle $deck
         close $handle

@@ -16,6 +16,8 @@ namespace eval egal::corners {
     variable mismatch_points {{ff 1.2 125 1} {tt 1.2 27 10}}
     variable seeds {1 2 3 4 5 6 7 8 9 10}
     variable independent {egal_and2 egal_or2 egal_xor2}
+    # cell that drives every input pair of the egal runs
+    variable driver egal_buf
     variable row brief:report:corners
 }
 
@@ -86,28 +88,33 @@ proc egal::corners::label {cell point {seed ""}} {
 # Runs
 #-----------------------------------------------------------------------
 
-# The netlist is copied beside the runs, so that a rebuilt netlist of the
-# same content keeps their logs.
+# The netlists are copied beside the runs, so that a rebuilt netlist of
+# the same content keeps their logs. Every egal run has its input pairs
+# driven by the extracted driver cell, whose change reruns them all.
 proc egal::corners::runs {folder cells points {mismatch {}}} {
     variable seeds
+    variable driver
+    set copies [dict create]
+    set driver_copy [copy $folder $driver copies]
+    set driver_changed [dict get $copies $driver]
     set runs {}
-    set netlists [dict create]
     foreach cell $cells {
         set kit [egal::kitcell::nearest $cell]
         foreach {family name} [list egal $cell kit $kit] {
-            set source [file join $egal::spice::root build extracted $name.spice]
-            set copy [file join $folder netlists $name.spice]
-            file mkdir [file dirname $copy]
-            dict set netlists $name [egal::spice::update $copy \
-                [egal::spice::read_text $source "extracted netlist (signoff extract)"]]
-            set changed [dict get $netlists $name]
+            set netlist [copy $folder $name copies]
+            set changed [dict get $copies $name]
+            set drive {}
+            if {$family eq "egal"} {
+                set changed [expr {$changed || $driver_changed}]
+                set drive [dict create cell $driver netlist $driver_copy]
+            }
             foreach point $points {
-                lappend runs [run $folder $family $name $point "" $copy $changed]
+                lappend runs [run $folder $family $name $point "" $netlist $changed $drive]
             }
             if {$family eq "egal"} {
                 foreach point $mismatch {
                     foreach seed $seeds {
-                        lappend runs [run $folder mismatch $name $point $seed $copy $changed]
+                        lappend runs [run $folder mismatch $name $point $seed $netlist $changed $drive]
                     }
                 }
             }
@@ -116,7 +123,20 @@ proc egal::corners::runs {folder cells points {mismatch {}}} {
     return $runs
 }
 
-proc egal::corners::run {folder family cell point seed netlist changed} {
+# copy of an extracted netlist, made once; copies holds whether it changed
+proc egal::corners::copy {folder name copiesName} {
+    upvar 1 $copiesName copies
+    set path [file join $folder netlists $name.spice]
+    if {![dict exists $copies $name]} {
+        set source [file join $egal::spice::root build extracted $name.spice]
+        file mkdir [file dirname $path]
+        dict set copies $name [egal::spice::update $path \
+            [egal::spice::read_text $source "extracted netlist (signoff extract)"]]
+    }
+    return $path
+}
+
+proc egal::corners::run {folder family cell point seed netlist changed {driver {}}} {
     lassign $point process vdd temp freq
     set place [file join $folder $family $cell [name $point $seed]]
     file mkdir $place
@@ -131,7 +151,7 @@ proc egal::corners::run {folder family cell point seed netlist changed} {
         set text [egal::kitcell::deck [dict merge $options [dict create load $egal::kitcell::load]]]
     } else {
         set deck [file join $place energy.sp]
-        set text [egal::bench::deck $options]
+        set text [egal::bench::deck [dict merge $options [dict create driver $driver]]]
     }
     return [list $family $cell $point $seed [label $cell $point $seed] $deck $text $place $changed]
 }

@@ -8,7 +8,8 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 proc usage {} {
     puts stderr "usage: energy.tcl CELL ?-process tt? ?-temp 27? ?-vdd 1.2? ?-freq 100?\
         ?-netlist FILE? ?-dir FOLDER? ?-steps 800? ?-load_y 10? ?-load_y_n 10?\
-        ?-pc_y {own next opposite previous}? ?-pc_y_n {...}? ?-cross 0? (loads in fF)"
+        ?-pc_y {own next opposite previous}? ?-pc_y_n {...}? ?-cross 0? (loads in fF)\
+        ?-driver egal_buf|none? ?-driver_netlist FILE?"
     exit 2
 }
 
@@ -24,7 +25,8 @@ proc settings {argv} {
     set root $egal::spice::root
     set options [dict create process tt temp 27 vdd 1.2 freq 100 steps 800 \
         netlist [file join $root build extracted $cell.spice] dir "" \
-        load_y 10 load_y_n 10 pc_y {0 0 0 0} pc_y_n {0 0 0 0} cross 0]
+        load_y 10 load_y_n 10 pc_y {0 0 0 0} pc_y_n {0 0 0 0} cross 0 \
+        driver egal_buf driver_netlist ""]
     foreach {key value} [lrange $argv 1 end] {
         set key [string trimleft $key -]
         if {![dict exists $options $key]} {
@@ -54,6 +56,23 @@ proc settings {argv} {
     return $options
 }
 
+# Driver of every input pair: its netlist is the cell's own when it
+# drives itself or under signoff, which extracts both into one file, and
+# its extraction in build/ otherwise.
+proc driver {options} {
+    set cell [dict get $options driver]
+    if {$cell eq "none"} {
+        return {}
+    }
+    set netlist [dict get $options driver_netlist]
+    if {$netlist eq "" && ($cell eq [dict get $options cell] || [info exists ::env(SIGNOFF_NETLIST)])} {
+        set netlist [dict get $options netlist]
+    } elseif {$netlist eq ""} {
+        set netlist [file join $egal::spice::root build extracted $cell.spice]
+    }
+    return [dict create cell $cell netlist $netlist]
+}
+
 #-----------------------------------------------------------------------
 # Run
 #-----------------------------------------------------------------------
@@ -72,7 +91,8 @@ proc main {argv} {
     set deck [egal::bench::deck [dict create cell $cell \
         header [file normalize [dict get $options header]] netlist $netlist \
         level [dict get $options vdd] frequency [dict get $options freq] \
-        steps [dict get $options steps] loads [dict get $options loads]]]
+        steps [dict get $options steps] loads [dict get $options loads] \
+        driver [driver $options]]]
     set path [file join $folder energy.sp]
     set handle [open $path w]
     puts -nonewline $handle $deck

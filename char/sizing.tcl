@@ -21,6 +21,8 @@ namespace eval egal::sizing {
     variable slices      400
     variable discharge   ss
     variable cycles      24
+    variable driver      egal_buf
+    variable driver_netlist ""
 
     # static flip
     variable settle      10e-9
@@ -50,9 +52,7 @@ namespace eval egal::sizing {
     variable own     {egal_nand3}
     variable quoted  {0.40 0.45 0.50}
 }
-source [file join $egal::sizing::here spice.tcl]
-source [file join $egal::sizing::here stimulus.tcl]
-source [file join $egal::sizing::here cells.tcl]
+source [file join $egal::sizing::here bench.tcl]
 
 # The start-up file finds the kit's devices through PDK_ROOT too.
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -214,20 +214,34 @@ proc egal::sizing::tag {width} {
 # Networks
 #-----------------------------------------------------------------------
 
+# latch devices of a schematic, XP1, XP2, XN1 and XN2
+proc egal::sizing::latch {path cell} {
+    if {[catch {egal::spice::subcircuit [egal::spice::read_netlist $path] $cell} lines]} {
+        error "schematic '$path': $lines"
+    }
+    set found {}
+    foreach name {XP1 XP2 XN1 XN2} {
+        set line [lsearch -inline -nocase -regexp $lines "^\\s*$name\\s"]
+        if {$line eq ""} {
+            error "schematic '$path' has no latch device $name"
+        }
+        device_width $line
+        lappend found [string trim $line]
+    }
+    return $found
+}
+
 # Stand-in for a depth without a cell: a series stack to o and its
-# parallel complement to o_n, in D_PC and again in D_GND.
-proc egal::sizing::stack {depth width name} {
+# parallel complement to o_n, in D_PC and again in D_GND, with the latch
+# of the library's schematics.
+proc egal::sizing::stack {depth width name latch} {
     set ports [list Y Y_N]
     for {set i 1} {$i <= $depth} {incr i} {
         lappend ports A$i A${i}_N
     }
     lappend ports PC VDD VSS
     set size [format "w=%.4fu l=0.13u" $width]
-    set lines [list ".subckt $name [join $ports { }]" "" "* latch" \
-        "XP1 Y   Y_N PC  VDD sg13_lv_pmos w=0.30u l=0.13u" \
-        "XP2 Y_N Y   PC  VDD sg13_lv_pmos w=0.30u l=0.13u" \
-        "XN1 Y   Y_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u" \
-        "XN2 Y_N Y   VSS VSS sg13_lv_nmos w=0.30u l=0.13u"]
+    set lines [list ".subckt $name [join $ports { }]" "" "* latch" {*}$latch]
     set device 0
     foreach {label c o other prefix} {D_PC PC Y Y_N n D_GND VSS Y_N Y m} {
         lappend lines "" "* $label"
@@ -264,10 +278,12 @@ proc egal::sizing::network {depth folder} {
     set full [expr {(1 << $depth) - 1}]
     set first_off [expr {$full >> 1}]
     set last_off [expr {$full - 1}]
+    set reference [file join $folder [dict get $references 1].spice]
 
     # The first-off state leaves the inner nodes of the D_GND stack on
     # the high Y_N, so the next all-ones state discharges them as well.
     set network [dict create label depth$depth depth $depth cell stack$depth inputs $inputs text "" \
+        latch [latch $reference [dict get $references 1]] \
         states [list 0 $full $full 0 $first_off $full $last_off $full 0]]
     set pairs {}
     foreach state [list 0 $first_off $last_off] {
@@ -328,7 +344,7 @@ proc egal::sizing::netlist {network width name} {
         if {$width eq "drawn"} {
             error "stand-in [dict get $network cell] has no drawn widths"
         }
-        return [stack [dict get $network depth] $width $name]
+        return [stack [dict get $network depth] $width $name [dict get $network latch]]
     }
     return [resize [dict get $network text] [dict get $network cell] $width $name]
 }
@@ -347,7 +363,20 @@ proc egal::sizing::models {corner} {
     return [list ".lib $library mos_$corner" ".temp $temperature"]
 }
 
-# Four-phase run at the discharge corner. Measure r<i> is the previously
+# extracted driver of the discharge runs
+proc egal::sizing::driver {} {
+    variable root
+    variable driver
+    variable driver_netlist
+    set path $driver_netlist
+    if {$path eq ""} {
+        set path [file join $root build extracted $driver.spice]
+    }
+    return [dict create cell $driver netlist [file normalize $path]]
+}
+
+# Four-phase run at the discharge corner, each input pair driven by the
+# extracted driver on the previous phase. Measure r<i> is the previously
 # high output at the end of idle of cycle i.
 proc egal::sizing::residual_deck {network width} {
     variable corners
@@ -373,7 +402,7 @@ proc egal::sizing::residual_deck {network width} {
     lappend lines "Xcell [join $nodes { }] pc vdd 0 network" \
         "Cy y 0 $load" "Cyn y_n 0 $load" "Vvdd vdd 0 $level" \
         [egal::stimulus::power_clock Vpc pc $period $level]
-    lappend lines {*}[egal::stimulus::inputs $inputs $states $period $level]
+    lappend lines {*}[egal::bench::drivers [driver] "" $inputs $states $period $level]
 
     set slice [expr {$period / $slices}]
     lappend lines "" ".control" \
@@ -836,13 +865,14 @@ proc egal::sizing::print_drawn {result widths} {
 #-----------------------------------------------------------------------
 
 proc egal::sizing::usage {} {
-    puts stderr "usage: sizing.tcl ?-check? ?-cells FOLDER? ?-dir FOLDER? ?-jobs N?"
+    puts stderr "usage: sizing.tcl ?-check? ?-cells FOLDER? ?-dir FOLDER? ?-jobs N? ?-driver NETLIST?"
     exit 2
 }
 
 proc egal::sizing::main {argv} {
     variable root
     variable base
+    variable driver_netlist
     variable depths
     variable own
     variable first
@@ -856,13 +886,14 @@ proc egal::sizing::main {argv} {
         set argv [lassign $argv option]
         switch -- $option {
             -check { set check 1 }
-            -cells - -dir - -jobs {
+            -cells - -dir - -jobs - -driver {
                 if {![llength $argv]} { usage }
                 set argv [lassign $argv value]
                 switch -- $option {
-                    -cells { set folder $value }
-                    -dir   { set dir $value }
-                    -jobs  { set jobs $value }
+                    -cells  { set folder $value }
+                    -dir    { set dir $value }
+                    -jobs   { set jobs $value }
+                    -driver { set driver_netlist $value }
                 }
             }
             default { usage }

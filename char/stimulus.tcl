@@ -62,12 +62,13 @@ proc egal::stimulus::bit {state inputs k} {
 # Sources
 #-----------------------------------------------------------------------
 
-# both rails of every input over a state sequence, nodes in lower case
-proc egal::stimulus::inputs {inputs states period level} {
+# Both rails of every input over a state sequence, nodes in lower case
+# after prefix. lead moves the rails that many quarter periods earlier.
+proc egal::stimulus::inputs {inputs states period level {prefix ""} {lead 0}} {
     set count [llength $inputs]
     set lines {}
     for {set k 0} {$k < $count} {incr k} {
-        set node [string tolower [lindex $inputs $k]]
+        set node $prefix[string tolower [lindex $inputs $k]]
         set values {}
         set complement {}
         foreach state $states {
@@ -75,8 +76,8 @@ proc egal::stimulus::inputs {inputs states period level} {
             lappend values $value
             lappend complement [expr {!$value}]
         }
-        lappend lines [rail V$node $node $values $period $level] \
-            [rail V${node}_n ${node}_n $complement $period $level]
+        lappend lines [rail V$node $node $values $period $level $lead] \
+            [rail V${node}_n ${node}_n $complement $period $level $lead]
     }
     return $lines
 }
@@ -95,18 +96,24 @@ proc egal::stimulus::power_clock {name node period level {lag 0}} {
 }
 
 # One input rail shaped as the previous phase's output: it rises through
-# this cell's idle when its value is 1 and falls to null in hold.
-proc egal::stimulus::rail {name node values period level} {
+# this cell's idle when its value is 1 and falls to null in hold. A rail
+# that leads by a quarter starts its first cycle already risen.
+proc egal::stimulus::rail {name node values period level {lead 0}} {
+    if {$lead ni {0 1}} {
+        error "rail lead must be 0 or 1 quarter period, got '$lead'"
+    }
     set quarter [expr {$period / 4.0}]
     set points {}
     set i 0
     foreach value $values {
-        set start [expr {$i * $period}]
+        set start [expr {$i * $period - $lead * $quarter}]
         set high [expr {$value ? $level : 0}]
-        lappend points [format "%.6g 0" $start] \
-            [format "%.6g %s" [expr {$start + $quarter}] $high] \
-            [format "%.6g %s" [expr {$start + 2 * $quarter}] $high] \
-            [format "%.6g 0" [expr {$start + 3 * $quarter}]]
+        foreach time [list $start [expr {$start + $quarter}] [expr {$start + 2 * $quarter}] \
+                          [expr {$start + 3 * $quarter}]] level_at [list 0 $high $high 0] {
+            if {$time >= 0} {
+                lappend points [format "%.6g %s" $time $level_at]
+            }
+        }
         incr i
     }
     lappend points [format "%.6g 0" [expr {$i * $period}]]

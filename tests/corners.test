@@ -63,6 +63,19 @@ test run-1 {egal_nand3 and its kit cell: 64 transitions each, the kit cell on it
     file delete -force $folder
 } -result {{egal_nand3 ss 1.08 V 125 C 10 MHz} 64 6 {sg13g2_nand3_1 ss 1.08 V 125 C 10 MHz} 64 1 ss_1p08V_125C_10MHz}
 
+test run-2 {an egal run driven by egal_buf: one driver a pair and no ideal rail at the cell} -setup {
+    set folder [file join [temporaryDirectory] corner_driven]
+} -body {
+    set driver [dict create cell egal_buf netlist [file join $root cells egal_buf.spice]]
+    set egal [egal::corners::run $folder egal egal_nand3 {ss 1.08 -40 100} "" \
+        [file join $cases egal_nand3.spice] 0 $driver]
+    set deck [lindex $egal 6]
+    list [regexp -all -line {^Xdrive_[abc] [abc] [abc]_n in_[abc] in_[abc]_n pc_drive vdd_drive 0 egal_buf$} $deck] \
+        [regexp -all -line {^V[abc](_n)? } $deck] [regexp -all -line {^Vin_[abc](_n)? } $deck]
+} -cleanup {
+    file delete -force $folder
+} -result {3 0 6}
+
 set launch {{egal egal_buf} {kit sg13g2_buf_1} {egal egal_and2} {kit sg13g2_and2_1} {egal egal_and2}
     {egal egal_nand3} {kit sg13g2_nand3_1} {mismatch egal_nand3}}
 

@@ -223,6 +223,83 @@ test script-3 {an unknown cell fails} -body {
 } -result {1 1}
 
 #-----------------------------------------------------------------------
+# Driven inputs
+#-----------------------------------------------------------------------
+
+set schematic_buf [file join $root cells egal_buf.spice]
+
+# deck of egal_and2 at 10 MHz, inputs from the given driver
+proc driven_deck {driver} {
+    global root
+    egal::bench::deck [dict create cell egal_and2 header header.spice \
+        netlist [file join $root cells egal_and2.spice] level 1.2 frequency 10 steps 800 \
+        driver $driver]
+}
+
+# times and levels of a PWL source line
+proc pwl_points {deck name} {
+    regexp -line "^$name \\S+ 0 PWL\\((.*)\\)$" $deck -> points
+    return $points
+}
+
+test drive-1 {one driver a pair on its own previous-phase clock and supply, no ideal rail at the cell} -body {
+    set deck [driven_deck [dict create cell egal_buf netlist $schematic_buf]]
+    list [regexp -all -line {^Xdrive_} $deck] \
+        [regexp -line {^Xdrive_b b b_n in_b in_b_n pc_drive vdd_drive 0 egal_buf$} $deck] \
+        [regexp -line {^Vpc_drive pc_drive 0 PULSE\(0 1.2 0 2.5e-08 } $deck] \
+        [regexp -line {^Vvdd_drive vdd_drive 0 1.2$} $deck] \
+        [regexp -all -line {^V[ab](_n)? } $deck] [regexp -all -line {^Vin_[ab](_n)? } $deck] \
+        [regexp -line "^\\.include [string map {. \\.} $schematic_buf]$" $deck] \
+        [string match {*v(vdd_drive)*} $deck] [string match {*v(pc_drive)*} $deck]
+} -result {2 1 1 1 0 4 1 0 0}
+
+# The warm-up state of egal_and2's sequence is 0, so in_a_n starts risen
+# and falls in the driver's hold, a quarter ahead of an ideal rail.
+test drive-2 {driver rails lead the ideal ones by a quarter period} -body {
+    set deck [driven_deck [dict create cell egal_buf netlist $schematic_buf]]
+    set driven [lrange [pwl_points $deck Vin_a_n] 0 5]
+    set ideal [lrange [pwl_points [driven_deck {}] Va_n] 0 7]
+    list $driven $ideal
+} -result {{0 1.2 2.5e-08 1.2 5e-08 0} {0 0 2.5e-08 1.2 5e-08 1.2 7.5e-08 0}}
+
+test drive-3 {the drivers evaluate one state past the sequence} -body {
+    set deck [driven_deck [dict create cell egal_buf netlist $schematic_buf]]
+    set states [egal::stimulus::states 2]
+    set highs 0
+    foreach {time level} [pwl_points $deck Vin_b] {
+        if {$level > 0} {
+            incr highs
+        }
+    }
+    set expected 0
+    foreach state [list {*}$states [lindex $states 1]] {
+        incr expected [expr {2 * ($state & 1)}]
+    }
+    expr {$highs == $expected}
+} -result 1
+
+test drive-4 {a driver of two inputs fails} -body {
+    driven_deck [dict create cell egal_and2 netlist [file join $root cells egal_and2.spice]]
+} -returnCodes error -result {driver 'egal_and2' is not a one-input cell}
+
+test drive-5 {a missing driver netlist fails} -body {
+    driven_deck [dict create cell egal_buf netlist [file join $root tests cases no_such.spice]]
+} -returnCodes error -match glob -result {*no_such.spice' cannot be read}
+
+test drive-6 {a driver without its netlist fails} -body {
+    driven_deck [dict create cell egal_buf]
+} -returnCodes error -result {driver has no netlist}
+
+test drive-7 {a driver missing a port fails} -body {
+    set path [makeFile ".subckt egal_buf Y Y_N A A_N PC VSS\n.ends\n" short_buf.spice]
+    driven_deck [dict create cell egal_buf netlist $path]
+} -returnCodes error -result {driver 'egal_buf' has ports 'Y Y_N A A_N PC VSS', expected A A_N PC VDD VSS Y Y_N}
+
+test drive-8 {a rail can lead by a quarter period at most} -body {
+    egal::stimulus::rail Va a {1 0} 1e-7 1.2 2
+} -returnCodes error -result {rail lead must be 0 or 1 quarter period, got '2'}
+
+#-----------------------------------------------------------------------
 # Energy against a hand calculation
 #-----------------------------------------------------------------------
 
@@ -233,7 +310,7 @@ test script-3 {an unknown cell fails} -body {
 test hand-1 {cycle energy of a plain RC load} -body {
     set folder [makeDirectory energy_rc]
     lassign [bench egal_buf -netlist [file join $root tests cases rc_load.spice] \
-        -freq 10 -dir $folder] status output
+        -freq 10 -driver none -dir $folder] status output
     regexp {eav_fj = (\S+)} $output -> eav
     set handle [open [file join $folder energies.txt]]
     set rows [lrange [split [string trim [read $handle]] \n] 1 end]

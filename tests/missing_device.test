@@ -22,8 +22,8 @@ foreach item {.spiceinit Makefile cells layout char signoff lef} {
 set patch [file join $root tests faults missing_duplicate_device.patch]
 set built [catch {
     exec patch --batch --silent -p1 -d $copy -i $patch
-    exec make --no-print-directory -C $copy build/gds/egal_and2.gds
-    exec sh -c {cd "$1" && signoff extract signoff/egal.toml egal_and2} sh $copy
+    exec make --no-print-directory -C $copy build/gds/egal_and2.gds build/gds/egal_buf.gds
+    exec sh -c {cd "$1" && signoff extract signoff/egal.toml egal_and2 egal_buf} sh $copy
 } message]
 
 # hold samples of one bench run on the patched cell

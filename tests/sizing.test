@@ -10,6 +10,10 @@ set script [file join $root char sizing.tcl]
 set narrow [file join $root tests cases sizing_narrow.spice]
 source $script
 
+# The unit tests run before the cells are extracted, so the discharge
+# runs are driven by egal_buf's schematic.
+set egal::sizing::driver_netlist [file join $root cells egal_buf.spice]
+
 #-----------------------------------------------------------------------
 # Helpers
 #-----------------------------------------------------------------------
@@ -209,7 +213,8 @@ test sizing-9 {resized network keeps the latch at 0.30 um} -body {
 } -result {{.subckt wide Y Y_N A A_N PC VDD VSS} 4 4}
 
 test sizing-10 {stand-in stack in both copies} -body {
-    set lines [split [egal::sizing::stack 3 0.40 stack3] \n]
+    set latch [egal::sizing::latch [file join $root cells egal_buf.spice] egal_buf]
+    set lines [split [egal::sizing::stack 3 0.40 stack3 $latch] \n]
     list [llength [lsearch -all -regexp $lines {^XM}]] \
          [lsearch -inline -all -regexp $lines {^XM[1-3] }] \
          [lsearch -inline -all -regexp $lines {^XM(9|12) }]
@@ -438,7 +443,22 @@ test sizing-32 {drawn nand3 run with a measure missing is an error} -body {
 # One short simulation
 #-----------------------------------------------------------------------
 
-test sizing-18 {buffer discharges at 0.30 um} -body {
+test sizing-33 {discharge runs drive every input pair from the driver on the previous phase} -body {
+    set network [egal::sizing::schematic egal_nand3 3 [file join $root cells]]
+    set deck [egal::sizing::residual_deck $network drawn]
+    list [regexp -all -line {^Xdrive_[abc] [abc] [abc]_n in_[abc] in_[abc]_n pc_drive vdd_drive 0 egal_buf$} $deck] \
+        [regexp -all -line {^V[abc](_n)? } $deck] \
+        [regexp -line "^\\.include [string map {. \\.} $egal::sizing::driver_netlist]$" $deck]
+} -result {3 0 1}
+
+test sizing-34 {the stand-ins take the latch of the library, and a schematic without it fails} -body {
+    set latch [egal::sizing::latch [file join $root cells egal_buf.spice] egal_buf]
+    set short [makeFile ".subckt egal_buf Y Y_N A A_N PC VDD VSS\nXP1 Y Y_N PC VDD sg13_lv_pmos w=0.30u l=0.13u\n.ends\n" latch.spice]
+    list [llength $latch] [lindex $latch 0 0] \
+        [catch {egal::sizing::latch $short egal_buf} message] $message
+} -match glob -result {4 XP1 1 {schematic '*latch.spice' has no latch device XP2}}
+
+test sizing-18 {buffer discharges at 0.30 um, driven by the schematic buffer} -body {
     set egal::sizing::base [makeDirectory simulation]
     set residual [egal::sizing::residual [egal::sizing::network 1 [file join $root cells]] 0.30]
     expr {$residual >= 0 && [egal::sizing::discharged $residual 1.08]}

@@ -32,7 +32,7 @@ set slice    64
 # each other and the nand3's outputs, drawn in its left half, stand
 # under the buffers of k.
 set placement {
-    {x_k%_e:mirror 18}
+    {x_k%_e:mirror 13}
     {x_p%      0  x_g%      32}
     {x_s_in%_d 0  x_c_in%_d 32}
     {x_hs%     2  x_t%      34}

@@ -30,8 +30,8 @@ module egal_and2 (Y, Y_N, A, A_N, B, B_N, PC);
 
     // timing at a PC transition of 1.5 ns and a load of 0.01 pF
     specify
-        (PC => Y)   = (0.45068, 0.85737);
-        (PC => Y_N) = (0.45526, 0.85931);
+        (PC => Y)   = (0.23142, 0.20112);
+        (PC => Y_N) = (0.23409, 0.2004);
         $setuphold(posedge PC, A, 1.25, 1.25);
         $setuphold(posedge PC, B, 1.25, 1.25);
     endspecify

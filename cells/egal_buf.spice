@@ -5,8 +5,8 @@
 .subckt egal_buf Y Y_N A A_N PC VDD VSS
 
 * latch
-XP1 Y   Y_N PC  VDD sg13_lv_pmos w=0.30u l=0.13u
-XP2 Y_N Y   PC  VDD sg13_lv_pmos w=0.30u l=0.13u
+XP1 Y   Y_N PC  VDD sg13_lv_pmos w=1.20u l=0.13u
+XP2 Y_N Y   PC  VDD sg13_lv_pmos w=1.20u l=0.13u
 XN1 Y   Y_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XN2 Y_N Y   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 

@@ -30,8 +30,8 @@ module egal_buf (Y, Y_N, A, A_N, PC);
 
     // timing at a PC transition of 1.5 ns and a load of 0.01 pF
     specify
-        (PC => Y)   = (0.28434, 0.74267);
-        (PC => Y_N) = (0.28427, 0.74449);
+        (PC => Y)   = (0.17046, 0.1672);
+        (PC => Y_N) = (0.17016, 0.16649);
         $setuphold(posedge PC, A, 1.25, 1.25);
     endspecify
 

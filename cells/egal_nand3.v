@@ -30,8 +30,8 @@ module egal_nand3 (Y, Y_N, A, A_N, B, B_N, C, C_N, PC);
 
     // timing at a PC transition of 1.5 ns and a load of 0.01 pF
     specify
-        (PC => Y)   = (0.51686, 0.93734);
-        (PC => Y_N) = (0.51035, 0.93088);
+        (PC => Y)   = (0.30706, 0.23613);
+        (PC => Y_N) = (0.3046, 0.23437);
         $setuphold(posedge PC, A, 1.25, 1.25);
         $setuphold(posedge PC, B, 1.25, 1.25);
         $setuphold(posedge PC, C, 1.25, 1.25);

@@ -30,8 +30,8 @@ module egal_or2 (Y, Y_N, A, A_N, B, B_N, PC);
 
     // timing at a PC transition of 1.5 ns and a load of 0.01 pF
     specify
-        (PC => Y)   = (0.45487, 0.85667);
-        (PC => Y_N) = (0.44964, 0.85598);
+        (PC => Y)   = (0.2339, 0.20022);
+        (PC => Y_N) = (0.23079, 0.20074);
         $setuphold(posedge PC, A, 1.25, 1.25);
         $setuphold(posedge PC, B, 1.25, 1.25);
     endspecify

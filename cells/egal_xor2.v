@@ -30,8 +30,8 @@ module egal_xor2 (Y, Y_N, A, A_N, B, B_N, PC);
 
     // timing at a PC transition of 1.5 ns and a load of 0.01 pF
     specify
-        (PC => Y)   = (0.4437, 0.8378);
-        (PC => Y_N) = (0.44275, 0.83598);
+        (PC => Y)   = (0.22537, 0.19304);
+        (PC => Y_N) = (0.22502, 0.19323);
         $setuphold(posedge PC, A, 1.25, 1.25);
         $setuphold(posedge PC, B, 1.25, 1.25);
     endspecify

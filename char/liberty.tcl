@@ -175,18 +175,22 @@ proc egal::liberty::arc_deck {cell ports header netlist state slew vdd} {
         incr k
     }
 
+    # Crossings are searched from PC's own edge, because the inputs' sharp
+    # edges couple the outputs past 20 % of VPC on light loads.
     set step [expr {max($ramp / $steps, $least_step)}]
     lappend lines "" ".control" [format "tran %.6g %.6g 0 %.6g" $step $end $step]
     for {set k 0} {$k < [llength $loads]} {incr k} {
         set half [expr {$vdd / 2.0}]
         lappend lines \
             "let e$k = -(v(pc$k) * i(vpc$k) + v(vdd$k) * i(vvdd$k))" \
-            [format "meas tran dr$k trig v(pc$k) val=%.6g rise=1 targ v($high$k) val=%.6g rise=1" $half $half] \
-            [format "meas tran sr$k trig v($high$k) val=%.6g rise=1 targ v($high$k) val=%.6g rise=1" \
-                 [expr {0.2 * $vdd}] [expr {0.8 * $vdd}]] \
-            [format "meas tran df$k trig v(pc$k) val=%.6g fall=1 targ v($high$k) val=%.6g fall=1" $half $half] \
-            [format "meas tran sf$k trig v($high$k) val=%.6g fall=1 targ v($high$k) val=%.6g fall=1" \
-                 [expr {0.8 * $vdd}] $half] \
+            [format "meas tran dr$k trig v(pc$k) val=%.6g td=%.9g rise=1 targ v($high$k) val=%.6g td=%.9g rise=1" \
+                 $half $rise $half $rise] \
+            [format "meas tran sr$k trig v($high$k) val=%.6g td=%.9g rise=1 targ v($high$k) val=%.6g td=%.9g rise=1" \
+                 [expr {0.2 * $vdd}] $rise [expr {0.8 * $vdd}] $rise] \
+            [format "meas tran df$k trig v(pc$k) val=%.6g td=%.9g fall=1 targ v($high$k) val=%.6g td=%.9g fall=1" \
+                 $half $fall $half $fall] \
+            [format "meas tran sf$k trig v($high$k) val=%.6g td=%.9g fall=1 targ v($high$k) val=%.6g td=%.9g fall=1" \
+                 [expr {0.8 * $vdd}] $fall $half $fall] \
             [format "meas tran hi$k find v($high$k) at=%.9g" [expr {$null - 0.5e-9}]] \
             [format "meas tran lo$k find v($low$k) at=%.9g" [expr {$null - 0.5e-9}]] \
             [format "meas tran hn$k find v($high$k) at=%.9g" [expr {$fall - 0.2e-9}]] \

@@ -418,9 +418,10 @@ proc egal::protocol::deck {title header netlist cell ports times vdd instances {
         if {$fall ne ""} {
             set node [string tolower [lindex $fall $k]]_$k
             lappend lines \
-                [format "meas tran df$k trig v(pc_$k) val=%.6g fall=1 targ v($node) val=%.6g fall=1" $half $half] \
-                [format "meas tran sf$k trig v($node) val=%.6g fall=1 targ v($node) val=%.6g fall=1" \
-                     [expr {0.8 * $vdd}] $half]
+                [format "meas tran df$k trig v(pc_$k) val=%.6g td=%.9g fall=1 targ v($node) val=%.6g td=%.9g fall=1" \
+                     $half $recover $half $recover] \
+                [format "meas tran sf$k trig v($node) val=%.6g td=%.9g fall=1 targ v($node) val=%.6g td=%.9g fall=1" \
+                     [expr {0.8 * $vdd}] $recover $half $recover]
         }
     }
     lappend lines "echo bench done" "quit" ".endc" ".end"

@@ -50,7 +50,7 @@ namespace eval egal::sizing {
 
     # own-schematic cells, quoted widths
     variable own     {egal_nand3}
-    variable quoted  {0.40 0.45 0.50}
+    variable quoted  {0.70 0.80 0.90}
 }
 source [file join $egal::sizing::here bench.tcl]
 
@@ -656,8 +656,17 @@ proc egal::sizing::flips {network corner width} {
 }
 
 # residuals ahead of the search
+# residuals and flips ahead of the search, a batch of widths at a time
 proc egal::sizing::ahead {network widths} {
-    prefetch [lmap width $widths {list $network $width ""}]
+    variable corners
+    set runs {}
+    foreach width $widths {
+        lappend runs [list $network $width ""]
+        foreach corner [dict keys $corners] {
+            lappend runs [list $network $width $corner]
+        }
+    }
+    prefetch $runs
 }
 
 # both bounds, discharge first
@@ -677,8 +686,7 @@ proc egal::sizing::meets {network width} {
     return 1
 }
 
-# The check runs no flip margins and no widths ahead, because its
-# verdict needs no margin and the drawn widths pass at the first step.
+# The check runs no flip margins, because its verdict needs none.
 proc egal::sizing::size {network {check 0}} {
     variable first
     variable step
@@ -688,9 +696,8 @@ proc egal::sizing::size {network {check 0}} {
     variable corners
     variable discharge
     variable jobs
-    set batch [expr {$check ? 1 : $jobs}]
     set width [search [list egal::sizing::meets $network] $first $step $steps \
-        [list egal::sizing::ahead $network] $batch]
+        [list egal::sizing::ahead $network] $jobs]
     set level [lindex [dict get $corners $discharge] 1]
     set residual [residual $network $width]
     set result [dict create label [dict get $network label] depth [dict get $network depth] \

@@ -16,10 +16,12 @@ other output to VSS. Each output is attached to the same devices in every
 input state, so the energy drawn from PC does not depend on the data.
 
 The latch holds P1 and P2 (sg13_lv_pmos, sources on PC) and N1 and N2
-(sg13_lv_nmos, sources on VSS). Every device of the central cells has
-W = 0.30 um and L = 0.13 um, which the sizing bench finds sufficient for
-networks of one and two devices in series. The three-deep networks of
-egal_nand3 need W = 0.70 um, and its latch keeps 0.30 um (section 6.4).
+(sg13_lv_nmos, sources on VSS). Every device has L = 0.13 um. The latch
+pMOS are 1.20 um wide and the latch nMOS 0.30 um in every cell. The
+evaluation devices are 0.30 um wide in egal_buf, 0.54 um in the
+two-input cells and 0.94 um in egal_nand3, the widths that the sizing
+bench finds with every input pair driven by an egal cell of the previous
+phase (section 6.4).
 
 A cell works in a four-phase scheme. The power-clock of phase k lags that
 of phase k-1 by a quarter period, and each period has four equal parts.
@@ -47,7 +49,7 @@ egal_buf      A               A         8        7.20
 egal_and2     A & B           A, B      18       15.36
 egal_or2      A | B           A, B      18       15.36
 egal_xor2     A ^ B           A, B      16       13.44
-egal_nand3    !(A & B & C)    A, B, C   32       22.08
+egal_nand3    !(A & B & C)    A, B, C   32       24.48
 ============  ==============  ========  =======  ===========
 
 Every logical input X is a pair of pins, X and X_N. The pins are listed
@@ -171,7 +173,7 @@ XM10    n4    o     C_N     third level
 XM11    n5    o     C       balance leaf
 XM12    n5    o_n   C_N     balance leaf
 XM13    n1    o_n   VSS     always-off
-XM14    n2    n5    VSS     always-off
+XM14    n4    n5    VSS     always-off
 ======  ====  ====  ======  ===============================================
 
 Without XM11 to XM14, count 4a takes 1 to 3 and count 4b 1 or 2. No node
@@ -181,11 +183,14 @@ so it adds no path from c, and it joins the idle output's group in
 exactly the states where C differs from the function. With the leaf and
 the always-off devices XM13 and XM14 both counts are 4 and 3 in every
 state, as the checker reports below. For the schematic without XM11 to
-XM14 the search proposes exactly this set, four devices a copy, in every
-input order, since the function is symmetric in its inputs. A set with
-XM14 from n4 to n5 balances as well. The counts of state 011 in D_PC
-were also worked out by hand: XM1, XM4, XM8 and XM12 bridge, with ends
-on c, o and o_n.
+XM14 the search proposes four devices a copy, in every input order,
+since the function is symmetric in its inputs: the leaf, XM13 and an
+always-off device from n2 to n5. The only other pair of always-off
+devices that balances with the leaf puts XM14 from n4 to n5, and that
+one is drawn, because its contact to the VSS rail fits beside the
+internal-node tracks (section 4). The counts of state 011 in D_PC were
+also worked out by hand: XM1, XM4, XM8 and XM12 bridge, with ends on c,
+o and o_n.
 
 ==============  ======  ======  ======  ======  ======  ======
 State (A B C)   Y       D_PC    D_PC    D_PC    D_GND   D_GND
@@ -201,62 +206,61 @@ State (A B C)   Y       D_PC    D_PC    D_PC    D_GND   D_GND
 7 (1 1 1)       0       3       4       3       3       4, 3
 ==============  ======  ======  ======  ======  ======  ======
 
-The network devices and the leaf have W = 0.70 um, the width of the
+The network devices and the leaf have W = 0.94 um, the width of the
 sizing bench (section 6.4). The counts stand for equal devices, so the
-always-off devices start at the same width. With the network at 0.50 um
-and the always-off devices at 0.30 um the schematic gave 4.96 %NED at
-ff, 125 C, 1 MHz and 7.47 % at ff, 150 C, 1.32 V, and with them at
-0.50 um 1.62 and 4.29 %, the study's figures. On the network of 0.70 um
-the always-off devices were then trimmed at both points, with the
-results below. The design targets are 2 % at ff, 125 C and 4 % at
-ff, 150 C, and 0.65 um meets both, where 0.70 um missed the second by
-0.57 points.
+always-off devices start at the same width, and they were trimmed at
+ff, 125 C, 1.2 V and ff, 150 C, 1.32 V, 1 MHz with the results below. The
+design targets are 2 % and 4 %, and 0.84 um, the widest that leaves room
+for the rail contacts below their strips (section 4), meets both.
 
 =========  ====================  =====================
 W (um)     ff, 125 C, 1.2 V      ff, 150 C, 1.32 V
            %NED                  %NED
 =========  ====================  =====================
-0.50       4.29                  6.59
-0.60       1.88                  3.93
-0.62       1.70                  3.68
-0.65       1.52                  3.39
-0.70       1.81                  4.57
-0.80       3.65                  6.87
-0.90       5.96                  10.18
+0.70       3.53                  5.35
+0.77       2.27                  4.22
+0.84       1.91                  3.62
+0.94       2.38                  4.48
 =========  ====================  =====================
 
-The final schematic, with the always-off devices at 0.65 um, gave the
+The final schematic, with the always-off devices at 0.84 um, gave the
 figures below before layout. All runs in this section are
-``char/energy.tcl`` at 1 MHz unless stated, on copies of
-``cells/egal_nand3.spice`` on 2026-12-21. The residual at 150 C is
-dynamic, in the floating internal nodes of hold (plan, section 3.3).
+``char/energy.tcl`` on copies of ``cells/egal_nand3.spice`` with the
+always-off devices resized, every input pair driven by the extracted
+egal_buf (section 6.1), on 2026-12-21. The residual at 150 C is dynamic,
+in the floating internal nodes of hold (plan, section 3.3).
 
-==========================  ========  =======  =======
-Point                       Eav (fJ)  %NED     %NSD
-==========================  ========  =======  =======
-ff, 125 C, 1.2 V, 1 MHz     22.48     1.52     0.47
-ff, 150 C, 1.32 V, 1 MHz    44.48     3.39     1.06
-tt, 27 C, 1.2 V, 100 MHz    14.01     1.41     0.64
-ss, 125 C, 1.08 V, 100 MHz  13.25     1.97     0.73
-==========================  ========  =======  =======
+===========================  ========  =======  =======
+Point                        Eav (fJ)  %NED     %NSD
+===========================  ========  =======  =======
+ff, 125 C, 1.2 V, 1 MHz      33.89     1.91     0.54
+ff, 150 C, 1.32 V, 1 MHz     70.92     3.62     1.06
+tt, 27 C, 1.2 V, 100 MHz     14.35     1.38     0.63
+ss, 125 C, 1.08 V, 100 MHz   13.07     2.14     0.78
+ss, -40 C, 1.08 V, 100 MHz   12.79     2.30     0.77
+===========================  ========  =======  =======
 
-The always-off devices of egal_and2 and egal_or2 have W = 0.30 um, the
-kit's smallest width with contacts. Schematic runs of the energy bench with wider devices made
-%NED worse on both cells, as listed below (ff, 1 MHz, egal_and2; egal_or2
-agreed within 0.01 %), so the leakage that balances the counts is
-already reached at the smallest width.
+The always-off devices of egal_and2 and egal_or2 have W = 0.50 um.
+Schematic runs of the energy bench with the two devices at other widths
+gave the figures below (ff, 1 MHz, egal_and2; egal_or2 agreed within
+0.04 %), and 0.50 um gives the least %NED at both points. At 0.50 um
+egal_and2 gave 0.26 %NED at tt, 100 MHz and 0.37 % at ss, 125 C,
+100 MHz.
 
-=========  ==============  ==============  ===============
-W (um)     ff 125 C %NED   ff 150 C %NED   tt 100 MHz %NED
-=========  ==============  ==============  ===============
-0.30       1.73            1.96            0.22
-0.40       5.29            6.54            0.29
-0.50       8.96            11.26           0.36
-0.70       15.90           20.02           0.49
-=========  ==============  ==============  ===============
+=========  ==============  ==============
+W (um)     ff 125 C %NED   ff 150 C %NED
+=========  ==============  ==============
+0.30       5.70            6.32
+0.40       3.70            3.81
+0.46       2.37            2.13
+0.50       1.54            1.83
+0.54       1.88            2.23
+0.62       3.86            4.57
+=========  ==============  ==============
 
-These were runs of ``char/energy.tcl`` on copies of the schematic with the
-two devices widened, on 2026-12-20 (1.2 V at 125 C, 1.32 V at 150 C).
+These were runs of ``char/energy.tcl`` on copies of the schematic with
+the two devices resized, every input pair driven by the extracted
+egal_buf, on 2026-12-21 (1.2 V at 125 C, 1.32 V at 150 C).
 
 3 Row template
 ==============
@@ -306,10 +310,13 @@ are shapes of the PC pin, so a routed block reaches PC with a Via2 on
 either pad (section 7.4).
 
 ==========================  ================  =================
-Cells                       Left pad x (um)   Right pad x (um)
+Cell                        Left pad x (um)   Right pad x (um)
 ==========================  ================  =================
 egal_buf                    0.30              6.87
-egal_and2, or2, xor2        0.30              12.99
+egal_and2                   0.30              15.03
+egal_or2                    0.30              15.03
+egal_xor2                   0.30              12.99
+egal_nand3                  0.30              23.70
 ==========================  ================  =================
 
 Elsewhere the bar cannot take a via, because the upper output line (top
@@ -367,7 +374,7 @@ the output lines, for the same length beside Y and beside Y_N.
 
 egal_nand3 uses the levels as below (section 4 gives the strips). D_PC
 lands A at its left end and A_N at its right end, B and C between them,
-and D_GND repeats this 20 slots to the right.
+and D_GND repeats this 22 slots to the right.
 
 =========  =====================  ===========================  ===================
 Pair       Over D_PC              Over the twist               Over D_GND
@@ -415,10 +422,11 @@ outputs exchanged. Horizontal wiring uses the levels below.
 Level         y (um)          Carries
 ============  ==============  ==============================================
 Metal1        0.44 to 0.60    internal network nodes
-Activ         0.74 to 1.04    nMOS row, contacts centred on 0.89
+Activ         0.74 to 1.28    nMOS row, contacts centred on 0.89 (0.50 to
+                              1.44 in egal_nand3)
 Metal1        1.22 to 1.38    inverter inputs to their line vias
 Metal1        1.56 to 1.80    PC bar
-Activ         2.06 to 2.36    latch pMOS, at the two ends
+Activ         2.06 to 3.26    latch pMOS, at the two ends
 Metal1        2.085 to 3.255  input buses at 0.39 um pitch
 Metal2        0.40 to 0.60    lower output line
 Metal2        1.22 to 1.42    upper output line
@@ -453,31 +461,36 @@ in the first strip, and o_n at the end of the fourth. In both cells the
 n1 track ends at the fourth strip's n1 contact, and the always-off
 device's gate runs down past it to a poly contact under the outer output
 contact, which is joined to the VSS rail in Metal1. The strip makes these
-cells two slots and four sites wider. egal_or2 was first drawn with its
-n1 strips at the near end of each network. Its n1 then coupled 0.058 fF
-more to o_n than to o, and the extracted cell reached 7.1 %NED at tt, 1
-MHz. Drawn in the order above it gives 0.6 %.
+cells two slots and four sites wider. The n1 strips stand at the far end
+of each network, because at the near end n1 couples more to o_n than to
+o.
 
-egal_nand3 has three strips a copy, and each copy starts and ends on its
+egal_nand3 has five strips a copy, and each copy starts and ends on its
 common contact, because n4, the node that the A = 1, B = 0 path shares
 with every A = 0 path, must reach devices on both sides of c (for
 D_PC):
 
 ::
 
-   c  A  n1  B  n3  |  o_n  VSS  n1  B_N  n4  C  o  C_N  n3  C  o_n  C_N  n5  C  o  C_N  n4  |  n5  VSS  n2  B  n4  B_N  n2  A_N  c
+   c  A  n1  |  o_n  VSS  n1  |  n3  B  n1  B_N  n4  C  o  C_N  n3  C  o_n  C_N  n5  C  o  C_N  n4  |  n5  VSS  n4  |  n2  B  n4  B_N  n2  A_N  c
 
-Its evaluation devices are 0.70 um wide (Activ from 0.74 to 1.44 um, the
-last height that keeps the 0.31 um space to the NWell), with every contact
-at the row's bottom. Five internal nodes need two tracks: n1 and n4 run on
-the lower Metal1 track and n2, n3 and n5 on a track at 1.22 to 1.38 um,
-under the upper output line. The gates of the always-off devices reach
-down to a poly runner across the whole cell at y = 0.25 to 0.38 um, below
-every gate's end cap, which a poly contact in the middle of the twist
-joins to the VSS rail, so no contact is needed beside their strips. The
-twist takes three slots, because the stubs of the PC and VSS contacts
-stand on either side of it, and the upper line's net is bridged in Metal1
-between two vias 0.565 um each side of the riser.
+Its evaluation devices are 0.94 um wide. An nMOS of up to 0.70 um grows
+up from the row's bottom at 0.74 um, and a wider one fills the row to
+1.44 um, the last height that keeps the 0.31 um space to the NWell, and
+reaches below its contacts, here to 0.50 um. The generator allows 0.40
+um at most, where the end caps keep 0.07 um from the substrate tie. The
+contacts stay on the row's bottom, so the tracks and vias are those of
+the other cells. The gates on VSS stand in strips of their own, 0.84 um
+high (Activ from 0.60 um), so that a poly contact at y = 0.23 to 0.53 um
+fits below them. Each gate runs down to it under the contact beside it
+that has no stub to the lower track (o_n, and n4 on the upper track), and
+a Metal1 bar joins the contact to the VSS rail. The generator refuses a
+gate on VSS whose contact would stand beside a lower track. Five
+internal nodes need two tracks: n3, n5 and n2 run on the lower Metal1
+track and n1 and n4 on a track at 1.22 to 1.38 um, under the upper
+output line. The twist takes three slots, because the stubs of the PC
+and VSS contacts stand on either side of it, and the upper line's net is
+bridged in Metal1 between two vias 0.565 um each side of the riser.
 
 With Metal1 alone, one output contact of each network would be enclosed
 between the tracks of the internal nodes, so Y and Y_N run on Metal2
@@ -608,14 +621,22 @@ the protocol checks and the tests in ``tests/built/`` (section 8.5).
 
 ``char/energy.tcl`` runs one cell through the four-phase scheme of
 section 1 on its extracted netlist. PC is a trapezoid whose idle,
-evaluate, hold and recover parts each last a quarter period. The inputs
-are ideal piecewise-linear rails shaped as the outputs of the previous
-phase: the rail of value 1 rises through the cell's idle and every rail
-falls to null in its hold. Y and Y_N each carry 10 fF to ground. After one
-warm-up cycle the input states follow a de Bruijn sequence of order 2, so
-every ordered pair of states occurs exactly once (4 transitions for
-egal_buf, 16 for the two-input cells). ngspice 45 runs in batch with one
-thread, reltol 1e-4 and a maximum step of T/800.
+evaluate, hold and recover parts each last a quarter period. Every input
+pair is driven by an extracted egal_buf on the previous phase, as a gate
+of a block is driven by a cell of the phase before it. The drivers have
+a power-clock and a VDD source of their own, which are not counted, and
+their inputs are ideal piecewise-linear rails that rise through the
+drivers' idle and fall in their hold. A driver's output lags its
+power-clock (section 8.4) and falls in recovery only to about the pMOS
+threshold, so the cell's inputs arrive late in its idle and are
+discharged only in the drivers' next idle. The drivers also evaluate the
+state after the last one, so that the last cycle sees the same inputs
+as in a long run. ``-driver none`` gives ideal input rails in their
+place. Y and Y_N each carry 10 fF to ground. After one warm-up cycle the
+input states follow a de Bruijn sequence of order 2, so every ordered
+pair of states occurs exactly once (4 transitions for egal_buf, 16 for
+the two-input cells, 64 for egal_nand3). ngspice 45 runs in batch with
+one thread, reltol 1e-4 and a maximum step of T/800.
 
 The power-clocks of the other three phases run beside the cell's own,
 so that a load from an output to any PC net can be given (section 7.8).
@@ -647,12 +668,14 @@ the two forms apart.
 
 A standalone run takes any corner, temperature, frequency and netlist,
 for example ``tclsh char/energy.tcl egal_xor2 -process ss -temp 125 -vdd
-1.08 -freq 100``, and reads ``build/extracted/CELL.spice`` by default.
-Under ``signoff run`` each central cell has a ``[[bench]]`` entry, and the
-bench runs once for every corner and frequency of the cell's spec rows on
-the netlist and model header that sign-off supplies. A failed simulation,
-an unreadable netlist, a missing measure or an unparsed value stops it
-with a non-zero exit and no figures.
+1.08 -freq 100``, and reads ``build/extracted/CELL.spice`` and the
+driver's ``build/extracted/egal_buf.spice`` by default. Under ``signoff
+run`` every cell has a ``[[bench]]`` entry that also names egal_buf, so
+that the netlist that sign-off supplies holds the driver, and the bench
+runs once for every corner and frequency of the cell's spec rows on that
+netlist and sign-off's model header. A failed simulation, an unreadable
+netlist or driver, a missing measure or an unparsed value stops it with
+a non-zero exit and no figures.
 
 The results below were printed by ``signoff run signoff/egal.toml`` on
 2026-12-20 (tt at 1.2 V and 27 C, ss at 1.08 V and 125 C), for egal_buf

@@ -52,8 +52,6 @@ proc egal::stretch {segment other side} {
 # buses: net track ... for the left region
 proc egal::crossbar {buses} {
     variable gates_by_net
-    variable min_width
-    variable gate_endcap
     variable twist_x
 
     if {$twist_x eq ""} {
@@ -86,7 +84,7 @@ proc egal::crossbar {buses} {
     }
 
     # gate columns up to their track
-    set ptop [expr {[row_bottom n] + $min_width + $gate_endcap}]
+    set ptop [network_top]
     array set ends {}
     foreach {net track} $buses {
         if {![info exists gates_by_net($net)]} {

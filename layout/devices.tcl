@@ -10,11 +10,10 @@ namespace eval egal {
     variable cont_size    0.16
     variable min_width    0.30
     variable tie_contact_y 0.38
-    variable runner_bottom 0.25
+    variable latch_width  1.20
 
-    # network device width, and the tie of gates on VSS (rail or runner)
+    # network device width
     variable network_width 0.30
-    variable off_gates     rail
 
     # collected while a cell is drawn
     variable gates_by_net
@@ -26,7 +25,6 @@ namespace eval egal {
     variable bridged ""
     variable pc_pads {}
     variable bus_limits {}
-    variable runner_gates {}
     array set gates_by_net {}
     array set line_vias {}
     array set line_nets {}
@@ -62,6 +60,32 @@ proc egal::contact_y {row} {
     return [expr {[row_bottom $row] + $min_width / 2.0}]
 }
 
+# Diffusion of a device of the given width, bottom and top. An nMOS up
+# to the row's height grows up from its contacts; a wider one fills the
+# row to its top and reaches below them.
+proc egal::row_span {row width} {
+    variable nrow_top
+    variable nrow_floor
+    set y0 [row_bottom $row]
+    set y1 [expr {$y0 + $width}]
+    if {$row eq "n" && $y1 > $nrow_top + 1e-9} {
+        set y1 $nrow_top
+        set y0 [expr {$nrow_top - $width}]
+        if {$y0 < $nrow_floor - 1e-9} {
+            error [format "nMOS width %.2f um does not fit between %.2f and %.2f um" \
+                $width $nrow_floor $nrow_top]
+        }
+    }
+    return [list $y0 $y1]
+}
+
+# top of the network devices' gate end caps
+proc egal::network_top {} {
+    variable network_width
+    variable gate_endcap
+    return [expr {[lindex [row_span n $network_width] 1] + $gate_endcap}]
+}
+
 proc egal::reset {} {
     variable gates_by_net
     variable line_vias
@@ -76,15 +100,11 @@ proc egal::reset {} {
     variable bus_limits
     variable network_width
     variable min_width
-    variable off_gates
-    variable runner_gates
     variable segments
     set riser_x ""
     set bridged ""
     set segments {}
     set network_width $min_width
-    set off_gates rail
-    set runner_gates {}
     set drawn {}
     set width 0
     set region left
@@ -163,8 +183,7 @@ proc egal::strip {row first spec {width ""}} {
     set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
     set fet  [expr {$row eq "n" ? "nmos" : "pmos"}]
     set cont [expr {$row eq "n" ? "ndc" : "pdc"}]
-    set y0 [row_bottom $row]
-    set y1 [expr {$y0 + $width}]
+    lassign [row_span $row $width] y0 y1
     set yc [contact_y $row]
     set nodes [expr {($count + 1) / 2}]
     set last [expr {$first + $nodes - 1}]
@@ -243,16 +262,19 @@ proc egal::to_rail {x} {
 }
 
 # Gate of an always-off device, from its column at x down to a poly
-# contact under the output contact at contact_x and on to the VSS rail.
-# The contact sits below the device row, where no internal-node track
-# runs beside an output contact.
-proc egal::gate_to_rail {x contact_x} {
+# contact under the contact at contact_x and on to the VSS rail. The
+# contact sits below the device row, whose bottom is y0, where no
+# internal-node track runs.
+proc egal::gate_to_rail {x contact_x y0} {
     variable gate_length
     variable gate_endcap
     variable tie_contact_y
     set half [expr {$gate_length / 2.0}]
     set y $tie_contact_y
-    poly_column $x $y [expr {[row_bottom n] - $gate_endcap}]
+    if {$y0 - 0.07 < $y + 0.15 - 1e-9} {
+        error [format "the diffusion at %.2f um leaves no room for the contact of a gate on VSS" $y0]
+    }
+    poly_column $x $y [expr {$y0 - $gate_endcap}]
 
     # one block from the column to the far side of the contact, so no
     # notch is left between them
@@ -261,30 +283,6 @@ proc egal::gate_to_rail {x contact_x} {
     rect poly $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
     rect pc [expr {$contact_x - 0.08}] [expr {$y - 0.08}] [expr {$contact_x + 0.08}] [expr {$y + 0.08}]
     rect metal1 [expr {$contact_x - 0.13}] 0 [expr {$contact_x + 0.13}] [expr {$y + 0.08}]
-}
-
-# Poly runner to VSS for the always-off gates. It runs under the whole
-# device row, below every gate's end cap, and its contacts must stand
-# where no Metal1 runs beneath the row.
-proc egal::runner {contacts} {
-    variable runner_gates
-    variable runner_bottom
-    variable gate_length
-    variable width
-    variable side_poly
-    if {[llength $runner_gates] == 0} {
-        error "no always-off gate uses the runner"
-    }
-    if {[llength $contacts] == 0} {
-        error "the runner needs a contact to VSS"
-    }
-    set half [expr {$gate_length / 2.0}]
-    hbar poly [expr {$runner_bottom + $half}] $half $side_poly [expr {$width - $side_poly}]
-    set centre [expr {$runner_bottom + 0.12}]
-    foreach x $contacts {
-        polycont $x $centre v
-        vbar metal1 $x 0.08 0 [expr {$centre + 0.13}]
-    }
 }
 
 # Lower-row via and the Metal2 stub to the upper or lower output line.
@@ -333,15 +331,13 @@ proc egal::track_y {name} {
 # strips; wiring maps each node to bar, rail, down or up (a track for an
 # internal node), or to "NET upper" or "NET lower" (an output line). A
 # track given as "down wide" runs on one slot past its contact farthest
-# from the PC or VSS contact, under that strip's other output contact.
+# from the PC or VSS contact, under that strip's other output contact. A
+# strip of gates on VSS alone is drawn at their width, so that a wide
+# network leaves room below it for their contacts to the rail.
 proc egal::network {first spec wiring} {
     variable gates_by_net
     variable slot_pitch
     variable network_width
-    variable off_gates
-    variable runner_gates
-    variable runner_bottom
-    variable gate_endcap
 
     set strips {}
     set current {}
@@ -363,12 +359,11 @@ proc egal::network {first spec wiring} {
         array unset node_at
         array set node_at {}
         set gates {}
-        foreach {kind name where x} [strip n $slot $part $network_width] {
+        set height [strip_height $part]
+        set y0 [lindex [row_span n $height] 0]
+        foreach {kind name where x} [strip n $slot $part $height] {
             if {$kind eq "gate"} {
-                if {$name eq "VSS" && $off_gates eq "runner"} {
-                    lappend runner_gates $x
-                    poly_column $x $runner_bottom [expr {[row_bottom n] - $gate_endcap}]
-                } elseif {$name eq "VSS"} {
+                if {$name eq "VSS"} {
                     lappend gates $where $x
                 } else {
                     lappend gates_by_net($name) $x
@@ -393,25 +388,13 @@ proc egal::network {first spec wiring} {
         }
         foreach {gate_slot gate_x} $gates {
             set next [expr {$gate_slot + 1}]
-            lappend ties $gate_x {*}$node_at($gate_slot) {*}$node_at($next)
+            lappend ties [list $gate_x $y0 {*}$node_at($gate_slot) {*}$node_at($next)]
         }
         set slot [expr {$where + 1}]
     }
 
-    # always-off devices: gate to the rail under their output contact
-    foreach {x left left_x right right_x} $ties {
-        set outputs {}
-        foreach name [list $left $right] node_x [list $left_x $right_x] {
-            if {[lindex [dict get $wiring $name] 0] in {upper lower}} {
-                lappend outputs $node_x
-            }
-        }
-        if {[llength $outputs] != 1} {
-            error "a gate on VSS needs one output contact beside it, between $left and $right"
-        }
-        gate_to_rail $x [lindex $outputs 0]
-    }
-
+    # internal-node tracks
+    set lower {}
     foreach name [array names slots] {
         set xs [lsort -real $slots($name)]
         if {[llength $xs] < 2} {
@@ -432,9 +415,63 @@ proc egal::network {first spec wiring} {
         } elseif {[llength $how] > 1} {
             error "internal node '$name': unknown track option '[lindex $how 1]'"
         }
-        hbar metal1 [track_y [lindex $how 0]] 0.08 [expr {$x0 - 0.08}] [expr {$x1 + 0.08}]
+        set span [list [expr {$x0 - 0.08}] [expr {$x1 + 0.08}]]
+        hbar metal1 [track_y [lindex $how 0]] 0.08 {*}$span
+        if {[lindex $how 0] eq "down"} {
+            lappend lower $name $span
+        }
+    }
+
+    # always-off devices: gate to the rail under a contact beside them
+    foreach tie $ties {
+        lassign $tie x y0 left left_x right right_x
+        set contact_x [drop_contact $wiring $left $left_x $right $right_x]
+        dict for {name span} $lower {
+            lassign $span x0 x1
+            if {$contact_x + 0.13 + 0.18 > $x0 + 1e-9 && $contact_x - 0.13 - 0.18 < $x1 - 1e-9} {
+                error "the rail contact of the gate on VSS between $left and $right lies beside the track of $name"
+            }
+        }
+        gate_to_rail $x $contact_x $y0
     }
     return $slot
+}
+
+# Diffusion height of a strip: the network width, or for gates on VSS
+# alone their given width
+proc egal::strip_height {spec} {
+    variable network_width
+    set widths {}
+    for {set k 1} {$k < [llength $spec]} {incr k 2} {
+        set gate [lindex $spec $k]
+        if {![regexp {^VSS(?::([0-9.]+))?$} $gate -> width]} {
+            return $network_width
+        }
+        lappend widths [expr {$width eq "" ? $network_width : $width}]
+    }
+    return [tcl::mathfunc::max {*}$widths]
+}
+
+# Contact under which a gate on VSS reaches the rail: one that sends no
+# stub down to the lower track, an output contact first
+proc egal::drop_contact {wiring left left_x right right_x} {
+    set outputs {}
+    set others {}
+    foreach name [list $left $right] node_x [list $left_x $right_x] {
+        set how [lindex [dict get $wiring $name] 0]
+        if {$how in {upper lower}} {
+            lappend outputs $node_x
+        } elseif {$how ne "down"} {
+            lappend others $node_x
+        }
+    }
+    if {[llength $outputs] == 1} {
+        return [lindex $outputs 0]
+    }
+    if {[llength $outputs] == 0 && [llength $others] == 1} {
+        return [lindex $others 0]
+    }
+    error "a gate on VSS needs one contact beside it without a stub to the lower track, between $left and $right"
 }
 
 #-----------------------------------------------------------------------
@@ -586,6 +623,7 @@ proc egal::lines {} {
 proc egal::inverter {side first} {
     variable track_up
     variable gate_endcap
+    variable latch_width
     variable min_width
     variable pc_track_y
     variable pc_pads
@@ -600,7 +638,7 @@ proc egal::inverter {side first} {
             set out [slot_x [expr {$first + 2}]]
             set gate [gate_x [expr {$first + 1}]]
             strip n [expr {$first + 1}] [list VSS $input $output]
-            strip p [expr {$first + 1}] [list PC $input $output]
+            strip p [expr {$first + 1}] [list PC $input $output] $latch_width
         }
         right {
             set output Y_N
@@ -610,7 +648,7 @@ proc egal::inverter {side first} {
             set pad [slot_x [expr {$first + 2}]]
             set gate [gate_x $first]
             strip n $first [list $output $input VSS]
-            strip p $first [list $output $input PC]
+            strip p $first [list $output $input PC] $latch_width
         }
         default {error "inverter side '$side', expected left or right"}
     }

@@ -3,14 +3,15 @@
 #=======================================================================
 
 egal::template 32
+set egal::network_width 0.54
 egal::inverter left 0
 
 # D_PC, twist, D_GND, each with its always-off device at the far end.
 # The track of n1, the node with a device to each output, passes under
 # one o and one o_n contact.
-egal::network 3 {Y_N B n2 B_N Y_N | n2 A_N PC A n1 | Y B n1 B_N Y_N | n1 VSS Y} {Y_N lower Y upper n1 down n2 down PC bar}
+egal::network 3 {Y_N B n2 B_N Y_N | n2 A_N PC A n1 | Y B n1 B_N Y_N | n1 VSS:0.50 Y} {Y_N lower Y upper n1 down n2 down PC bar}
 egal::twist 14
-egal::network 16 {Y B m2 B_N Y | m2 A_N VSS A m1 | Y_N B m1 B_N Y | m1 VSS Y_N} {Y lower Y_N upper m1 down m2 down VSS rail}
+egal::network 16 {Y B m2 B_N Y | m2 A_N VSS A m1 | Y_N B m1 B_N Y | m1 VSS:0.50 Y_N} {Y lower Y_N upper m1 down m2 down VSS rail}
 egal::inverter right 27
 
 set outputs [egal::lines]

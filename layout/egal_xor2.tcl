@@ -3,6 +3,7 @@
 #=======================================================================
 
 egal::template 28
+set egal::network_width 0.54
 egal::inverter left 0
 
 # D_PC, twist, D_GND. Each network is symmetric about its PC or VSS

@@ -168,9 +168,7 @@ proc egal::swap {position below above low x0 x1 high y0 y1} {
 proc egal::land {} {
     variable gates_by_net
     variable segments
-    variable network_width
-    variable gate_endcap
-    set ptop [expr {[row_bottom n] + $network_width + $gate_endcap}]
+    set ptop [network_top]
     foreach net [lsort [array names gates_by_net]] {
         foreach x $gates_by_net($net) {
             set found ""

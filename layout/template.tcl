@@ -31,6 +31,8 @@ namespace eval egal {
     #-------------------------------------------------------------------
 
     variable nrow_bottom   0.74
+    variable nrow_top      1.44
+    variable nrow_floor    0.40
     variable prow_bottom   2.06
     variable track_down    0.52
     variable track_up      1.30

@@ -320,19 +320,46 @@ test wide-2 {a wide strip keeps its contacts on the row's bottom} -body {
     list [rounded [lindex [shapes ndiff cell] 0]] [rounded [lindex [shapes ndc cell] 0]]
 } -result {{0.120 0.740 0.930 1.440} {0.190 0.810 0.350 0.970}}
 
-test wide-3 {always-off gates reach the runner, which runs the cell's width} -body {
-    draw [file join $root tests cases layout clear_twist.tcl]
-    set runner [lsearch -all -inline -exact -real -index 0 [shapes poly cell] 0.100]
-    list [llength $egal::runner_gates] [rounded [lindex $runner 0]]
-} -result {2 {0.100 0.250 9.500 0.380}}
+test wide-3 {gates on VSS stand in strips of their own, 0.84 um high, with rail contacts below} -body {
+    draw [file join $root layout egal_nand3.tcl]
+    set strips {}
+    foreach box [shapes ndiff cell] {
+        if {abs([lindex $box 1] - 0.60) < 1e-6} {
+            lappend strips [rounded $box]
+        }
+    }
+    set contacts {}
+    foreach box [shapes pc cell] {
+        if {[lindex $box 3] < 0.60} {
+            lappend contacts [format %.3f [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]] \
+                [format %.3f [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]]
+        }
+    }
+    list [llength $strips] [lindex $strips 0] $contacts
+} -result {4 {2.670 0.600 3.480 1.440} {2.820 0.380 8.940 0.380 14.040 0.380 20.160 0.380}}
 
-test wide-4 {a runner with no gate, and one with no contact, are refused} -body {
+test wide-4 {a gate on VSS between two outputs, beside a lower track or in a wide strip is refused} -body {
+    set result {}
+    foreach {width spec wiring} {
+        0.30 {Y A_N Y_N | Y VSS Y_N} {Y upper Y_N lower}
+        0.30 {PC A n1 | Y VSS:0.30 n2 | n1 B n2} {PC bar n1 down n2 up Y upper}
+        0.94 {Y VSS n1 A PC A n1} {Y upper n1 down PC bar}
+    } {
+        egal::reset
+        egal::template 16
+        set egal::network_width $width
+        lappend result [catch {egal::network 1 $spec $wiring} message] $message
+    }
+    set result
+} -result {1 {a gate on VSS needs one contact beside it without a stub to the lower track, between Y and Y_N} 1 {the rail contact of the gate on VSS between Y and n2 lies beside the track of n1} 1 {the diffusion at 0.50 um leaves no room for the contact of a gate on VSS}}
+
+test wide-7 {a network wider than the row's height reaches below its contacts, to the floor at most} -body {
     egal::reset
     egal::template 8
-    set result [list [catch {egal::runner {1.0}} message] $message]
-    lappend egal::runner_gates 1.0
-    lappend result [catch {egal::runner {}} message] $message
-} -result {1 {no always-off gate uses the runner} 1 {the runner needs a contact to VSS}}
+    egal::strip n 0 {Y A Y_N} 0.94
+    list [rounded [lindex [shapes ndiff cell] 0]] [rounded [lindex [shapes ndc cell] 0]] \
+        [catch {egal::strip n 4 {Y A Y_N} 1.10} message] $message
+} -result {{0.120 0.500 0.930 1.440} {0.190 0.810 0.350 0.970} 1 {nMOS width 1.10 um does not fit between 0.40 and 1.44 um}}
 
 test wide-5 {a clear twist bridges the upper line between vias of its own} -body {
     draw [file join $root tests cases layout clear_twist.tcl]

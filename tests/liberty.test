@@ -161,6 +161,18 @@ test liberty-1.7 {arc deck step: ramp/400, never under 2 ps} -body {
     }
 } -result {{tran 2e-12 1.13333e-08 0 2e-12} {tran 2e-12 1.25667e-08 0 2e-12} {tran 2e-12 1.26e-08 0 2e-12} {tran 2.08333e-12 1.26667e-08 0 2.08333e-12}}
 
+test liberty-1.8 {rise crossings searched from PC's rise, fall crossings from its fall} -body {
+    set state [lindex [egal::liberty::states egal_buf] 1]
+    set deck [egal::liberty::arc_deck egal_buf {Y Y_N A A_N PC VDD VSS} header.spice cell.spice $state 1.5 1.2]
+    set times [egal::liberty::timing 1.5]
+    set found {}
+    foreach name {dr0 sr0 df0 sf0} {
+        regexp -line "^meas tran $name trig \\S+ val=\\S+ td=(\\S+) \\S+ targ \\S+ val=\\S+ td=(\\S+) " $deck -> trig targ
+        lappend found [expr {$trig == $targ}] [format %.3g [expr {$trig * 1e9}]]
+    }
+    list $found [format %.3g [expr {[dict get $times rise] * 1e9}]] [format %.3g [expr {[dict get $times fall] * 1e9}]]
+} -result {{1 2 1 2 1 8.5 1 8.5} 2 8.5}
+
 #-----------------------------------------------------------------------
 # Tables
 #-----------------------------------------------------------------------

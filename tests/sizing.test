@@ -204,13 +204,14 @@ test sizing-8 {one device narrower than the depth needs fails, equal passes} -bo
          [egal::sizing::compare [dict create egal_and2 $smallest] {2 0.29}]
 } -result {{{egal_and2: evaluation width 0.29 um is below 0.30 um for depth 2}} {}}
 
-test sizing-9 {resized network keeps the latch at 0.30 um} -body {
+test sizing-9 {resized network keeps the latch as drawn} -body {
     set text [egal::spice::read_netlist [file join $root cells egal_buf.spice]]
     set lines [split [egal::sizing::resize $text egal_buf 0.55 wide] \n]
     list [lindex $lines 0] \
          [llength [lsearch -all -regexp $lines {^XM.*w=0\.5500u}]] \
-         [llength [lsearch -all -regexp $lines {^X[PN].*w=0\.30u}]]
-} -result {{.subckt wide Y Y_N A A_N PC VDD VSS} 4 4}
+         [llength [lsearch -all -regexp $lines {^XP.*w=1\.20u}]] \
+         [llength [lsearch -all -regexp $lines {^XN.*w=0\.30u}]]
+} -result {{.subckt wide Y Y_N A A_N PC VDD VSS} 4 2 2}
 
 test sizing-10 {stand-in stack in both copies} -body {
     set latch [egal::sizing::latch [file join $root cells egal_buf.spice] egal_buf]

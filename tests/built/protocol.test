@@ -238,7 +238,7 @@ test deck-3 {a flipped pair: true rail down, complement up, at one time} -body {
     list [egal::protocol::rail Vb b_1 {13.5e-9 1 56e-9 0} 1.2] [egal::protocol::rail Vb_n b_n_1 {56e-9 1 76e-9 0} 1.2]
 } -result {{Vb b_1 0 PWL( 0 0 1.345e-08 0 1.355e-08 1.2 5.595e-08 1.2 5.605e-08 0 )} {Vb_n b_n_1 0 PWL( 0 0 5.595e-08 0 5.605e-08 1.2 7.595e-08 1.2 7.605e-08 0 )}}
 
-test deck-4 {fall deck measures the rising output of each instance} -body {
+test deck-4 {fall deck measures the rising output of each instance from PC's fall} -body {
     set times [egal::protocol::period 15]
     set instances [list [dict create rails {A_N {1 1 2 0}} loads {Y_N 0.01 Y 0.0005}] \
                         [dict create rails {A {1 1 2 0}} loads {Y 0.01 Y_N 0.0005}]]
@@ -248,7 +248,7 @@ test deck-4 {fall deck measures the rising output of each instance} -body {
         if {![regexp {^(X|meas tran df|C)} $line]} continue
         set line
     }
-} -result {{X0 y_0 y_n_0 a_0 a_n_0 pc_0 vdd_0 0 egal_buf} {Cy_n_0 y_n_0 0 0.01p} {Cy_0 y_0 0 0.0005p} {X1 y_1 y_n_1 a_1 a_n_1 pc_1 vdd_1 0 egal_buf} {Cy_1 y_1 0 0.01p} {Cy_n_1 y_n_1 0 0.0005p} {meas tran df0 trig v(pc_0) val=0.6 fall=1 targ v(y_n_0) val=0.6 fall=1} {meas tran df1 trig v(pc_1) val=0.6 fall=1 targ v(y_1) val=0.6 fall=1}}
+} -result {{X0 y_0 y_n_0 a_0 a_n_0 pc_0 vdd_0 0 egal_buf} {Cy_n_0 y_n_0 0 0.01p} {Cy_0 y_0 0 0.0005p} {X1 y_1 y_n_1 a_1 a_n_1 pc_1 vdd_1 0 egal_buf} {Cy_1 y_1 0 0.01p} {Cy_n_1 y_n_1 0 0.0005p} {meas tran df0 trig v(pc_0) val=0.6 td=7.6e-08 fall=1 targ v(y_n_0) val=0.6 td=7.6e-08 fall=1} {meas tran df1 trig v(pc_1) val=0.6 td=7.6e-08 fall=1 targ v(y_1) val=0.6 td=7.6e-08 fall=1}}
 
 test log-1 {figures of a fall log in ns, fJ and fC} -body {
     lmap row [egal::protocol::figures [slurp [fixture fall.log]] 2 1] {

@@ -16,7 +16,7 @@ Other targets:
 | Target | Runs |
 |---|---|
 | `make capacitance` | the rail capacitance of every extracted cell, split by neighbour |
-| `make sizing` | the sizing bench over network depths 1 to 4 |
+| `make sizing` | the sizing bench over network depths 1 to 4, every input pair driven by the extracted egal_buf |
 | `make balance` | the switch-level balance rules of every schematic |
 | `make characterise` | the Liberty files at tt and ss in `build/lib/` and the Verilog models in `build/verilog/` |
 | `make views` | renews the committed LEF, Liberty and Verilog files from the rebuilt ones |
@@ -30,7 +30,7 @@ Other targets:
 
 A kit cell runs alone in the same way, for example `tclsh char/kit_cell.tcl sg13g2_and2_1 -process ff -temp 150 -vdd 1.32 -freq 1`.
 
-The energy bench also runs on its own, for example `tclsh char/energy.tcl egal_and2 -process ss -temp 125 -vdd 1.08 -freq 100` on `build/extracted/egal_and2.spice`, and so does the bench of every gate of the block at its routed loads, `tclsh char/block_gates.tcl -process tt -freq 10`.
+The energy bench also runs on its own, for example `tclsh char/energy.tcl egal_and2 -process ss -temp 125 -vdd 1.08 -freq 100` on `build/extracted/egal_and2.spice`, with every input pair driven by `build/extracted/egal_buf.spice` on the previous phase (`-driver none` gives ideal input rails), and so does the bench of every gate of the block at its routed loads, `tclsh char/block_gates.tcl -process tt -freq 10`.
 
 `.ci/run` is what CI runs. It installs the Debian packages that the flow uses when they are missing and then calls `make test`.
 

@@ -262,8 +262,9 @@ proc egal::bench::drivers {driver netlist inputs states period level} {
         }
         lappend lines "Xdrive_$node [join $nodes { }] $cell"
     }
-    # The sequence is cyclic, so the drivers evaluate the state after the
-    # last as well, in the last recovery, as they would in a long run.
+    # The drivers evaluate one state more, the second, which follows the
+    # last in a cyclic sequence, so that the last cycle's inputs are
+    # discharged in its recovery as in a long run.
     set states [list {*}$states [lindex $states 1]]
     lappend lines {*}[egal::stimulus::inputs $inputs $states $period $level in_ 1]
     return $lines

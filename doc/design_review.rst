@@ -377,14 +377,13 @@ The fixes were made after the energy bench had landed.
      - high
      - Rule 4 of the balance (datasheet, section 2.1): one always-off
        sg13_lv_nmos with its gate on VSS in each copy (egal_and2: n1 to
-       Y and m1 to Y_N; egal_or2: n1 to Y_N and m1 to Y), at 0.30 um.
+       Y and m1 to Y_N; egal_or2: n1 to Y_N and m1 to Y), at 0.50 um.
        egal_or2's networks were also reordered so that n1 couples
        equally to both outputs.
      - ``char/balance.tcl`` in ``make test``, and the energy bench on
        the extracted cells at ff 125 C and 150 C, fs 125 C and CI's
-       points (datasheet, section 6.7): egal_and2 went from 13.75 to
-       1.47 %NED at ff, 125 C, 1 MHz, and egal_or2 from 15.63 to
-       1.61 %.
+       points (datasheet, section 6.7), where egal_and2 and egal_or2
+       give 1.20 and 1.35 %NED at ff, 125 C, 1 MHz.
    * - L2
      - In the networks of the three- and four-input cells the off
        counts take three to five values a copy (nand3 and nor3: 1 to 3;
@@ -398,8 +397,10 @@ The fixes were made after the energy bench had landed.
        for it and proposes the set for any unbalanced schematic.
      - ``char/balance.tcl`` on every schematic in ``make test``. For
        egal_nand3 it proposes, for the network without its added
-       devices, a balance leaf on C and two always-off devices a copy,
-       which the schematic holds (datasheet, section 2.1). The search is
+       devices, a balance leaf on C and two always-off devices a copy.
+       The schematic holds the leaf, the first device and, from the
+       other set that balances, n4 to n5 (datasheet, section 2.1). The
+       search is
        also tested on the earlier egal_and2 and egal_or2, where it
        proposes exactly the devices that were added, and on a copy of
        egal_nand3 without its added devices (``tests/balance.test``).
@@ -411,15 +412,14 @@ The fixes were made after the energy bench had landed.
      - high
      - The width of the always-off devices is trimmed with the energy
        bench, whose cycle includes the hold with falling inputs, at
-       ff 125 C and 150 C, 1 MHz. For egal_and2 and egal_or2 the
-       smallest width, 0.30 um, was best (datasheet, section 2.1).
+       ff 125 C and 150 C, 1 MHz. For egal_and2 and egal_or2 0.50 um
+       was best (datasheet, section 2.1).
      - The trim runs and the corner table (datasheet, sections 2.1 and
        6.7). For egal_nand3 the trim of its always-off devices from
-       0.50 to 0.90 um at ff, 125 C and 150 C, 1 MHz, on the schematic,
+       0.70 to 0.94 um at ff, 125 C and 150 C, 1 MHz, on the schematic,
        and the extracted cell at the same points (datasheet, sections 2.1
-       and 6.9): at the chosen 0.65 um 1.52 and 3.39 %NED on the
-       schematic, within the 2 and 4 % targets, and 1.67 and 2.36 %
-       extracted.
+       and 6.9): at the chosen 0.84 um 1.91 and 3.62 %NED on the
+       schematic, within the 2 and 4 % targets.
    * - L4
      - A schematic nand3 with two always-off devices that equalise the
        count of off devices bridging PC's and VSS's levels still gave
@@ -434,9 +434,8 @@ The fixes were made after the energy bench had landed.
        ``make test``, with the count-only nand3 of this finding as a
        case that must be reported unbalanced in 4b
        (``tests/cases/balance/nand3_counts.spice``). egal_nand3 meets
-       4a = 4 and 4b = 3 in every state. Its sizing run gives 0.70 um
-       (datasheet, section 6.4), and the extracted cell gives 1.67 %NED
-       at ff, 125 C, 1 MHz.
+       4a = 4 and 4b = 3 in every state. Its sizing run gives 0.92 um,
+       and it is drawn at 0.94 um (datasheet, section 6.4).
    * - L5
      - Read literally, the plan's leaf joined the idle output's group in
        the states selected by X, which counts n2 to the leaf as a bridge
@@ -656,7 +655,7 @@ their own.
 10 Review of corners and mismatch
 =================================
 
-The review of the plan found the fault below at hot, fast corners. The
+The review of the plan found fault X1 below at hot, fast corners. The
 mismatch report that it asks for has landed, and the cells are not
 changed for it.
 
@@ -681,9 +680,16 @@ changed for it.
        nominal. Mismatch is reported per cell with ten fixed seeds, and
        a sizing study for mismatch follows once the family is built.
      - The mismatch table of ``make report`` on 2026-12-21 at revision
-       a34b56d (datasheet, section 6.8): at ff, 125 C, 1 MHz the worst
-       seed gives 10.83 to 29.30 %NED and the mean 6.59 to 12.55 %, at
-       tt, 27 C, 10 MHz at most 4.44 %, with no output error in 80 runs.
+       98f75a9 (datasheet, section 6.8): at ff, 125 C, 1 MHz the worst
+       seed gives 6.90 to 23.77 %NED and the mean 4.89 to 10.86 %, at
+       tt, 27 C, 10 MHz at most 3.83 %, with no output error in 100
+       runs.
+   * - X3
+     - Driven by extracted egal_buf cells, whose rails lag their PC,
+       outputs kept 14 to 41 % of VPC after idle at ss, 100 MHz.
+     - high
+     - 1.20 um latch pMOS, 0.54 and 0.94 um networks.
+     - Sizing check (datasheet, section 6.4).
 
 11 Review of the input access of the wider cells
 ================================================
@@ -733,10 +739,10 @@ kit's DRC and LVS, Magic's extraction and the energy bench.
      - Buses over a whole copy on Metal3. The pair on Metal2 over the
        twist crosses three times, so that each rail lies nearer the
        output lines for the same length beside Y and beside Y_N. A and
-       B now couple at most 0.045 fF to an output, C 0.082 and 0.124 fF
-       to Y and Y_N, and C_N 0.131 and 0.108 fF.
+       B now couple at most 0.049 fF to an output, C 0.084 and 0.149 fF
+       to Y and Y_N, and C_N 0.156 and 0.109 fF.
      - ``make capacitance`` and signoff's spec rows of egal_nand3. The
-       extracted cell gives 3.27 %NED at tt, 1 MHz and 1.67 % at ff,
+       extracted cell gives 2.94 %NED at tt, 1 MHz and 1.18 % at ff,
        125 C, 1 MHz (datasheet, section 6.9).
    * - I3
      - Router access of every rail in a block. A Metal1 pin under a
@@ -750,21 +756,19 @@ kit's DRC and LVS, Magic's extraction and the energy bench.
        element, in which egal_nand3 drives a real part of the logic
        (datasheet, section 7).
    * - I4
-     - Abutment with kit cells. The new Metal2 and Metal3 shapes and the
-       poly runner reach towards the cell's sides.
+     - Abutment with kit cells. The new Metal2 and Metal3 shapes reach
+       towards the cell's sides.
      - low
-     - Metal3 and Via2 keep the 0.12 um side clearance of Metal2, the
-       runner the 0.10 um of poly, and the generator refuses a cell that
-       breaks one.
+     - Metal3 and Via2 keep the 0.12 um side clearance of Metal2, and
+       the generator refuses a cell that breaks one.
      - signoff's abutment check, with kit cells in every flip.
    * - I5
      - The X and X_N pin capacitances within 0.05 fF of each other. In
-       the extracted egal_nand3 they differ by 0.216 fF for A, 0.124 fF
-       for B and 0.052 fF for C. The rail that crosses under its partner
-       in poly at a Metal1 swap gets about 0.11 fF more to VDD through
-       the NWell: with B and B_N exchanged in the swap, B_N took the
-       larger share (0.092 fF). The central cells show the same
-       (egal_and2: 0.105 fF for A and 0.329 fF for B, to VDD).
+       the extracted egal_nand3 they differ by 0.201 fF for A, 0.111 fF
+       for B and 0.048 fF for C. The rail that crosses under its partner
+       in poly at a Metal1 swap gets more to VDD through the NWell
+       (0.139 fF for A and 0.141 fF for B). The central cells show the
+       same (egal_and2: 0.105 fF for A and 0.330 fF for B, to VDD).
      - medium
      - None yet. The pin match of every cell is the work of the shielded
        pairs (plan, section 8.1, item 5), which sets 0.05 fF grounded and
@@ -776,6 +780,8 @@ kit's DRC and LVS, Magic's extraction and the energy bench.
        with no output contact beside them for the poly contact to VSS
        that the central cells use.
      - low
-     - A poly runner below every gate's end cap ties all always-off
-       gates of the cell to one VSS contact in the twist.
-     - signoff's drc and lvs of egal_nand3.
+     - Each always-off gate stands in a strip of its own, 0.84 um high,
+       with its poly contact to VSS below it, under a neighbouring
+       contact that no lower track passes.
+     - signoff's drc and lvs of egal_nand3, and ``tests/layout.test``
+       (wide-3 and wide-4).

@@ -86,7 +86,7 @@ egal_buf      27.22        sg13g2_buf_1    7.26         3.75
 egal_and2     58.06        sg13g2_and2_1   9.07         6.40
 egal_or2      58.06        sg13g2_or2_1    9.07         6.40
 egal_xor2     50.80        sg13g2_xor2_1   14.52        3.50
-egal_nand3    83.46        sg13g2_nand3_1  9.07         9.20
+egal_nand3    92.53        sg13g2_nand3_1  9.07         10.20
 ============  ===========  ==============  ===========  =====
 
 The kit cells are static single-rail gates with 4, 6, 6, 10 and 6
@@ -547,12 +547,11 @@ routed      the processing element uses every cell as now drawn, and
             passes DRC and LVS (section 7.4)
 ==========  ==================================================
 
-The spec rows of the cells that are not drawn yet and three arcs items at
+The spec rows of the cells that are not drawn yet and two arcs items at
 a 50 ns PC transition (section 8.5) are open and stand in
-``signoff/pending``. The ``make test`` runs of 2026-12-21 in clean clones
-of revisions 35b5c69 and 6879cc4 ended SIGNOFF OPEN with nothing else
-open, the %NED of the block's gates at their routed loads included
-(section 7.9).
+``signoff/pending``. The ``make test`` run of 2026-12-21 on revision
+98f75a9 ended SIGNOFF OPEN with nothing else open, the %NED of the
+block's gates at their routed loads included (section 7.9).
 
 5.1 Time of a CI run
 --------------------
@@ -677,51 +676,44 @@ netlist and sign-off's model header. A failed simulation, an unreadable
 netlist or driver, a missing measure or an unparsed value stops it with
 a non-zero exit and no figures.
 
-The results below were printed by ``signoff run signoff/egal.toml`` on
-2026-12-20 (tt at 1.2 V and 27 C, ss at 1.08 V and 125 C), for egal_buf
-and egal_xor2 on the revision that added the bench. The rows of
-egal_and2 and egal_or2 come from the standalone runs of section 6.7 on
-the revision that added their always-off devices, and the ``make test``
-run of that revision printed the same extremes (egal_and2 1.31 to
-2.21 %NED, egal_or2 0.45 to 1.66 %). The %NED of egal_nand3 is that of
-``signoff run`` in ``make test`` on 2026-12-21 on revision 35b5c69, and
-its Eav and %NSD those of the standalone runs of section 6.9, which gave
-the same %NED to the last digit. Every point meets the specification's
-10 %NED with no output error.
+The results below were printed by ``signoff run signoff/egal.toml`` in
+``make test`` on 2026-12-21, on revision 98f75a9 (tt at 1.2 V and 27 C,
+ss at 1.08 V and 125 C). Every point meets the specification's 10 %NED
+with no output error.
 
 ===========  ======  ====  =======  =====  =====  ======
 Cell         Corner  MHz   Eav fJ   %NED   %NSD   Errors
 ===========  ======  ====  =======  =====  =====  ======
-egal_buf     tt      1     2.195    2.21   1.05   0
-egal_buf     tt      10    2.867    1.61   0.76   0
-egal_buf     tt      100   5.218    0.71   0.32   0
-egal_buf     ss      1     1.980    1.97   0.93   0
-egal_buf     ss      10    2.655    1.36   0.64   0
-egal_buf     ss      100   5.449    0.50   0.22   0
-egal_and2    tt      1     4.593    1.56   0.62   0
-egal_and2    tt      10    5.421    1.47   0.56   0
-egal_and2    tt      100   9.167    1.31   0.50   0
-egal_and2    ss      1     3.998    1.36   0.52   0
-egal_and2    ss      10    4.904    1.35   0.51   0
-egal_and2    ss      100   9.301    2.21   0.63   0
-egal_or2     tt      1     4.697    0.60   0.20   0
-egal_or2     tt      10    5.521    0.61   0.21   0
-egal_or2     tt      100   9.252    0.75   0.28   0
-egal_or2     ss      1     4.082    0.45   0.15   0
-egal_or2     ss      10    4.984    0.56   0.20   0
-egal_or2     ss      100   9.363    1.66   0.51   0
-egal_xor2    tt      1     4.297    0.99   0.37   0
-egal_xor2    tt      10    5.087    0.74   0.28   0
-egal_xor2    tt      100   8.659    0.46   0.17   0
-egal_xor2    ss      1     3.771    0.89   0.33   0
-egal_xor2    ss      10    4.613    0.65   0.25   0
-egal_xor2    ss      100   8.821    1.32   0.46   0
-egal_nand3   tt      1     12.00    3.27   1.18   0
-egal_nand3   tt      10    12.71    3.09   1.11   0
-egal_nand3   tt      100   17.77    3.28   1.12   0
-egal_nand3   ss      1     10.27    3.16   1.13   0
-egal_nand3   ss      10    10.99    3.14   1.11   0
-egal_nand3   ss      100   16.62    3.83   1.04   0
+egal_buf     tt      1     1.931    2.24   1.08   0
+egal_buf     tt      10    2.368    1.69   0.79   0
+egal_buf     tt      100   3.719    0.86   0.39   0
+egal_buf     ss      1     1.981    1.77   0.86   0
+egal_buf     ss      10    2.102    1.50   0.71   0
+egal_buf     ss      100   3.750    0.60   0.27   0
+egal_and2    tt      1     5.286    1.04   0.39   0
+egal_and2    tt      10    5.672    1.06   0.40   0
+egal_and2    tt      100   7.628    1.16   0.46   0
+egal_and2    ss      1     4.812    0.83   0.32   0
+egal_and2    ss      10    4.874    1.00   0.38   0
+egal_and2    ss      100   7.325    1.26   0.43   0
+egal_or2     tt      1     5.386    0.37   0.12   0
+egal_or2     tt      10    5.766    0.48   0.16   0
+egal_or2     tt      100   7.711    0.76   0.29   0
+egal_or2     ss      1     4.893    0.30   0.10   0
+egal_or2     ss      10    4.951    0.46   0.16   0
+egal_or2     ss      100   7.388    0.91   0.30   0
+egal_xor2    tt      1     4.929    0.70   0.26   0
+egal_xor2    tt      10    5.299    0.59   0.23   0
+egal_xor2    tt      100   7.144    0.48   0.18   0
+egal_xor2    ss      1     4.543    0.59   0.23   0
+egal_xor2    ss      10    4.554    0.53   0.20   0
+egal_xor2    ss      100   6.861    0.52   0.15   0
+egal_nand3   tt      1     13.48    2.94   0.84   0
+egal_nand3   tt      10    13.47    2.71   0.77   0
+egal_nand3   tt      100   16.21    1.76   0.51   0
+egal_nand3   ss      1     11.76    2.53   0.72   0
+egal_nand3   ss      10    11.32    2.41   0.69   0
+egal_nand3   ss      100   14.75    2.53   0.48   0
 ===========  ======  ====  =======  =====  =====  ======
 
 These corners do not show the leakage through PC at ff and 125 C
@@ -731,46 +723,63 @@ These corners do not show the leakage through PC at ff and 125 C
 -------------
 
 T/400 would halve the bench's run time, so it was run against T/3200 on
-egal_xor2 at tt, 27 C (``tclsh char/energy.tcl egal_xor2 -freq F -steps
-S``, 2026-12-20). T/400 may be used only where %NED moves by less than
-0.01 % absolute.
+egal_xor2 at tt, 27 C with driven inputs (``tclsh char/energy.tcl
+egal_xor2 -freq F -steps S``, 2026-12-21, revision 98f75a9). T/400 may
+be used only where %NED moves by less than 0.01 % absolute.
 
 =====  =========  =========  =========
 MHz    T/3200     T/800      T/400
 =====  =========  =========  =========
-100    0.46161    0.46099    0.46456
-1      0.95569    0.98520    1.06024
+100    0.46984    0.48208    0.49826
+1      0.67374    0.69908    0.73710
 =====  =========  =========  =========
 
-At 1 MHz T/400 moves %NED by 0.105 %, so the bench keeps T/800. T/800
-itself is 0.030 % from T/3200 at 1 MHz and 0.001 % at 100 MHz. A
-T/800 run of a two-input cell took about 2.6 s on one core, against 8 to
-9.5 s at T/3200.
+At 1 MHz T/400 moves %NED by 0.038 % against T/800, so the bench keeps
+T/800. T/800 itself is 0.025 % from T/3200 at 1 MHz and 0.012 % at
+100 MHz.
 
 6.3 Energy against a hand calculation
 -------------------------------------
 
 The energy integral was compared with a plain RC load on PC, given the
 ports of egal_buf (``tests/cases/rc_load.spice``: 10 kohm in series with
-100 fF). At 10 MHz each 25 ns ramp dissipates C V^2 (RC/tau)(1 - RC/tau)
-= 5.530 fJ at 1.2 V, or 11.059 fJ a cycle. The bench gave 11.049 fJ in
-every cycle. A sign error on the recovered charge would give C V^2 =
-144 fJ and a doubled integrand 22 fJ. ``tests/energy.test`` keeps the
-comparison, within 1 %.
+100 fF), with ideal input rails (``-driver none``). At 10 MHz each
+25 ns ramp dissipates C V^2 (RC/tau)(1 - RC/tau) = 5.530 fJ at 1.2 V,
+or 11.059 fJ a cycle. The bench gave 11.049 fJ in every cycle. A sign
+error on the recovered charge would give C V^2 = 144 fJ and a doubled
+integrand 22 fJ. ``tests/energy.test`` keeps the comparison, within
+1 %.
 
 6.4 Evaluation widths
 ---------------------
 
 The width of the evaluation devices is set by two lower bounds, and the
-larger one wins. The latch devices stay at 0.30 um.
+larger one wins.
 
 1. At ss, 125 C, VPC = 1.08 V and 100 MHz with 10 fF on each output, the
    output that was high must be below 5 % of VPC (54 mV) at the end of
-   idle in every cycle, with PC and inputs as in the energy bench.
+   idle in every cycle, with PC as in the energy bench and every input
+   pair driven by the extracted egal_buf on the previous phase.
 2. With PC held at VPC, an input change with 0.1 ns edges to a state of
    the opposite output must flip the latch within 20 ns (new high output
    above 90 %, new low output below 10 % of VPC) at tt 27 C 1.2 V, ss
    125 C 1.08 V, ff -40 C 1.32 V, sf 125 C 1.2 V and fs -40 C 1.2 V.
+
+In idle the output that was high is discharged only through the
+evaluation network, whose gates are the incoming rails, and a rail
+rises only as its driver carries it up with the previous power-clock.
+Between VPC - Vtn and |Vtp| neither the driver's pass devices nor its
+pMOS conduct well, and at ss, 1.08 V, -40 C the two thresholds nearly
+add up to VPC, so the rail arrives late and the receiving network turns
+on only in the last part of idle. The latch pMOS of every cell are
+therefore 1.20 um wide (Activ from 2.06 to 3.26 um), which makes every
+output a fast enough driver, and the network widths follow from the two
+bounds. A wider pMOS also resists the static flip harder, so the flip
+sets the width of two devices in series. A trial of ``char/sizing.tcl``
+with every latch pMOS at 0.90 um, driven by a copy of egal_buf's
+extraction with its pMOS widths changed to 0.90 um, gave 0.45 um for two
+devices in series and 1.08 um for egal_nand3, more than the 1.04 um that
+the row holds (section 4).
 
 ``char/sizing.tcl`` steps the width of every evaluation device from
 0.30 um in 10 nm steps and takes the first that meets both bounds. Depth
@@ -782,40 +791,45 @@ set by the leakage trim (section 2.1), and the bench runs all 64 ordered
 pairs of its states in three parallel runs. For a depth with no cell of
 its own, a stand-in is used: a series stack of d devices to o and the d
 parallel complement devices to o_n, in D_PC and again in D_GND, with the
-cells' latch. The flip margin is the chosen width over the smallest width
-that still flips at that corner, found by six bisection steps down to
-0.10 um. Where 0.10 um still flips, the margin is a lower limit (>=).
+latch of egal_buf's schematic. The flip margin is the chosen width over
+the smallest width that still flips at that corner, found by six
+bisection steps down to 0.10 um. Where 0.10 um still flips, the margin
+is a lower limit (>=).
 
-The results below were printed by ``make sizing`` on 2026-12-21 (9 min
-with four parallel runs on a shared machine). The last five columns are
-the flip margins at each corner.
+The results below were printed by ``make sizing`` on 2026-12-21 on
+revision 98f75a9, driven by the extraction of that revision's egal_buf
+(9.5 min with eight parallel runs). The last five columns are the flip
+margins at each corner.
 
 =====  ==========  ======  ========  ======  ======  ======  ======  ======
 Depth  Network     W (um)  Residual  tt      ss      ff      sf      fs
                            (mV)
 =====  ==========  ======  ========  ======  ======  ======  ======  ======
-1      egal_buf    0.30    0.5       >=3.00  >=3.00  >=3.00  >=3.00  >=3.00
-2      egal_and2   0.30    22.0      >=3.00  >=3.00  >=3.00  >=3.00  >=3.00
-3      egal_nand3  0.70    53.0      3.29    3.03    2.80    2.29    >=7.00
-3      stand-in    0.31    50.5      1.47    1.34    1.25    1.02    >=3.10
-4      stand-in    0.48    51.5      1.50    1.47    1.35    1.19    1.84
+1      egal_buf    0.30    0.6       2.46    2.59    1.50    1.08    >=3.00
+2      egal_and2   0.54    7.0       1.24    1.22    1.15    1.01    1.44
+3      egal_nand3  0.92    54.0      1.47    1.47    1.33    1.22    1.64
+3      stand-in    0.76    6.0       1.21    1.21    1.10    1.00    1.37
+4      stand-in    0.97    13.3      1.20    1.20    1.09    1.00    1.34
 =====  ==========  ======  ========  ======  ======  ======  ======  ======
 
-The central cells meet both bounds at the layout's 0.30 um floor.
-egal_nand3 is set by the discharge. Its worst transitions end in a state
-with B = 1 and C = 0, or run between 011 and 111, where three internal
-nodes hang on the previously high output and must discharge through the
-three-deep path while the inputs still ramp. It left 123.1, 105.2 and
-90.3 mV at 0.40, 0.45 and 0.50 um, and 53.0 mV at 0.70 um, against the
-limit of 54.0 mV. The three-deep stand-in needs only 0.31 um, so a
-stand-in without the added devices says little about a real network.
+egal_buf meets both bounds at the layout's 0.30 um floor, and two devices
+in series need 0.54 um to flip at sf, 125 C, where the static flip is
+hardest. egal_nand3 is set by the discharge, 53.99 mV at 0.92 um
+against the limit of 54.0 mV, and is drawn at 0.94 um, where the check
+below gives 52.8 mV. Its worst transition runs from 111 to 111, where
+the internal nodes that hang on the previously high output must
+discharge through the three-deep path while the inputs still rise. It
+left 73.8, 63.1 and 55.3 mV at 0.70, 0.80 and 0.90 um. The stand-ins
+are set by the flip and say little about a real network with its added
+devices.
 
 ``make test`` runs ``char/sizing.tcl -check``, which runs depths 1 and 2
 and egal_nand3 as drawn (every ordered pair at ss and the static flips
 at every corner) and fails if the smallest network width of any
 schematic in ``cells/`` is below the width of its depth, if egal_nand3
-misses a bound, or if a schematic, a simulation or a measure is missing.
-It took 20 s with four parallel runs on 2026-12-21.
+misses a bound, or if a schematic, a simulation, a measure or the
+extracted egal_buf is missing. It runs after the extraction and steps
+the widths of each depth a batch at a time.
 
 6.5 Rail capacitance
 --------------------
@@ -831,8 +845,8 @@ between the true and the complement rail for each neighbour.
 
 The table below gives, for each pair, the two neighbours with the largest
 difference, taken as the true rail's capacitance less the complement
-rail's. The internal nodes n1 and n2 belong to D_PC, and m1 and m2 to
-D_GND.
+rail's, from ``make capacitance`` on 2026-12-21 on revision 98f75a9. The
+internal nodes n1 to n5 belong to D_PC, and m1 to m5 to D_GND.
 
 ============  =========  ===========  =========  ===========  =========
 Cell          Pair       Largest      Neighbour  Next         Neighbour
@@ -840,25 +854,31 @@ Cell          Pair       Largest      Neighbour  Next         Neighbour
 ============  =========  ===========  =========  ===========  =========
 egal_buf      Y / Y_N    0.071        PC         0.053        VSS
 egal_buf      A / A_N    -0.097       VDD        -0.040       VSS
-egal_and2     Y / Y_N    0.210        m2         -0.199       n2
-egal_and2     A / A_N    -0.570       B          0.359        B_N
-egal_and2     B / B_N    0.538        A_N        -0.391       A
-egal_or2      Y / Y_N    0.185        n2         -0.173       m2
-egal_or2      A / A_N    -0.546       B          0.302        B_N
-egal_or2      B / B_N    0.486        A_N        -0.362       A
-egal_xor2     Y / Y_N    -0.111       m2         0.109        n1
-egal_xor2     A / A_N    -0.446       B          0.347        B_N
-egal_xor2     B / B_N    0.415        A_N        -0.379       A
+egal_and2     Y / Y_N    0.208        m2         -0.198       n2
+egal_and2     A / A_N    -0.576       B          0.365        B_N
+egal_and2     B / B_N    0.545        A_N        -0.397       A
+egal_or2      Y / Y_N    0.188        n2         -0.177       m2
+egal_or2      A / A_N    -0.540       B          0.295        B_N
+egal_or2      B / B_N    0.479        A_N        -0.355       A
+egal_xor2     Y / Y_N    -0.113       m2         0.112        n1
+egal_xor2     A / A_N    -0.440       B          0.341        B_N
+egal_xor2     B / B_N    0.408        A_N        -0.372       A
+egal_nand3    Y / Y_N    0.246        n4         -0.244       m4
+egal_nand3    A / A_N    0.139        VDD        0.108        B_N
+egal_nand3    B / B_N    -0.571       C_N        0.491        C
+egal_nand3    C / C_N    0.561        B          -0.500       B_N
 ============  =========  ===========  =========  ===========  =========
 
-Every output pair and both pairs of egal_buf meet the target. The input
-pairs of egal_and2, egal_or2 and egal_xor2 exceed it towards both rails
-of the other input, because A couples mostly to B_N and A_N mostly to B.
-These twelve parts lie between 0.302 and 0.570 fF. The largest, on
-egal_and2, grew from 0.457 to 0.570 fF when the cell was widened for its
-always-off devices. Towards PC, where a difference costs more than one to
-ground, the output pairs differ by at most 0.077 fF and the input pairs
-by at most 0.030 fF.
+Every output pair, both pairs of egal_buf and A of egal_nand3 meet the
+target. The other input pairs exceed it towards both rails of another
+input, because one rail couples mostly to one rail of the neighbouring
+pair and its partner to the other, by 0.295 to 0.576 fF. Towards PC,
+where a difference costs more than one to ground, the output pairs of
+the central cells differ by at most 0.077 fF and every input pair by at
+most 0.030 fF. The outputs of egal_nand3 differ by 0.170 fF to PC,
+because the stubs of D_PC's PC contacts cross the upper line, which is Y
+over D_PC, and those of D_GND's VSS contacts the lower line, which is Y
+over D_GND.
 
 6.6 Missing-device fault
 ------------------------
@@ -867,58 +887,45 @@ by at most 0.030 fF.
 gate B) from D_GND of egal_and2, in the schematic and in the layout. The
 patched cell still passes DRC and LVS, because both views lose the same
 device. Sign-off's ``[[fault]]`` entry expects the row ned_egal_and2 to
-fail. In the ``make test`` run of 2026-12-20 on the revision that added
-the always-off devices it failed at all six points with 43.1 to
-76.8 %NED.
+fail. In the ``make test`` run of 2026-12-21 on revision 98f75a9 it
+failed at all six points with 34.5 to 72.9 %NED.
 
-With the device gone, Y keeps charge at the end of idle in the transition
-from state 11 to state 01 (0.38 V at 1 MHz, 0.45 V at 10 MHz, tt, in
-standalone runs of the energy bench on the patched copy). At 1 and
-10 MHz the latch still resolves correctly and every value in hold is on
-its rail (``tests/missing_device.test``). At 100 MHz the residual is
-0.53 V, and the latch resolves the wrong way in the cycle from 11 to 01
-and in the 01 to 01 cycle after it, so Y is held high where 0 is
-expected. The fault therefore leaves the evaluated logic intact only at 1
-and 10 MHz.
+With the device gone, Y keeps charge at the end of idle in the
+transition from state 11 to state 01: 0.34 V at 1 MHz, 0.40 V at 10 MHz
+and 0.47 V at 100 MHz, tt, in standalone runs of the energy bench on a
+patched copy on 2026-12-21, where it is the only output error. The latch
+still resolves correctly and every value in hold is on its rail at all
+three frequencies (``tests/missing_device.test`` holds this at 1 and
+10 MHz), so the fault leaves the evaluated logic intact.
 
 6.7 Hot and fast corners
 ------------------------
 
 At low frequency on hot, fast silicon the leakage drawn from PC over
-evaluate and hold becomes a visible part of a cycle's energy, and the
-off-device count of rule 4 (section 2.1) sets it. CI's corners (tt 27 C,
-ss 125 C) do not show this. The table below gives the %NED of the energy
-bench on the extracted cells before and after the always-off devices were
-added, at the corners and temperatures where the leakage is largest and
-at CI's points. Every point has 0 output errors and meets the
-specification's 10 %NED after the change. egal_buf and egal_xor2 did not
-change.
+evaluate and hold becomes a visible part of a cycle's energy, and rule 4
+of the balance (section 2.1) sets it. CI's corners (tt 27 C, ss 125 C)
+do not show this. The table below gives the %NED of the energy bench on
+the extracted cells at the corners and temperatures where the leakage is
+largest, at CI's points and at ss, 1.08 V, -40 C, 100 MHz, where the
+inputs arrive latest, from the corner run of section 6.8. Every point
+has 0 output errors and lies under 3 %NED.
 
-======  =====  ====  ====  =====  ======  ======  ======  ======  =====
-Corner  T (C)  V     MHz   buf    and2    and2    or2     or2     xor2
-                                  before  after   before  after
-======  =====  ====  ====  =====  ======  ======  ======  ======  =====
-ff      125    1.20  1     0.74   13.75   1.47    15.63   1.61    0.32
-ff      125    1.20  10    1.79   3.74    1.38    6.75    0.40    0.81
-ff      150    1.32  1     0.41   17.43   1.22    18.57   1.48    0.17
-ff      150    1.32  10    1.58   5.72    1.25    8.82    0.43    0.66
-fs      125    1.20  1     1.39   9.74    1.11    12.97   1.04    0.50
-tt      27     1.20  1     2.21   2.05    1.56    4.27    0.60    0.99
-tt      27     1.20  10    1.61   1.88    1.47    3.19    0.61    0.74
-tt      27     1.20  100   0.71   1.38    1.31    1.85    0.75    0.46
-ss      125    1.08  1     1.97   1.76    1.36    4.71    0.45    0.89
-ss      125    1.08  10    1.36   1.62    1.35    2.99    0.56    0.65
-ss      125    1.08  100   0.50   1.98    2.21    2.35    1.66    1.32
-======  =====  ====  ====  =====  ======  ======  ======  ======  =====
-
-The runs were ``tclsh char/energy.tcl CELL -process P -temp T -vdd V
--freq F -netlist N`` on 2026-12-20, two at a time. N was the netlist that
-``signoff extract signoff/egal.toml`` wrote for the revision before the
-change ("before") and for this revision ("after"). At ff, 125 C and
-150 C, 1 MHz both cells now lie between 1.2 and 1.7 %NED, under the 2 %
-design target. The devices cost energy: at tt, 100 MHz Eav rose from
-8.50 to 9.17 fJ on egal_and2 and from 8.33 to 9.25 fJ on egal_or2, whose
-layout was also reordered (section 4).
+======  =====  ====  ====  =====  =====  =====  =====  =====
+Corner  T (C)  V     MHz   buf    and2   or2    xor2   nand3
+======  =====  ====  ====  =====  =====  =====  =====  =====
+ff      125    1.20  1     0.43   1.20   1.35   0.13   1.18
+ff      125    1.20  10    1.66   0.73   0.36   0.57   2.14
+ff      150    1.32  1     0.21   0.98   1.13   0.07   2.30
+ff      150    1.32  10    1.25   0.59   0.24   0.43   1.63
+fs      125    1.20  1     1.21   1.19   1.24   0.27   1.48
+tt      27     1.20  1     2.24   1.03   0.37   0.70   2.94
+tt      27     1.20  10    1.69   1.06   0.48   0.59   2.71
+tt      27     1.20  100   0.85   1.16   0.76   0.48   1.76
+ss      125    1.08  1     1.77   0.83   0.30   0.59   2.53
+ss      125    1.08  10    1.50   1.00   0.46   0.53   2.41
+ss      125    1.08  100   0.60   1.25   0.91   0.52   2.53
+ss      -40    1.08  100   0.33   1.23   0.98   0.63   2.73
+======  =====  ====  ====  =====  =====  =====  =====  =====
 
 6.8 Corners and the kit cells
 -----------------------------
@@ -946,14 +953,15 @@ from VDD over its period. The input sources are not counted, as in the
 egal bench. A cycle that leaves the output unchanged can return a little
 charge to VDD, so the kit's %NED can exceed 100.
 
-=========  =============
-Cell       Kit cell
-=========  =============
-egal_buf   sg13g2_buf_1
-egal_and2  sg13g2_and2_1
-egal_or2   sg13g2_or2_1
-egal_xor2  sg13g2_xor2_1
-=========  =============
+==========  ==============
+Cell        Kit cell
+==========  ==============
+egal_buf    sg13g2_buf_1
+egal_and2   sg13g2_and2_1
+egal_or2    sg13g2_or2_1
+egal_xor2   sg13g2_xor2_1
+egal_nand3  sg13g2_nand3_1
+==========  ==============
 
 ``make test`` also holds the kit bench to a hand calculation on
 sg13g2_inv_1 at tt, 27 C, 10 MHz and 1.2 V (``tclsh char/kit_cell.tcl
@@ -966,75 +974,75 @@ of what the rise draws. This gives 2.02 fF and 17.31 fJ, and the bench
 gave 17.91 fJ (four times Eav), a ratio of 1.035. The check fails outside
 20 %, so a doubled or a halved energy cannot pass.
 
-The full tables are in ``doc/results.rst``. Its corner run was made by
-``make report`` on 2026-12-21 at revision a34b56d, and its sign-off
-figures come from the ``make test`` run at revision b9cf936. The cells are
-the same in both revisions. All 336 egal points meet the specification's
+The full tables are in ``doc/results.rst``, which ``make report`` wrote
+on 2026-12-21 from its corner run on revision 98f75a9 (14.7 min on 8
+cores, 940 runs) and from the sign-off figures of the ``make test`` run
+of the same revision. All 420 egal points meet the specification's
 10 %NED with no output error, 150 C included. The greatest %NED of each
 cell is given below, with the point that gave it.
 
-=========  =====  ==========================  =====  ==========================
-Cell       %NED   Point (-40 to 125 C)        %NED   Point (150 C)
-=========  =====  ==========================  =====  ==========================
-egal_buf   2.53   ff, 1.32 V, 27 C, 1 MHz     1.91   sf, 1.2 V, 150 C, 10 MHz
-egal_and2  2.50   ss, 1.08 V, -40 C, 100 MHz  2.25   ss, 1.08 V, 150 C, 100 MHz
-egal_or2   2.02   ss, 1.08 V, -40 C, 100 MHz  1.83   fs, 1.2 V, 150 C, 1 MHz
-egal_xor2  1.73   ss, 1.08 V, -40 C, 100 MHz  1.33   ss, 1.08 V, 150 C, 100 MHz
-=========  =====  ==========================  =====  ==========================
+==========  =====  ==========================  =====  ==========================
+Cell        %NED   Point (-40 to 125 C)        %NED   Point (150 C)
+==========  =====  ==========================  =====  ==========================
+egal_buf    2.42   ff, 1.32 V, 27 C, 1 MHz     1.76   tt, 1.2 V, 150 C, 10 MHz
+egal_and2   1.25   ss, 1.08 V, 125 C, 100 MHz  1.75   fs, 1.2 V, 150 C, 1 MHz
+egal_or2    1.37   ff, 1.32 V, 125 C, 1 MHz    1.95   fs, 1.2 V, 150 C, 1 MHz
+egal_xor2   0.76   ff, 1.32 V, -40 C, 1 MHz    0.61   ff, 1.32 V, 150 C, 100 MHz
+egal_nand3  3.13   ff, 1.32 V, -40 C, 1 MHz    2.56   ss, 1.08 V, 150 C, 100 MHz
+==========  =====  ==========================  =====  ==========================
 
 Across egal_and2, egal_or2 and egal_xor2 the population sigma of Eav is
-1.17 to 6.73 % of their mean over the 84 points. It is greatest at ff,
-1.2 V, 150 C, 1 MHz (1.14 fJ), where the leakage through PC makes up most
+0.41 to 6.66 % of their mean over the 84 points. It is greatest at ff,
+1.2 V, 150 C, 1 MHz (2.21 fJ), where the leakage through PC makes up most
 of a cycle's energy. The same figure for sg13g2_and2_1, sg13g2_or2_1 and
-sg13g2_xor2_1 is 17.2 to 20.0 %. The egal cells take 3.5 to 6.4 times
+sg13g2_xor2_1 is 17.2 to 20.0 %. The egal cells take 3.5 to 10.2 times
 the area of their kit cells.
 
 With mismatch no run gave an output error. The figures below are the
-mean and the worst seed's %NED over ten seeds. They are above the
+mean and the worst seed's %NED over ten seeds. Some are above the
 specification's 10 % at ff, 125 C, 1 MHz, whose limits are nominal, so
 they are reported and not judged (design review X1).
 
-=========  ==========  ==========  ==========  ==========
-Cell       ff mean     ff worst    tt mean     tt worst
-=========  ==========  ==========  ==========  ==========
-egal_buf   12.55       29.30       1.68        4.16
-egal_and2  9.67        18.89       1.94        3.23
-egal_or2   6.59        10.83       1.34        2.41
-egal_xor2  12.42       17.43       2.56        4.44
-=========  ==========  ==========  ==========  ==========
+==========  ==========  ==========  ==========  ==========
+Cell        ff mean     ff worst    tt mean     tt worst
+==========  ==========  ==========  ==========  ==========
+egal_buf    10.86       23.77       1.20        2.28
+egal_and2   7.67        13.05       1.51        2.00
+egal_or2    4.89        6.90        1.47        2.74
+egal_xor2   10.18       13.39       1.80        2.99
+egal_nand3  6.10        10.41       3.11        3.83
+==========  ==========  ==========  ==========  ==========
 
 6.9 egal_nand3 after extraction
 -------------------------------
 
-The extracted egal_nand3 (``signoff extract`` of this revision's layout)
-gave the figures below in ``char/energy.tcl`` on 2026-12-21, with 10 fF
-on each output. Every point lies under the specification's 10 %NED with
-no output error, the hot, fast points included.
+The extracted egal_nand3 gave the figures below in the corner run of
+section 6.8 on 2026-12-21 (revision 98f75a9), with 10 fF on each output
+and every input pair driven by the extracted egal_buf. Every point lies
+under the specification's 10 %NED with no output error, the hot, fast
+points and ss at -40 C included.
 
-==================  ====  ========  =======  =======  ======
-Corner              MHz   Eav (fJ)  %NED     %NSD     Errors
-==================  ====  ========  =======  =======  ======
-tt, 27 C, 1.2 V     1     12.00     3.27     1.18     0
-tt, 27 C, 1.2 V     10    12.71     3.09     1.11     0
-tt, 27 C, 1.2 V     100   17.77     3.28     1.12     0
-ss, 125 C, 1.08 V   1     10.27     3.16     1.13     0
-ss, 125 C, 1.08 V   10    10.99     3.14     1.11     0
-ss, 125 C, 1.08 V   100   16.62     3.83     1.04     0
-ff, 125 C, 1.2 V    1     24.84     1.67     0.56     0
-ff, 150 C, 1.32 V   1     47.12     2.36     0.67     0
-==================  ====  ========  =======  =======  ======
+===================  ====  ========  =======  =======  ======
+Corner               MHz   Eav (fJ)  %NED     %NSD     Errors
+===================  ====  ========  =======  =======  ======
+tt, 27 C, 1.2 V      1     13.48     2.94     0.84     0
+tt, 27 C, 1.2 V      10    13.47     2.71     0.77     0
+tt, 27 C, 1.2 V      100   16.21     1.76     0.51     0
+ss, 125 C, 1.08 V    1     11.76     2.53     0.72     0
+ss, 125 C, 1.08 V    10    11.32     2.41     0.69     0
+ss, 125 C, 1.08 V    100   14.75     2.53     0.48     0
+ss, -40 C, 1.08 V    100   14.61     2.73     0.55     0
+ff, 125 C, 1.2 V     1     35.29     1.18     0.40     0
+ff, 150 C, 1.32 V    1     72.71     2.30     0.70     0
+===================  ====  ========  =======  =======  ======
 
-The cycle energy depends on the final state only. At tt, 10 MHz the
-states with B = 1 and C = 0 (010 and 110) stand highest (12.91 and
-12.93 fJ on average) and the states with C = 1 and Y = 1 lowest (12.53
-to 12.61 fJ), from the remaining differences of the input rails'
-coupling to Y and Y_N (design review, I2) and of the internal nodes'
-coupling to the output lines. The rail capacitances of
-``make capacitance`` differ by 0.257 fF in total between Y and Y_N,
-0.171 fF of it to PC, because the stubs of D_PC's PC contacts cross the
-upper line, which is Y over D_PC, and those of D_GND's VSS contacts the
-lower line, which is Y over D_GND. Each part lies within the 0.3 fF design
-target.
+The cycle energy depends on the final state only, within 0.004 fJ at
+tt, 10 MHz. There state 100 stands highest (13.61 fJ) and state 011
+lowest (13.25 fJ). The rail capacitances of ``make capacitance`` differ
+by 0.238 fF in total between Y and Y_N, 0.170 fF of it to PC, because
+the stubs of D_PC's PC contacts cross the upper line, which is Y over
+D_PC, and those of D_GND's VSS contacts the lower line, which is Y over
+D_GND. Each part lies within the 0.3 fF design target.
 
 7 Montgomery processing element
 ===============================
@@ -1128,11 +1136,10 @@ the gates' balance far more than the pins do.
 
 Note that the rails fall only to about the pMOS threshold in recovery and
 are discharged in the next idle (section 1), so the inverters see an
-intermediate level for part of each period. The whole block has so far
-been simulated only with the Verilog models, and the static current and
-the margin of the capture at transistor level are not known yet. Its
-egal gates have each been simulated on their own with their routed
-loads (section 7.9).
+intermediate level for part of each period. The capture row's current
+at transistor level is that of the block energy bench (section 7.10),
+and the block's egal gates have also been simulated each on its own
+with its routed loads (section 7.9).
 
 7.3 Reference model and testbench
 ---------------------------------
@@ -1197,7 +1204,7 @@ checks.tcl           DEF and database, figures and the flow's own checks
 ===================  ==========================================================
 
 The core holds nine rows of 136 CoreSite sites, alternately N and FS.
-PC0 takes three rows, because its stage holds the 46-site egal_nand3
+PC0 takes three rows, because its stage holds the 51-site egal_nand3
 beside the products and the carried inputs, and each other phase a pair
 of rows. A column of fill cells 3.84 um wide
 at the left of every row carries the supply straps. Right of it each
@@ -1207,16 +1214,14 @@ nets run up across the rows on Metal4. In the PC0 and PC1 rows the
 column is split in two halves of 32 sites, with the cells that form or
 carry p, s_in, hs and c_h on the left and those of g, c_in, t and k on
 the right. egal_nand3 stands mirrored in the bottom row, below the cells
-that it drives. Of five placements tried, this one gave the lowest worst
-gate at the routed loads (8.15 %NED at tt against 10.4 to 19.8 %). The
-placement of slice 0 is listed below, with each
+that it drives. The placement of slice 0 is listed below, with each
 cell's offset in sites from the left of its column. Slice 1 is the same
 64 sites further right, and kit fill cells close the gaps.
 
 ===  ======  =====  ===========================================================
 Row  Orient  Phase  Cells (offset in sites)
 ===  ======  =====  ===========================================================
-0    N       PC0    x_k0_e (18, mirrored)
+0    N       PC0    x_k0_e (13, mirrored)
 1    FS      PC0    x_p0 (0), x_g0 (32)
 2    N       PC0    x_s_in0_d (0), x_c_in0_d (32)
 3    FS      PC1    x_hs0 (2), x_t0 (34)
@@ -1271,56 +1276,38 @@ database disagree with the router's own per-net lengths (by more than
 5 %) or with the vias written to the DEF, when a signal wire runs on a
 layer outside Metal2 to Metal4 (Metal1 only at the pins), and when a PC
 shape lies on a signal layer other than as a landing of at most 2 um
-(tests route-6.1 to route-7.9 in ``tests/route.test``). The figures of
-the present layout come from ``make block`` on 2026-12-21 on the revision
-that added egal_nand3 (``build/block/route.txt`` and the flow's log).
-Those of the layout before it, which moved the power-clocks to Metal5,
-come from ``make block`` on 2026-12-20, and those of the first routed
-layout, whose stripes ran on Metal3 and whose cells were spread evenly
-over their rows, from the ``make test`` run of 2026-12-20 on the
-revision that added the always-off devices. All three are listed below.
+(tests route-6.1 to route-7.9 in ``tests/route.test``). The figures
+below come from ``make block`` in ``make test`` on 2026-12-21 on revision
+98f75a9 (``build/block/route.txt`` and the flow's log).
 
-==========================  ===================  ===================  ===================
-Figure                      First layout         Power-clocks on      With egal_nand3
-                                                 Metal5
-==========================  ===================  ===================  ===================
-Die                         72.00 by 37.80 um    75.84 by 37.80 um    75.84 by 41.58 um
-                            (2721.6 um2)         (2866.8 um2)         (3153.4 um2)
-Core                        65.28 by 30.24 um    65.28 by 30.24 um    65.28 by 34.02 um
-Cells (without fill)        1480.6 um2, 75.0 %   1480.6 um2, 75.0 %   1585.8 um2, 71.4 %
-PC stripes                  8 on Metal3          7 on Metal5          8 on Metal5
-PC vias                     60 Via2, 8 Via3      60 stacks of Via2    64 stacks of Via2
-                                                 to Via4, 7 TopVia1   to Via4, 8 TopVia1
-PC landings                 none                 110                  120
-PC straps                   4 on Metal4, 0.20    4 on TopMetal1,      4 on TopMetal1,
-                            um, in the fill      1.64 um, in the      1.64 um, in the
-                            column               side margins         side margins
-Signal layers               Metal2 to Metal5     Metal2 to Metal4     Metal2 to Metal4
-Signal nets                 104, all routed      104, all routed      108, all routed
-Wirelength                  2254.03 um           1051.34 um           1158.87 um
-Metal3 (horizontal)         1410.2 um            344.3 um             not summed
-Router's own wirelength     2288.65 um           1097.23 um           1207.27 um
-Vias                        539                  446                  491
-Violations                  0                    0                    0
-==========================  ===================  ===================  ===================
+==========================  ==============================================
+Figure                      Value
+==========================  ==============================================
+Die                         75.84 by 41.58 um (3153.4 um2)
+Core                        65.28 by 34.02 um
+Cells (without fill)        1603.9 um2, 72.2 %
+PC stripes                  8 on Metal5
+PC vias                     64 stacks of Via2 to Via4, 8 TopVia1
+PC landings                 120
+PC straps                   4 on TopMetal1, 1.64 um, in the side margins
+Signal layers               Metal2 to Metal4
+Signal nets                 108, all routed
+Wirelength                  1140.66 um
+Router's own wirelength     1189.06 um
+Vias                        493
+Violations                  0
+==========================  ==============================================
 
-The die grew by one row for egal_nand3. The Metal3 lengths of the first
-two layouts are summed from their DEF files, which was not redone for
-the present layout. No layout has a signal wire on Metal5. The router
-reached the Metal3 pins of egal_nand3 without a pin-access message.
+No signal wire lies on Metal5, and the router reached the Metal3 pins of
+egal_nand3 without a pin-access message.
 
-signoff's routed check (``signoff run signoff/egal.toml --only routed``
-on 2026-12-21) found all five egal cells used as now drawn, 524 devices
-matched in LVS with the four PC nets (452 in the 32 egal cells, 72 in the
-24 kit cells) and no violation of the kit's KLayout DRC deck. The run of
-2026-12-20 on the layout before it matched 480 devices. That check
-leaves out density and antennas. A separate run of the kit's
-``run_drc.py`` on the block's GDS on 2026-12-20, outside ``make test``,
-with the script's default rules and ``--mp=2``, found only the nine
-minimum global density rules violated (M1.j to M5.j, TM1.c, TM2.c, AFil.g
-and GFil.g, one marker each), because the block has no fill. That run
-was not repeated on the present layout. The extraction of the routed block and the
-balance of its rails follow in sections 7.5 to 7.9.
+signoff's routed check in the same run found all five egal cells used as
+now drawn, 524 devices matched in LVS with the four PC nets (452 in the
+32 egal cells, 72 in the 24 kit cells) and no violation of the kit's
+KLayout DRC deck. That check leaves out density and antennas. The kit's
+``run_drc.py`` with its density rules was not run on this layout. The
+extraction of the routed block and the balance of its rails follow in
+sections 7.5 to 7.9.
 
 7.5 Extraction
 --------------
@@ -1339,10 +1326,9 @@ no resistance, no coupling threshold) and writes the flat netlist
 ``build/block/pe.spice``. Nets inside a cell keep the instance's name
 (``x_p1/a_2158_148#``), and the fill cells' floating metal keeps the
 fill instance's. The run fails when a labelled net names no node. On the
-present layout (``make build/block/pe.spice`` on 2026-12-21) it labelled
-108 nets and wrote 524 devices and 4320 capacitors. The layout before
-egal_nand3 gave 104 nets, 480 devices and 3739 capacitors, and the first
-layout 5302 capacitors.
+present layout (``make build/block/pe.spice`` in ``make test`` on
+2026-12-21, revision 98f75a9) it labelled 108 nets and wrote 524 devices
+and 4378 capacitors.
 
 7.6 Second extraction
 ---------------------
@@ -1353,9 +1339,7 @@ platform's ``IHP_rcx_patterns.rules``, and compared on three pairs.
 as ordinary wires of the PC nets in memory (the database on disk is not
 changed), checks the redrawn shapes against the special wires box by box,
 runs OpenRCX and writes ``build/block/pe.spef``. Without the redraw
-OpenRCX leaves out the PC nets. On the first layout, whose stripes ran on
-Metal3, the redraw gave the rail c_f0 3.29 fF of coupling to the PC3
-stripe beside it.
+OpenRCX leaves out the PC nets.
 
 ``char/crosscheck.tcl`` takes the three output pairs whose rails differ
 most in Magic's extraction, relative to their mean, and compares each
@@ -1365,34 +1349,30 @@ passes within 0.80 to 1.25 of Magic's value, so a factor of 2 either way
 fails. The difference of a pair, as a share of its mean, must have
 Magic's sign and lie within 50 % of Magic's share, which a rail swapped
 with its partner misses by at least twice the allowance. The table below
-was printed by ``tclsh char/crosscheck.tcl`` on the present layout on
-2026-12-20.
+was printed by the cross-check stage of ``make test`` on 2026-12-21 on
+revision 98f75a9.
 
 =========  ===========  =========  ===========  =====
 Pair       Rail         Magic fF   OpenRCX fF   Ratio
 =========  ===========  =========  ===========  =====
-s_in1_d    s_in1_d      3.244      1.857        0.573
-s_in1_d    s_in1_d_n    1.225      0.888        0.725
-s_in0_d    s_in0_d      2.985      2.015        0.675
-s_in0_d    s_in0_d_n    1.366      0.876        0.642
-c_in0_d    c_in0_d      3.067      1.880        0.613
-c_in0_d    c_in0_d_n    1.456      1.092        0.750
+p1         p1           3.400      1.857        0.546
+p1         p1_n         2.066      1.209        0.585
+c_h1_d     c_h1_d       1.280      1.057        0.826
+c_h1_d     c_h1_d_n     0.824      0.607        0.737
+g0         g0           1.907      1.088        0.570
+g0         g0_n         1.260      0.654        0.519
 =========  ===========  =========  ===========  =====
 
-The signs and shares agree (s_in1_d +0.90 against +0.71, s_in0_d +0.74
-against +0.79, c_in0_d +0.71 against +0.53), so no rail is swapped, but
-every rail misses the band on the low side and the check is open, as it
-was on the first layout (0.60 to 0.69 on its three pairs). Over all 60
-output rails of the first layout OpenRCX gave 0.52 to 0.77 of Magic.
-Most of the gap is
-the coupling between neighbouring wires. Magic's Metal3 sidewall
-coefficient, 37.679 aF/um over the spacing less 0.045 um, gives
-0.228 fF/um at the 0.21 um minimum space, and the OpenRCX rules give
-0.118 fF/um (on the first layout c_f0 and c_f0_n ran 24.5 um side by
-side and coupled by 5.72 against 2.74 fF). The remaining parts agree within 0.65 to 1.15. No field
-solver was run, so it is not known which extractor is closer. If
-OpenRCX is, the couplings of sections 7.7 to 7.9 are up to twice too
-large. The per-gate runs were not repeated with OpenRCX's values.
+The signs and shares agree (p1 +0.49 against +0.42, c_h1_d +0.43
+against +0.54, g0 +0.41 against +0.50), so no rail is swapped, but five
+of the six rails miss the band on the low side and the check is open.
+Most of the gap is the coupling between neighbouring wires. Magic's
+Metal3 sidewall coefficient, 37.679 aF/um over the spacing less
+0.045 um, gives 0.228 fF/um at the 0.21 um minimum space, and the
+OpenRCX rules give 0.118 fF/um. No field solver was run, so it is not
+known which extractor is closer. If OpenRCX is, the couplings of
+sections 7.7 to 7.9 are up to twice too large. The per-gate runs were
+not repeated with OpenRCX's values.
 
 ``make test`` runs the cross-check and prints its miss without stopping,
 because the check exits with status 3 for a measured disagreement. Any
@@ -1405,7 +1385,7 @@ a net) stops it.
 ``char/pairs.tcl`` reads ``pe.spice``, ``block/pe.v``, the cells' own
 extractions from ``signoff extract`` (the capture inverter's too), the
 typical Liberty files and the sensitivity table of section 7.8. For each
-of the 40 dual-rail pairs of the block (the 30 egal output pairs, and the
+of the 42 dual-rail pairs of the block (the 32 egal output pairs, and the
 10 block input pairs, which the element before drives on PC3) it sums the
 capacitance of each rail by neighbour: VSS, VDD, each PC net, each
 neighbouring rail, the pair's other rail, the driver's inner nodes, the
@@ -1447,70 +1427,55 @@ target of a gate is an imbalance of at most 1 % of its Eav, of which the
 pins take at most 0.25 %. The report flags a gate past either part but
 does not fail on it.
 
-The spread of the differences over the 30 output pairs is given below
-as the median, the upper quartile and the largest magnitude, for the
-first layout and for the present one (Now). The first layout's figures
-come from a run of ``char/pairs.tcl`` of this revision on 2026-12-20 on
-the first layout's extraction (``-flat``, ``-cells`` and ``-sensitivity``
-pointed at a build of the revision before the PC nets moved to Metal5).
-That run took the layout's shapes from its DEF, through a reader that
-the flow's shapes file has since replaced, and none of the figures below
-depend on the shapes. The present figures come from ``make pairs`` on
-2026-12-20 on this revision. Differences are in fF, shares in % of Eav.
+The spread of the differences over the 32 output pairs is given below
+as the median, the upper quartile and the largest magnitude, from
+``make pairs`` in ``make test`` on 2026-12-21 on revision 98f75a9.
+Differences are in fF, shares in % of Eav.
 
-=====================  ======  ========  =======  ======  ========  =======
-Difference             First   First     First    Now     Now       Now
-                       median  quartile  largest  median  quartile  largest
-=====================  ======  ========  =======  ======  ========  =======
-Ground                 0.406   0.568     2.558    0.173   0.351     0.735
-Own PC (folded)        1.085   3.090     7.236    0.183   0.386     2.175
-Next PC (folded)       1.029   2.009     7.286    0.099   0.174     0.666
-Opposite PC (folded)   0.004   0.022     2.256    0.002   0.005     0.053
-Previous PC (folded)   0.572   1.418     5.437    0.173   0.336     0.794
-Foreign PC nets        0.893   2.229     7.634    0.027   0.042     0.101
-Predicted %NED         32.3    52.4      169.3    3.79    5.87      8.71
-Imbalance share        40.0    66.4      175.0    6.44    9.11      28.2
-Part of the pins       1.41    2.26      2.51     1.41    2.26      2.51
-=====================  ======  ========  =======  ======  ========  =======
+=====================  ======  ========  =======
+Difference             Median  Quartile  Largest
+=====================  ======  ========  =======
+Ground                 0.151   0.231     0.769
+Own PC (folded)        0.151   0.333     1.028
+Next PC (folded)       0.029   0.068     0.432
+Opposite PC (folded)   0.003   0.006     0.015
+Previous PC (folded)   0.146   0.211     0.845
+Foreign PC nets        0.017   0.029     0.083
+Predicted %NED         1.50    2.34      5.90
+Imbalance share        3.10    3.98      11.71
+Part of the pins       0.85    1.58      2.08
+=====================  ======  ========  =======
 
-The coupling to the foreign PC nets themselves is now at most 0.132 fF
-over all 40 pairs (q, a block input), against 7.634 fF on c_h1_e before,
-and no pair is above 0.5 fF (17 of 40 before). The ten gates with the
-largest predicted imbalance are listed below from the same run of the
-present layout, with the PC stripes crossed and the landings passed by
-the true and the complement rail.
+The coupling to the foreign PC nets themselves is at most 0.281 fF over
+all 42 pairs (b, a block input), and no pair is above 0.5 fF. The ten
+gates with the largest predicted imbalance are listed below from the
+same run, with the PC stripes crossed and the landings passed by the
+true and the complement rail.
 
 =========  ==========  ==  =======  ========  ====  =====  =======  =========
 Pair       Cell        PC  Ground   Foreign   %NED  Share  Crossed  Landings
 =========  ==========  ==  =======  ========  ====  =====  =======  =========
-c_in1_d    egal_buf    0   -0.490   0.054     8.71  28.2   5/1      6/2
-c_in0_d    egal_buf    0   -0.606   0.100     2.26  21.3   3/1      4/3
-s_in1_d    egal_buf    0   -0.642   0.096     4.85  19.5   3/1      4/4
-s_in0_d    egal_buf    0   0.118    0.003     7.34  11.4   3/1      5/0
-p0         egal_and2   0   -0.017   0.038     7.28  11.1   3/3      4/4
-k0_d       egal_buf    2   -0.735   0.024     6.97  9.69   3/3      4/8
-c_h1_d     egal_buf    2   -0.535   0.041     5.87  9.17   3/3      5/9
-u0         egal_and2   2   0.038    0.028     6.93  9.11   1/1      2/3
-c_h0_d     egal_buf    2   -0.605   0.063     3.10  8.75   3/0      3/0
-t1         egal_xor2   1   0.228    0.014     5.74  8.70   3/3      8/8
+s_in1_d    egal_buf    0   -0.433   0.057     1.16  11.71  3/3      4/6
+t1         egal_xor2   1   -0.720   0.018     2.89  8.47   3/3      12/10
+g0         egal_and2   0   -0.087   0.042     5.48  7.85   1/1      7/0
+s_in0_d    egal_buf    0   -0.399   0.054     5.09  7.17   3/3      2/4
+g1         egal_and2   0   -0.056   0.031     5.20  7.12   1/1      7/0
+hs1        egal_xor2   1   -0.116   0.013     5.90  6.55   3/3      13/8
+hs0        egal_xor2   1   -0.381   0.006     3.20  5.62   3/3      8/8
+t0         egal_xor2   1   -0.769   0.015     3.75  4.59   3/3      12/10
+k0_d       egal_buf    2   -0.147   0.012     2.32  3.98   3/1      7/0
+u0         egal_and2   2   -0.080   0.019     2.71  3.81   1/1      3/3
 =========  ==========  ==  =======  ========  ====  =====  =======  =========
 
-Only x_c_h1 meets the design target (0.81 %), and the pins alone take
-0.88 to 2.51 % on every gate that drives egal cells, because the two
+Only x_c_f0 meets the design target (0.99 %), and the pins alone take
+0.29 to 2.08 % on every gate that drives egal cells, because the two
 input pins of a pair differ in the cells themselves (design review,
-W1 and W7). Of
-the three patterns that made up most of the imbalance on the first
-layout, the rail along the next phase's stripe is gone, because no PC
-shape lies on a signal layer but the landings and no signal runs beside
-them. Long horizontal runs are shorter (1410.2 um of Metal3 before,
-344.3 um now), and the longest left is the block input b, which both
-slices share (29.28 um). Rails of different pairs side by side remain,
-at smaller values (p1_n and s_in1_d 2.83 fF, c_in1_d and g1_n 2.61 fF,
-against 4.47 fF for s_in0_d_n and s_in1_d_n before), and carry most of
-the folded own and previous differences. Several pairs also cross
-different numbers of stripes or pass different numbers of landings with
-their two rails (c_in1_d 5 against 1 crossings), because the two rails
-are still routed apart.
+W1 and W7). Rails of different pairs side by side carry most of the
+folded own and previous differences (p0 couples 0.330 fF to s_in0_d and
+its partner 1.855 fF), and several pairs cross different numbers of
+stripes or pass different numbers of landings with their two rails
+(k0_e_n 7 against 5 crossings), because the two rails are still routed
+apart.
 
 7.8 Sensitivities
 -----------------
@@ -1524,27 +1489,27 @@ to ground and to each PC net. It fits the change of every cycle's energy
 as c + a r_i + b r_(i-1), where r_i is 1 when Y rose in cycle i, so a is
 the change of E(Y rose) - E(Y_N rose) in the period and b the part that
 is carried into the next period. The table below was printed by the
-``sensitivity`` stage of ``make test`` on 2026-12-20.
+``sensitivity`` stage of ``make test`` on 2026-12-21 on revision 98f75a9.
 
-==========  ==========  =======  =======  =======  =======  =======
-Load 1 fF   Figure      buf      and2     or2      xor2     Hand
+==========  ==========  =======  =======  =======  =======  =======  =======
+Load 1 fF   Figure      buf      and2     or2      xor2     nand3    Hand
 from Y
-==========  ==========  =======  =======  =======  =======  =======
-ground      a fJ        0.1801   0.1994   0.1991   0.1974   0.1559
-ground      b fJ        0.0010   0.0011   0.0011   0.0011
-own PC      a fJ        -0.0511  -0.0540  -0.0537  -0.0538
-own PC      b fJ        -0.0028  -0.0028  -0.0028  -0.0027
-next PC     a fJ        -0.3747  -0.3638  -0.3636  -0.3640
-next PC     b fJ        0.3135   0.2876   0.2881   0.2910
-opposite    a fJ        -0.1553  -0.1185  -0.1200  -0.1231
-opposite    b fJ        0.5725   0.5782   0.5783   0.5781
-previous    a fJ        0.1806   0.2010   0.2002   0.1972
-previous    b fJ        0.2563   0.2911   0.2912   0.2875
-baseline    Eav fJ      2.8673   5.4208   5.5213   5.0870
-baseline    %NED        1.609    1.469    0.606    0.740
-==========  ==========  =======  =======  =======  =======  =======
+==========  ==========  =======  =======  =======  =======  =======  =======
+ground      a fJ        0.1268   0.1357   0.1357   0.1342   0.1449   0.1154
+ground      b fJ        0.0023   0.0019   0.0020   0.0019   0.0017
+own PC      a fJ        -0.0425  -0.0444  -0.0438  -0.0443  -0.0453
+own PC      b fJ        -0.0002  0.0002   0.0003   0.0002   0.0006
+next PC     a fJ        -0.3671  -0.3672  -0.3669  -0.3663  -0.3716
+next PC     b fJ        0.2798   0.2707   0.2704   0.2736   0.2635
+opposite    a fJ        -0.2031  -0.1908  -0.1916  -0.1933  -0.1794
+opposite    b fJ        0.5004   0.5072   0.5073   0.5065   0.5134
+previous    a fJ        0.1268   0.1366   0.1367   0.1336   0.1515
+previous    b fJ        0.2265   0.2430   0.2433   0.2390   0.2560
+baseline    Eav fJ      2.3679   5.6717   5.7659   5.2987   13.4708
+baseline    %NED        1.686    1.060    0.478    0.593    2.706
+==========  ==========  =======  =======  =======  =======  =======  =======
 
-A fF of coupling to another phase's PC therefore costs 2.5 to 3.5 times
+A fF of coupling to another phase's PC therefore costs 2.7 to 5.5 times
 a grounded fF, part of it in the next period, and one coefficient cannot
 stand for the PC coupling. The pair report predicts a gate's %NED as
 ``100 (|A| + |B|) / Eav``, where A and B sum a and b over the differences of
@@ -1556,12 +1521,12 @@ PC does the work of v(pc) dv(y) on the added capacitor's own charge,
 whose rest after recovery is lost in the next idle, so 1 fF costs the
 integral of v(pc) dv(y) over the cycles where Y rose less that over the
 cycles where it fell, taken from the baseline run. For egal_xor2 this is
-0.1559 fJ (column Hand). The fitted a lies 24 to 27 % above it on every
+0.1154 fJ (column Hand). The fitted a lies 16 to 18 % above it on every
 cell, because the slower output also changes the currents of the other
 devices, which the hand value leaves out. The check fails outside 35 %,
 so a factor of 2 or a swapped sign is caught. The charge left after
-recovery alone, (1/2) dC V_end^2 with V_end = 0.463 V, would give
-0.107 fJ.
+recovery alone, (1/2) dC V_end^2 with V_end = 0.398 V, would give
+0.079 fJ.
 
 7.9 Gates at their routed loads
 -------------------------------
@@ -1570,7 +1535,7 @@ Every egal gate of the block is run in the energy bench with its own
 output loads from the pair report: each rail's capacitance to ground and
 to each PC net beyond what the cell's own extraction already holds, the
 coupling between its two rails, and all four PC sources. The receivers'
-pins are on the ground part. ``char/block_gates.tcl`` runs the 30 gates
+pins are on the ground part. ``char/block_gates.tcl`` runs the 32 gates
 in parallel, one ngspice thread a run, writes the figures of every gate
 to ``gates.txt`` in its run folder and prints the worst %NED and the sum
 of output errors. It is signoff's ``egal_pe`` bench, which judges the
@@ -1580,122 +1545,64 @@ return more energy than it draws here, because coupling to other PC
 nets carries energy from one period into the next, so the bench accepts
 a negative cycle energy as long as the mean stays positive.
 
-On the first layout, in ``signoff run signoff/egal.toml`` on 2026-12-20,
-the worst gate was x_c_h0_d at 110.43 %NED at tt and 104.31 % at ss, and
-24 of the 30 gates lay above the specification's 10 % at both corners.
-On the layout with the power-clocks on Metal5, before egal_nand3 joined
-the block, the 30 gates were run on 2026-12-20 with
-``tclsh char/block_gates.tcl`` at tt (27 C, 1.2 V) and with ``-process ss
--temp 125 -vdd 1.08``, on the loads of ``make pairs``. The worst gate was
-x_s0 at 10.30 %NED at tt and 10.73 % at ss, the only one above 10 %, and
-no output sample was off its rail. The table below lists every gate on
-both those layouts, with the prediction of the pair report at tt and, in the
-ground columns, the same run at tt with every neighbouring rail and
-inner node of another cell counted as ground instead of as its phase's
-PC (``tclsh char/pairs.tcl -neighbours ground -loads
-build/block/loads_ground.txt`` and ``tclsh char/block_gates.tcl -loads
-build/block/loads_ground.txt``). The first layout's columns are those of
-the same runs on that layout.
+Every input pair of a gate is driven by an egal_buf on the previous
+phase, as in the cell bench (section 6.1), on the bench's own loads.
+In ``signoff run`` in ``make test`` on 2026-12-21 on revision 98f75a9
+every one of the 32 gates lies under the specification's 10 %NED with
+no output error, the worst being x_g0 at 5.82 % at tt and 6.33 % at ss,
+and the two egal_nand3 gates lie at 3.6 and 3.8 %. The table below lists
+every gate with the pair report's prediction at tt (section 7.7). The
+runs with every neighbouring rail and inner node of another cell counted
+as ground (``tclsh char/pairs.tcl -neighbours ground``) were not
+repeated on this layout.
 
-=========  ==========  =====  ======  ======  ======  ======  ======  ======  =========  ======
-Gate       Cell        Phase  First   First   First   Eav     tt      ss      Predicted  Ground
-                              tt      ss      ground  fJ
-=========  ==========  =====  ======  ======  ======  ======  ======  ======  =========  ======
-x_p0       egal_and2   PC0    7.5     7.9     11.2    4.77    8.2     8.7     7.3        5.1
-x_p1       egal_and2   PC0    37.4    30.7    44.8    4.68    1.8     1.9     1.1        7.4
-x_g0       egal_and2   PC0    5.2     5.3     2.5     4.73    7.1     7.7     5.8        2.3
-x_g1       egal_and2   PC0    6.9     5.0     19.7    4.67    4.4     4.7     4.5        8.1
-x_s_in0_d  egal_buf    PC0    27.1    21.0    48.2    3.08    4.7     5.2     7.3        4.6
-x_s_in1_d  egal_buf    PC0    30.9    23.8    18.9    2.94    4.9     6.2     4.8        9.5
-x_c_in0_d  egal_buf    PC0    57.9    51.1    38.7    2.99    2.6     4.0     2.3        7.4
-x_c_in1_d  egal_buf    PC0    5.4     3.8     1.7     2.90    8.0     5.1     8.7        4.8
-x_hs0      egal_xor2   PC1    26.7    22.6    45.5    4.53    1.7     1.6     1.2        3.0
-x_hs1      egal_xor2   PC1    75.3    65.6    46.8    4.61    2.6     2.9     2.5        3.3
-x_c_h0_e   egal_and2   PC1    32.6    35.2    20.4    3.90    3.1     2.8     1.1        2.3
-x_c_h1_e   egal_and2   PC1    72.5    66.0    73.2    3.87    2.8     2.6     1.1        2.3
-x_t0       egal_xor2   PC1    39.6    31.5    6.4     5.71    1.3     1.3     0.8        2.7
-x_t1       egal_xor2   PC1    28.7    23.9    1.2     6.08    5.0     5.2     5.7        0.5
-x_k0       egal_and2   PC1    19.4    17.7    20.8    3.91    2.8     2.4     1.4        2.6
-x_k1       egal_and2   PC1    5.1     5.7     3.2     3.92    2.5     2.5     1.5        2.6
-x_s0_e     egal_xor2   PC2    19.4    18.0    7.1     4.06    6.9     6.1     4.7        2.5
-x_s1_e     egal_xor2   PC2    6.5     4.3     4.6     4.04    7.2     6.5     5.1        2.3
-x_u0       egal_and2   PC2    15.1    16.6    6.1     4.07    9.5     8.9     6.9        4.3
-x_u1       egal_and2   PC2    30.8    33.1    2.5     4.04    2.2     2.1     1.5        2.7
-x_k0_d     egal_buf    PC2    29.7    25.7    68.4    2.63    8.1     8.2     7.0        3.3
-x_k1_d     egal_buf    PC2    20.7    17.8    9.3     2.43    1.5     1.6     0.5        1.2
-x_c_h0_d   egal_buf    PC2    110.4   104.3   26.5    1.78    5.2     5.8     3.1        5.9
-x_c_h1_d   egal_buf    PC2    82.3    77.4    22.2    1.94    9.3     9.1     5.9        5.4
-x_c_f0     egal_or2    PC3    17.5    19.0    18.3    4.67    7.0     7.9     6.8        3.6
-x_c_f1     egal_or2    PC3    42.2    45.4    23.5    4.62    1.5     1.7     1.4        1.3
-x_s0       egal_buf    PC3    47.6    48.8    41.0    2.14    10.3    10.7    7.2        6.3
-x_s1       egal_buf    PC3    17.1    18.1    3.0     2.16    8.4     8.6     5.5        4.3
-x_c_h0     egal_buf    PC3    26.8    24.0    23.1    2.04    2.0     1.9     3.0        0.6
-x_c_h1     egal_buf    PC3    30.0    32.0    9.5     2.06    2.5     2.3     0.2        4.0
-=========  ==========  =====  ======  ======  ======  ======  ======  ======  =========  ======
+=========  ==========  =====  ======  ======  ======  =========
+Gate       Cell        Phase  Eav fJ  tt      ss      Predicted
+=========  ==========  =====  ======  ======  ======  =========
+x_p0       egal_and2   PC0    5.17    2.0     2.4     1.5
+x_p1       egal_and2   PC0    5.16    1.8     2.3     0.6
+x_g0       egal_and2   PC0    4.79    5.8     6.3     5.5
+x_g1       egal_and2   PC0    4.77    5.6     6.1     5.2
+x_s_in0_d  egal_buf    PC0    2.81    5.5     5.6     5.1
+x_s_in1_d  egal_buf    PC0    2.77    1.0     1.0     1.2
+x_c_in0_d  egal_buf    PC0    2.05    3.4     3.3     1.4
+x_c_in1_d  egal_buf    PC0    2.01    4.4     4.2     2.3
+x_k0_e     egal_nand3  PC0    12.97   3.6     3.4     1.4
+x_k1_e     egal_nand3  PC0    12.98   3.8     3.6     1.7
+x_hs0      egal_xor2   PC1    4.97    3.8     3.9     3.2
+x_hs1      egal_xor2   PC1    5.03    6.3     5.9     5.9
+x_c_h0_e   egal_and2   PC1    4.72    2.3     2.3     1.2
+x_c_h1_e   egal_and2   PC1    4.65    2.4     2.4     1.3
+x_t0       egal_xor2   PC1    5.95    3.4     3.8     3.8
+x_t1       egal_xor2   PC1    5.93    3.1     2.3     2.9
+x_k0       egal_buf    PC1    1.60    4.2     4.1     1.4
+x_k1       egal_buf    PC1    1.60    3.8     3.7     1.1
+x_s0_e     egal_xor2   PC2    4.35    1.4     1.3     0.6
+x_s1_e     egal_xor2   PC2    4.45    1.7     1.6     1.4
+x_u0       egal_and2   PC2    4.91    3.3     3.3     2.7
+x_u1       egal_and2   PC2    5.07    2.1     2.1     1.2
+x_k0_d     egal_buf    PC2    1.98    4.3     4.3     2.3
+x_k1_d     egal_buf    PC2    1.98    4.1     4.1     2.1
+x_c_h0_d   egal_buf    PC2    1.49    5.3     5.6     2.0
+x_c_h1_d   egal_buf    PC2    1.49    3.7     4.0     1.5
+x_c_f0     egal_or2    PC3    5.01    0.9     0.9     0.6
+x_c_f1     egal_or2    PC3    5.02    0.9     0.8     0.5
+x_s0       egal_buf    PC3    1.68    4.7     4.9     2.1
+x_s1       egal_buf    PC3    1.68    4.2     4.5     1.7
+x_c_h0     egal_buf    PC3    1.71    3.5     3.6     1.1
+x_c_h1     egal_buf    PC3    1.70    2.6     2.5     1.5
+=========  ==========  =====  ======  ======  ======  =========
 
-On the first layout the prediction lay within 5 points of the simulation
-for 13 of the 30 gates and above it for 22, most of all on the worst
-ones (x_c_h0_d 169 against 110 %), because it is linear in the loads
-while their extra energy was no longer small against Eav. On the Metal5
-layout it lay within 5 points for all 30 gates and above the simulation
-for 5. With neighbours counted as ground every gate stays under 10 %
-(worst x_s_in1_d, 9.5 %), against 18 gates above 10 % before. The two
-ways of counting the neighbours make different gates the worst, and the
-coupling to the PC nets themselves is small (section 7.7), so what
-remains lies in the neighbouring rails and the grounded parts. The
-same cells with equal 10 fF loads stay under 2.3 % (section 6.1).
-
-On the present layout, with egal_nand3, the 32 gates were run in the
-same way on 2026-12-21 (``tclsh char/block_gates.tcl`` at tt and ss, on
-the loads of ``make pairs``). Every gate lies under the specification's
-10 %NED with no output error, the worst being x_g0 at 8.15 % at tt and
-9.19 % at ss, and the two egal_nand3 gates lie at 3.6 and 5.5 %. The
-ground-counted runs and the predictions were not repeated. The gates are
-listed below.
-
-=========  ==========  =====  ======  ======  ======
-Gate       Cell        Phase  Eav fJ  tt      ss
-=========  ==========  =====  ======  ======  ======
-x_k0_e     egal_nand3  PC0    11.98   3.6     3.7
-x_k1_e     egal_nand3  PC0    11.57   5.5     5.7
-x_p0       egal_and2   PC0    4.51    3.1     2.9
-x_p1       egal_and2   PC0    4.45    2.6     2.8
-x_g0       egal_and2   PC0    4.07    8.1     9.2
-x_g1       egal_and2   PC0    4.04    8.0     9.0
-x_s_in0_d  egal_buf    PC0    3.06    5.4     5.3
-x_s_in1_d  egal_buf    PC0    2.99    1.7     1.7
-x_c_in0_d  egal_buf    PC0    2.21    3.8     3.7
-x_c_in1_d  egal_buf    PC0    2.16    4.2     3.9
-x_hs0      egal_xor2   PC1    4.39    5.0     5.3
-x_hs1      egal_xor2   PC1    4.47    7.5     6.7
-x_c_h0_e   egal_and2   PC1    4.07    3.3     3.3
-x_c_h1_e   egal_and2   PC1    3.97    3.4     3.4
-x_t0       egal_xor2   PC1    5.58    4.4     4.8
-x_t1       egal_xor2   PC1    5.55    2.8     2.0
-x_k0       egal_buf    PC1    1.80    4.6     4.6
-x_k1       egal_buf    PC1    1.79    2.0     2.6
-x_s0_e     egal_xor2   PC2    3.73    1.8     1.8
-x_s1_e     egal_xor2   PC2    3.86    2.3     2.4
-x_u0       egal_and2   PC2    4.22    4.5     4.6
-x_u1       egal_and2   PC2    4.44    3.2     3.3
-x_k0_d     egal_buf    PC2    2.12    4.5     4.3
-x_k1_d     egal_buf    PC2    2.13    4.2     4.0
-x_c_h0_d   egal_buf    PC2    1.65    5.0     4.9
-x_c_h1_d   egal_buf    PC2    1.65    3.4     3.3
-x_c_f0     egal_or2    PC3    4.44    1.2     1.1
-x_c_f1     egal_or2    PC3    4.45    1.2     1.1
-x_s0       egal_buf    PC3    1.91    4.7     4.8
-x_s1       egal_buf    PC3    1.91    4.0     3.8
-x_c_h0     egal_buf    PC3    1.94    3.4     3.3
-x_c_h1     egal_buf    PC3    1.94    2.3     2.1
-=========  ==========  =====  ======  ======  ======
+The prediction lies within 3.3 points of the simulation at tt for every
+gate, and below it for 30 of the 32.
+The same cells with equal 10 fF loads stay under 3 %NED (section 6.1).
 
 7.10 Block energy bench
 -----------------------
 
 The block energy bench, ``char/block_bench.tcl``, runs the whole routed
-block as Magic extracts it from its GDS (section 7.5): 480 devices and
-3739 capacitors, the PC nets and the kit capture row included. The
+block as Magic extracts it from its GDS (section 7.5): 524 devices and
+4378 capacitors, the PC nets and the kit capture row included. The
 capture row's devices and their capacitors to VDD (72 lines) are moved
 onto a port of their own, VDD_CAPTURE, and both ports are held at 1.2 V
 by separate sources, so that the egal cells' VDD current and the
@@ -1714,7 +1621,7 @@ PC3's outputs. For every vector the bench samples both rails of the
 six PC3 outputs in hold and the six capture latches after the rails have
 fallen, against the model, and fails on any sample more than 10 % of
 VPC from its rail. The input sources are ideal and their energy is not
-counted; the block's output pins carry only their routed wiring and the
+counted. The block's output pins carry only their routed wiring and the
 capture row.
 
 The same function in kit cells is the kit version: ``block/pe_function.v``
@@ -1722,14 +1629,15 @@ holds it in single-rail Verilog, ``block/kit_synth.tcl`` maps it with
 Yosys onto the kit's typical library (18 cells: six sg13g2_a21oi_1, four
 sg13g2_and3_1 and two each of sg13g2_nand3_1, sg13g2_nor2_1, sg13g2_or2_1
 and sg13g2_xnor2_1, 185.07 um2 by the Liberty's areas, against
-1328.1 um2 for the block's 30 egal cells), and ``char/kit_bench.tcl``
+1451.5 um2 for the block's 32 egal cells), and ``char/kit_bench.tcl``
 simulates it on the cells' netlists from ``signoff extract`` with 2 fF to
 ground on every net, from a 1.2 V supply, its inputs switching at the
 start of each period with 0.1 ns edges, over the same vectors and chunks
 at T/800. Its outputs are sampled at 0.95 T against the model.
 
-The figures below come from ``make -j2 block-bench`` on 2026-12-20, which
-ran both benches, the planted case and the comparison below. Every
+The figures below come from ``make -j2 block-bench`` on 2026-12-21 on
+revision 98f75a9, which ran both benches, the planted case and the
+comparison below. Every
 captured output and every PC3 rail equalled the model for all 256
 vectors in both benches. r is the Pearson correlation of a supply's
 energy in each period with the Hamming weight of what it evaluates in
@@ -1744,31 +1652,29 @@ is not positive.
 ============================  ========  ========  ========  ======  ======  ======
 Supply                        Eav (fJ)  Min (fJ)  Max (fJ)  %NED    %NSD    r
 ============================  ========  ========  ========  ======  ======  ======
-PC0                           22.19     19.72     24.62     19.91   4.27    -0.41
-PC1                           28.88     27.52     30.97     11.14   2.69    -0.51
-PC2                           17.99     16.22     19.01     14.66   3.47    +0.05
-PC3                           25.90     24.68     27.34     9.73    2.08    -0.68
-egal cells' VDD               -0.02     \-        \-        \-      \-      +0.46
-egal total                    94.93     91.48     98.80     7.41    1.49    -0.38
-capture row's VDD             1479.18   1421.48   1542.99   7.88    1.66    +0.04
+PC0                           50.78     47.96     54.20     11.51   2.76    +0.02
+PC1                           26.23     24.96     26.97     7.45    1.75    +0.08
+PC2                           20.29     19.16     21.11     9.24    2.14    -0.26
+PC3                           23.21     22.74     23.64     3.81    0.92    -0.24
+egal cells' VDD               -0.04     \-        \-        \-      \-      +0.53
+egal total                    120.48    115.97    124.07    6.53    1.28    +0.39
+capture row's VDD             1039.79   993.26    1106.48   10.23   2.22    +0.14
 kit version, VDD              69.33     -4.59     154.71    102.96  43.82   see below
 ============================  ========  ========  ========  ======  ======  ======
 
 The kit version's energy correlates with the Hamming distance of its
 inputs (+0.38) and of its outputs (+0.48) and hardly with their weights
-(-0.04 and -0.07). Its sigma over the vectors is 30.4 fJ against 1.41 fJ
-for the egal total, 21 times less spread for 1.37 times the mean energy.
-The egal block's energy still follows its data: each phase correlates
-with the weight of what it evaluates, most of all PC3 at -0.68, and a
-power-clock line is a supply of its own that a probe can reach. The sign
-agrees with the pair report, in which 27 of the 40 pairs carry more
-capacitance in total on the complement rail (section 7.7), so a period
-that raises more true rails costs less. The per-gate runs of section 7.9,
-each gate under 10.3 %NED, do not bound this correlation. The capture
-row draws 1479 fJ a period from its VDD, 15.6 times the egal cells'
-total, mostly as crossbar current while its inverters' inputs follow
-the 25 ns ramps of the PC3 rails; it correlates with the captured
-outputs' weight by +0.04.
+(-0.04 and -0.07). Its sigma over the vectors is 30.4 fJ against 1.55 fJ
+for the egal total, 19.7 times less spread for 1.74 times the mean
+energy. The egal block's energy still follows its data: PC2 and PC3
+correlate with the weight of what they evaluate by -0.26 and -0.24, the
+egal total with that of all four phases by +0.39, and a power-clock line
+is a supply of its own that a probe can reach. The per-gate runs of
+section 7.9, each gate under 6.4 %NED, do not bound this correlation.
+The capture row draws 1040 fJ a period from its VDD, 8.6 times the egal
+cells' total, mostly as crossbar current while its inverters' inputs
+follow the 25 ns ramps of the PC3 rails. It correlates with the captured
+outputs' weight by +0.14.
 
 The plot ``doc/block_bench.svg``, which ``make block-bench`` writes with
 ``char/plot_bench.tcl`` from these figures, shows the energy of every
@@ -1778,58 +1684,55 @@ weight of its outputs.
 Each phase's Eav is compared with the sum of the Eav of its gates in the
 per-gate bench at their routed loads (section 7.9, run again by ``make
 block-bench`` at tt), within a tolerance of 30 %, and the egal total with
-the sum over all 30 gates. The per-gate bench counts what a gate draws
+the sum over all 32 gates. The per-gate bench counts what a gate draws
 from every power-clock and VDD, the block bench a phase's own source,
-so a share of the coupling to other phases moves between the two; PC3's
+so a share of the coupling to other phases moves between the two. PC3's
 gates also drive the capture row, whose inverters the per-gate bench
 takes as linear loads, and PC3 is a listed miss of this comparison.
 
 =====  =====  ==============  ===============  =====
 Phase  Gates  Block Eav (fJ)  Gates' sum (fJ)  Ratio
 =====  =====  ==============  ===============  =====
-PC0    8      22.19           30.75            0.722
-PC1    8      28.88           36.53            0.790
-PC2    8      17.99           25.00            0.720
-PC3    6      25.90           17.68            1.465
-Total  30     94.93           109.96           0.863
+PC0    10     50.78           55.49            0.915
+PC1    8      26.23           34.45            0.762
+PC2    8      20.29           25.71            0.789
+PC3    6      23.21           16.80            1.382
+Total  32     120.48          132.45           0.910
 =====  =====  ==============  ===============  =====
 
 The planted case is the same bench on a copy of the extracted block to
 which ``tests/faults/block_extra_load.patch`` adds 5 fF from the true
 rail p0 (x_p0, egal_and2, PC0) to VSS. It raised PC0's correlation from
--0.4068 to -0.2598 and its Eav by 0.294 fJ; the other phases moved by at
++0.0158 to +0.1118 and its Eav by 0.199 fJ. The other phases moved by at
 most 0.009 in r. p0 rises in 68 of the 256 vectors (a0 and b high), and
-in those periods PC0 drew 1.107 fJ more on average, against 0.997 fJ
-from the sensitivity table of section 7.8 (5 fF times 0.1994 fJ/fF for
-egal_and2 to ground), 11 % above it, while the other 188 periods moved
-by 0.0004 fJ. ``make block-bench`` fails if the planted load does not
+in those periods PC0 drew 0.745 fJ more on average, against 0.679 fJ
+from the sensitivity table of section 7.8 (5 fF times 0.1357 fJ/fF for
+egal_and2 to ground), 9.7 % above it, while the other 188 periods moved
+by 0.0012 fJ. ``make block-bench`` fails if the planted load does not
 raise PC0's correlation.
 
-Each chunk of the block bench ran 34 periods on one thread in 942 to
-967 s when the bench ran alone on the 8 cores (its first run on
-2026-12-20), 28 s a period, about 2.5 times review C2's estimate of 9 to
-13 s, and in 1926 to 1958 s in ``make -j2 block-bench``, beside the
-planted run; the peak was 69.1 MB. A chunk of the kit version ran in 87
-to 99 s with a peak of 31.4 MB. ``make block-bench`` takes about 36
-minutes on 8 cores, with or without ``-j2``: 16 minutes for each of the
-two block runs, about 2 minutes for the per-gate bench and 2 for the kit
-version. A chunk of the block bench whose deck, netlist and model header
-are unchanged keeps its earlier log, so a second ``make block-bench``
-reruns no block simulation; the kit version runs again. The bench is a report
-figure and not a CI gate: ``make test`` runs two chunks of two vectors
-of each bench on the block extracted in CI, which checks the code and
-the captured outputs, and ``tests/block_bench.test`` tests the figures
-code on committed logs of such a run.
+Each chunk of the block bench ran 34 periods on one thread in 1278 to
+1293 s in ``make -j2 block-bench``, beside the planted run, 38 s a
+period, and the peak was 73.2 MB. A chunk of the kit version ran in 64
+to 68 s with a peak of 31.4 MB. ``make -j2 block-bench`` took 24 minutes
+on 8 cores. A chunk of the block bench whose deck, netlist and model
+header are unchanged keeps its earlier log, so a second ``make
+block-bench`` reruns no block simulation; the kit version runs again.
+The bench is a report figure and not a CI gate: ``make test`` runs two
+chunks of two vectors of each bench on the block extracted in CI, which
+checks the code and the captured outputs, and
+``tests/block_bench.test`` tests the figures code on committed logs of
+such a run.
 
 The time step was checked as for the cell bench (section 6.2) on two
 chunks of two vectors: the same four periods at T/3200 (``tclsh
-char/block_bench.tcl -vectors 4 -chunks 2 -steps 3200`` on 2026-12-20)
-gave every power-clock's energy of a period within 0.04 fJ (0.2 %) of
-T/800, each one lower by about the same amount, and PC0's and PC2's
-%NED over the four periods at 5.342 and 11.517 against 5.331 and
-11.485. The kit version over 16 vectors gave an Eav of 62.40 fJ at
-T/3200 against 62.54 fJ at T/800 and a %NSD of 46.51 against 46.33.
-T/400 was not tried.
+char/block_bench.tcl -vectors 4 -chunks 2 -steps 3200`` on 2026-12-21,
+revision 98f75a9, 4.7 min) gave every power-clock's energy of a period
+within 0.11 fJ (0.34 %) of T/800 in ``make test``, each one lower, and
+PC0's and PC2's %NED over the four periods at 9.096 and 4.770 against
+9.077 and 4.768. The kit version over 16 vectors gave an Eav of
+62.40 fJ at T/3200 against 62.54 fJ at T/800 and a %NSD of 46.51
+against 46.33 (2026-12-20, on the same kit cells). T/400 was not tried.
 
 8 Timing and Liberty
 ====================
@@ -1880,19 +1783,25 @@ is run at one point, a 5 ns PC transition and 5 fF, and the full tables
 are run for the state with the slowest rise there and for the one with
 the slowest fall, each entry the larger of the two. The energy is the
 mean over the states, scaled at the other transitions by the ratio found
-at 5 ns. The rise and fall picks differ on egal_or2, whose slowest rise
-is state 3 and slowest fall state 2. Against tables over every state at
-every point, this changed no delay, slew, setup, hold, capacitance or
-leakage of the central cells and the power by 0.31 % at most, and the
-state picked at 5 ns was the slowest rise at all 35 points of every
-output (one fall point of egal_xor2 differs by 0.0007 ps). The other output
+at 5 ns. The rise and fall picks differ on egal_or2, egal_xor2 and
+egal_nand3, for example on egal_or2, whose slowest rise of Y is state 3
+and slowest fall state 2. Against tables over every state at every point,
+run on the central cells of 2026-12-20 with 0.30 um devices and not
+repeated since, this changed no delay, slew, setup, hold, capacitance or
+leakage and the power by 0.31 % at most, and the state picked at 5 ns
+was the slowest rise at all 35 points of every output (one fall point of
+egal_xor2 differs by 0.0007 ps). Every crossing of an arc deck is
+searched from PC's own edge, because the inputs' 0.1 ns edges couple
+the rising output of egal_nand3 past 20 % of VPC on the lightest loads
+before PC rises. The other output
 carries the smallest load of the index, as a table of one output's load
 assumes. Its load hardly matters: at a 50 ns PC transition with 5 fF on
-Y, egal_and2 lagged PC by 514 ps with 0.5 fF or with 5 fF on Y_N.
+Y, egal_and2 lagged PC by 189.1 ps with 0.5 fF or with 5 fF on Y_N, in
+runs of its arc deck at a 0.01 ns step on 2026-12-21.
 
 In recover the output that was high follows PC down only to about the
-pMOS threshold, 0.3 to 0.45 V, and floats there until the inputs of the
-next idle discharge it. Its 20 % point is never reached, so the fall
+pMOS threshold, 0.28 to 0.47 V at tt and ss, and floats there until the
+inputs of the next idle discharge it. Its 20 % point is never reached, so the fall
 transition is given as twice the time from 80 % to 50 %. Neither the
 Liberty nor the Verilog can describe an output that floats.
 
@@ -1942,30 +1851,33 @@ does not run the timing checks.
 
 The table below gives the PC-to-output rise delay at 10 fF, the slowest
 of Y and Y_N, at the PC transitions of the 100, 10 and 1 MHz trapezoids,
-and the fall delay at 15 ns, from the libraries of ``make characterise``
-on 2026-12-20 (ns), and for egal_nand3 from the committed libraries of
-2026-12-21. The output lags PC by less than a nanosecond at tt,
-so in a four-phase block the output's ramp is PC's own.
+and the fall delay at 15 ns, from the committed libraries, which ``make
+characterise`` in ``make test`` rebuilt equal on 2026-12-21 on revision
+98f75a9 (ns). The output lags PC by less than a nanosecond at tt, so in a
+four-phase block the output's ramp is PC's own. egal_buf's rise delay is
+the lag of every input rail of the energy bench (section 6.1).
 
 ==========  ======  ========  ========  ========  ========
 Cell        Corner  1.5 ns    15 ns     150 ns    Fall
 ==========  ======  ========  ========  ========  ========
-egal_buf    tt      0.284     0.361     0.374     0.852
-egal_and2   tt      0.455     0.700     0.724     0.998
-egal_or2    tt      0.455     0.700     0.724     0.995
-egal_xor2   tt      0.444     0.673     0.694     0.967
-egal_nand3  tt      0.517     0.830     0.899     1.135
-egal_buf    ss      0.490     0.857     0.952     1.805
-egal_and2   ss      0.692     1.529     1.797     2.113
-egal_or2    ss      0.691     1.528     1.797     2.108
-egal_xor2   ss      0.678     1.477     1.721     2.043
-egal_nand3  ss      0.763     1.704     2.111     2.373
+egal_buf    tt      0.170     0.175     0.172     0.213
+egal_and2   tt      0.234     0.259     0.252     0.260
+egal_or2    tt      0.234     0.259     0.252     0.259
+egal_xor2   tt      0.225     0.246     0.239     0.250
+egal_nand3  tt      0.307     0.392     0.386     0.305
+egal_buf    ss      0.302     0.397     0.380     0.408
+egal_and2   ss      0.384     0.568     0.547     0.494
+egal_or2    ss      0.384     0.568     0.547     0.492
+egal_xor2   ss      0.372     0.540     0.519     0.474
+egal_nand3  ss      0.474     0.816     0.833     0.573
 ==========  ======  ========  ========  ========  ========
 
-At tt the PC pin carries 6.1 fF (egal_buf) to 12.4 fF (egal_or2), the
-input rails 2.1 to 6.3 fF, and the central cells leak 53 to 90 pW with
-PC high. egal_nand3 leaks 312.8 pW at tt and 1020.6 pW at ss, because
-its 28 network devices are 0.70 um wide and four of them are always off.
+At tt the PC pin carries 8.0 fF (egal_buf) to 16.6 fF (egal_or2) in the
+central cells and 34.7 fF in egal_nand3, the input rails 2.1 to 7.4 fF
+in the central cells and 5.5 to 14.0 fF in egal_nand3, and the central
+cells leak 116 to 224 pW with PC high. egal_nand3 leaks 494 to 508 pW
+at tt and 1800 to 1892 pW at ss, because its 28 network devices are
+0.94 um wide and four of them are always off.
 
 The arc decks step at most PC's ramp over 400 and at least 2 ps. At the
 0.1 ns transition the ramp over 400 is 0.42 ps over an 11 ns run, about
@@ -1993,19 +1905,15 @@ legal inputs, every pair complementary, for example
 five cells at tt and ss, and the arcs check simulates the PC-rise delays
 and transitions and the pin capacitances.
 
-In the ``make test`` run of 2026-12-20 on the revision that added the
-libraries, 191 of 193 arcs items passed. The two others are rise delays
-at a 50 ns PC transition (egal_and2 PC to Y at 5 fF, egal_or2 PC to Y_N
-at 10 fF), where the check reads the output's crossing from ngspice
-points saved 6 to 9 ns apart on an 83 ns ramp and gives 469.5 and
-660.8 ps. The same cases at a 0.01 ns step give the tables' 514 and
-709.2 ps, and ``tests/built/arcs.test`` holds the tables to such runs
-within 1 %. Both items stay open in ``signoff/pending`` with that reason.
-On 2026-12-21 the egal_and2 item passed in one run and failed in another,
-as the saved points fell. egal_nand3 adds the third such item, PC to Y_N
-at a 50 ns transition and 10 fF at tt, where the check read 809.4 ps from
-points up to 9.2 ns apart against the table's 862.4 ps, which a 0.01 ns
-step gives (``tests/built/arcs.test``).
+In the ``make test`` run of 2026-12-21 on revision 98f75a9, 245 of 247
+arcs items passed. The two others are rise delays at a 50 ns PC
+transition and 10 fF at tt (egal_or2 and egal_nand3, PC to Y_N), where
+the check reads the output's crossing from ngspice points up to 8.4 ns
+apart on the 83 ns ramp and gives 231.1 and 352.7 ps. The same cases at
+a 0.01 ns step give the tables' 248.6 and 382.5 ps, and
+``tests/built/arcs.test`` holds the tables to such runs within 1 %, the
+same case of egal_and2 PC to Y at 5 fF too. Both items stay open in
+``signoff/pending`` with that reason.
 
 signoff does not simulate setup, hold, the PC-fall arcs or the energy
 with these vectors. ``char/protocol.tcl`` checks them on the committed
@@ -2017,17 +1925,18 @@ with the tests in ``tests/built/``. In the same run it found:
   (the hold), in every state at tt and ss;
 * the PC-fall delay and transition of egal_and2 at 15 ns and 10 fF,
   re-simulated apart from the characteriser, agree with the tables within
-  0.03 %;
+  0.04 %;
 * the energy per cycle of the Liberty (rise plus fall power of egal_and2
-  at 15 ns and 10 fF) is 5.358 fJ against the energy bench's 5.421 fJ at
-  10 MHz, 1.2 % apart, where the check allows 25 %;
+  at 15 ns and 10 fF) is 5.829 fJ against the energy bench's 5.672 fJ at
+  10 MHz, 2.8 % apart, where the check allows 25 %;
 * flipping B of egal_and2 from 1 to 0 five nanoseconds into hold turned
-  the held Y from 1.2 V to 0 V and drew 69.7 fC from PC over evaluate and
-  hold, against 27.2 fC without the flip.
+  the held Y from 1.2 V to 0 V and drew 111.67 fC from PC over evaluate
+  and hold, against 32.56 fC without the flip.
 
 The last run is the evidence for the rule of section 8.2 that a pair
 must not change to its other legal value while PC is high. One delay and
-one transition entry (egal_and2 PC to Y at 1.5 ns and 10 fF: 0.451 and
-1.565 ns) and the capacitance of pin A (3.77 fF) were also measured with
-hand-written ngspice decks (``tests/built/second.test``) and agree with
-the tables within 0.1 %.
+one transition entry (egal_and2 PC to Y at 1.5 ns and 10 fF: 0.2314 and
+1.4543 ns) and the capacitance of pin A (4.35 fF) were also measured
+with hand-written ngspice decks (``tests/built/second.test``, whose
+decks gave these figures on 2026-12-21) and agree with the tables within
+0.1 %.

@@ -24,9 +24,9 @@ Other targets:
 | `make pairs` | extracts the routed block with Magic and reports the rail capacitance of every dual-rail pair, its coupling to the PC nets and the PC stripes and landings near each rail, in `build/block/pairs.txt` |
 | `make sensitivity` | the energy of every cell against 1 fF more on Y, to ground and to each PC net |
 | `make crosscheck` | a second extraction of the block by OpenRCX, compared with Magic's on three pairs |
-| `make corners` | the energy bench on every cell and on its nearest kit cell at tt, ff, ss, sf and fs with 1.2 V, ss at 1.08 V and ff at 1.32 V, each at -40, 27, 125 and 150 C and 1, 10 and 100 MHz, and every cell with ten mismatch seeds at two points; about 13 minutes on 8 cores for the four central cells (its run in `make report` of 2026-12-21, before egal_nand3, whose 64 transitions add to it), figures in `build/corners/` |
+| `make corners` | the energy bench on every cell and on its nearest kit cell at tt, ff, ss, sf and fs with 1.2 V, ss at 1.08 V and ff at 1.32 V, each at -40, 27, 125 and 150 C and 1, 10 and 100 MHz, and every cell with ten mismatch seeds at two points, every input pair driven by the extracted egal_buf; about 15 minutes on 8 cores for the five cells (its run in `make report` of 2026-12-21), figures in `build/corners/` |
 | `make report` | writes `doc/results.rst` and `doc/transitions.svg` from `make corners` and signoff's `report.json` (running `make` first if that report is missing) |
-| `make block-bench` | the block energy bench: the whole extracted block in ngspice over 256 vectors of the model in eight parallel chunks, a copy with a planted 5 fF load, each phase against its gates' per-gate figures, and the same function in kit cells; about 36 minutes on 8 cores, figures in `build/block/bench/` and `build/kit/bench/` |
+| `make block-bench` | the block energy bench: the whole extracted block in ngspice over 256 vectors of the model in eight parallel chunks, a copy with a planted 5 fF load, each phase against its gates' per-gate figures, and the same function in kit cells; about 24 minutes on 8 cores with `make -j2 block-bench`, figures in `build/block/bench/` and `build/kit/bench/` |
 
 A kit cell runs alone in the same way, for example `tclsh char/kit_cell.tcl sg13g2_and2_1 -process ff -temp 150 -vdd 1.32 -freq 1`.
 

@@ -69,6 +69,12 @@ VDD        supply     n-well bias, 1.2 V DC, Metal1 rail
 VSS        supply     ground and substrate, Metal1 rail
 =========  =========  ======================================================
 
+VDD must be at its level before any power-clock swings and must stay
+there until every power-clock is back at 0. The latch pMOS have their
+sources on PC and their n-well on VDD, so a power-clock that swings
+while VDD is low forward-biases those junctions, which is a latch-up
+hazard on silicon.
+
 The Verilog model holds an internal state that follows the function while
 PC is low and holds while PC is high, with Y = PC & state and
 Y_N = PC & !state. The state is x unless every input pair is
@@ -1801,9 +1807,15 @@ runs of its arc deck at a 0.01 ns step on 2026-12-21.
 
 In recover the output that was high follows PC down only to about the
 pMOS threshold, 0.28 to 0.47 V at tt and ss, and floats there until the
-inputs of the next idle discharge it. Its 20 % point is never reached, so the fall
-transition is given as twice the time from 80 % to 50 %. Neither the
-Liberty nor the Verilog can describe an output that floats.
+inputs of the next idle discharge it. Its 20 % point is never reached,
+so the fall transition is given as twice the time from 80 % to 50 %.
+Neither the Liberty nor the Verilog can describe an output that floats.
+In the runs behind cell_fall and fall_transition the inputs go null, with
+0.1 ns edges, 2 ns after PC reaches VPC (or 0.2 of the ramp, if longer),
+and PC starts to fall 2 ns after that. The fall delay depends on how long
+the inputs have been null, and in a block, where the inputs follow the
+previous power-clock down and stop near the pMOS threshold, it differs
+from the table in either direction.
 
 The rise energy is counted from the start of idle, because the input
 rails couple to VDD, which lends charge when they fall in hold and takes

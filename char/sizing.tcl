@@ -214,7 +214,7 @@ proc egal::sizing::tag {width} {
 # Networks
 #-----------------------------------------------------------------------
 
-# latch devices of a schematic, XP1, XP2, XN1 and XN2
+# latch of a schematic
 proc egal::sizing::latch {path cell} {
     if {[catch {egal::spice::subcircuit [egal::spice::read_netlist $path] $cell} lines]} {
         error "schematic '$path': $lines"
@@ -363,7 +363,7 @@ proc egal::sizing::models {corner} {
     return [list ".lib $library mos_$corner" ".temp $temperature"]
 }
 
-# extracted driver of the discharge runs
+# driver of the discharge runs
 proc egal::sizing::driver {} {
     variable root
     variable driver
@@ -656,7 +656,7 @@ proc egal::sizing::flips {network corner width} {
 }
 
 # residuals ahead of the search
-# residuals and flips ahead of the search, a batch of widths at a time
+# runs ahead of the search
 proc egal::sizing::ahead {network widths} {
     variable corners
     set runs {}

@@ -60,9 +60,8 @@ proc egal::contact_y {row} {
     return [expr {[row_bottom $row] + $min_width / 2.0}]
 }
 
-# Diffusion of a device of the given width, bottom and top. An nMOS up
-# to the row's height grows up from its contacts; a wider one fills the
-# row to its top and reaches below them.
+# Diffusion bottom and top of a device. An nMOS wider than the row's
+# height fills the row and reaches below its contacts.
 proc egal::row_span {row width} {
     variable nrow_top
     variable nrow_floor
@@ -79,7 +78,7 @@ proc egal::row_span {row width} {
     return [list $y0 $y1]
 }
 
-# top of the network devices' gate end caps
+# network end-cap top
 proc egal::network_top {} {
     variable network_width
     variable gate_endcap
@@ -422,7 +421,7 @@ proc egal::network {first spec wiring} {
         }
     }
 
-    # always-off devices: gate to the rail under a contact beside them
+    # always-off gates to the rail
     foreach tie $ties {
         lassign $tie x y0 left left_x right right_x
         set contact_x [drop_contact $wiring $left $left_x $right $right_x]
@@ -437,8 +436,7 @@ proc egal::network {first spec wiring} {
     return $slot
 }
 
-# Diffusion height of a strip: the network width, or for gates on VSS
-# alone their given width
+# diffusion height of a strip
 proc egal::strip_height {spec} {
     variable network_width
     set widths {}
@@ -452,8 +450,7 @@ proc egal::strip_height {spec} {
     return [tcl::mathfunc::max {*}$widths]
 }
 
-# Contact under which a gate on VSS reaches the rail: one that sends no
-# stub down to the lower track, an output contact first
+# rail contact of a gate on VSS
 proc egal::drop_contact {wiring left left_x right right_x} {
     set outputs {}
     set others {}

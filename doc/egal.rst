@@ -564,41 +564,40 @@ block's gates at their routed loads included (section 7.9).
 
 ``.ci/run`` prints the wall time of every stage of ``make test``. The
 table below sets the stages of ``.ci/run`` in a clean clone of revision
-6879cc4 with an empty HOME, on 8 cores on 2026-12-21 (1157 s in all; the
-run of revision 35b5c69 took 1183 s), beside the plan's budget in
-core-minutes for ten cells and the wall times that the plan records for
-the four central cells. The last column is an
-estimate for the eleven cells of the specification on 8 cores, not a
-measurement. It scales characterisation by the number of arc decks and
-constraint runs of each cell (a four-input cell at 1.4 to 1.8 times the
-cost of a deck of egal_nand3), and the energy benches, the corner stage
-and the sizing check by the ordered pairs of input states (64 for three
-inputs, 256 for four).
+f5a15ef with an empty HOME, on 8 cores on 2026-12-21 (1007 s in all),
+beside the plan's budget in core-minutes for ten cells and the wall
+times that the plan records for the four central cells. The last column
+is an estimate for the eleven cells of the specification on 8 cores, not
+a measurement. It scales each stage of this run as the earlier estimate
+scaled the stages of the run before the cells were redrawn, and the
+sizing check by its runs as drawn of the three- and four-input cells
+(three and eleven parallel parts of 24 transitions).
 
 =======================================  ===========  ==========  ==========  ============
 Stage                                    Plan (core-  Four cells  This run    Eleven cells
                                          minutes)     (s)         (s)         (s, estimate)
 =======================================  ===========  ==========  ==========  ============
-tcltest, sizing and balance checks       2            36          39          70
+tcltest, sizing and balance checks       2            36          102         300
 cells, extraction, capacitance report    4            3           3           6
-Liberty characterisation, tt and ss      35 to 50     761         252         680 to 910
-own protocol checks and tests/built      3            99          270         450
-block flow, extraction, sensitivities,   8            111         165         250
+Liberty characterisation, tt and ss      35 to 50     761         194         520 to 700
+own protocol checks and tests/built      3            99          167         280
+block flow, extraction, sensitivities,   8            111         159         240
 pair report, cross-check
-block energy bench (short), corners      5            140         165         420
-signoff run                              50           118         263         650
-total                                    107 to 122   1268        1157        2500 to 2750
+block energy bench (short), corners      5            140         125         320
+signoff run                              50           118         257         640
+total                                    107 to 122   1268        1007        2300 to 2490
 =======================================  ===========  ==========  ==========  ============
 
 Characterisation runs one make target a cell and corner with one job a
 core, and each target picks the slowest states at one point before the
-full tables (section 8.1). Its targets took 32 to 138 s for the central
-cells and 216 to 251 s for egal_nand3 in a run at four jobs. The protocol
-stage grew with egal_nand3's setup and hold runs and its fine-step arcs
-case in ``tests/built/``, which run one after another. On 8 cores the
-estimate stays within the 60 minutes that CI allows. On 2 cores
-characterisation alone would take about 44 minutes, so the budget does
-not close there for the whole library.
+full tables (section 8.1). The sizing check took 66 s, because the
+width of two devices in series is found by a search from 0.30 um in
+batches of widths, and the protocol stage holds egal_nand3's setup and
+hold runs and the fine-step arcs cases in ``tests/built/``, which run
+one after another. On 8 cores the estimate stays within the 60 minutes
+that CI allows. On 2 cores the estimated characterisation alone would
+take 35 to 47 minutes, so the budget does not close there for the whole
+library.
 
 ``make test`` also runs the tcltest suites: the generator's geometry (the
 input levels of the wider cells among it), the

@@ -353,6 +353,23 @@ test wide-4 {a gate on VSS between two outputs, beside a lower track or in a wid
     set result
 } -result {1 {a gate on VSS needs one contact beside it without a stub to the lower track, between Y and Y_N} 1 {the rail contact of the gate on VSS between Y and n2 lies beside the track of n1} 1 {the diffusion at 0.50 um leaves no room for the contact of a gate on VSS}}
 
+test wide-8 {the row floor and the room for a rail contact, each just met and just missed} -body {
+    set result {}
+    foreach width {1.04 1.05} {
+        egal::reset
+        egal::template 8
+        lappend result [catch {egal::strip n 0 {Y A Y_N} $width}]
+    }
+    foreach width {0.84 0.85} {
+        egal::reset
+        egal::template 12
+        set egal::network_width 0.94
+        lappend result [catch {egal::network 1 [list PC A n1 | Y_N VSS:$width n1 | n1 B Y] \
+            {PC bar Y upper Y_N lower n1 up}}]
+    }
+    set result
+} -result {0 1 0 1}
+
 test wide-7 {a network wider than the row's height reaches below its contacts, to the floor at most} -body {
     egal::reset
     egal::template 8
